@@ -1,0 +1,71 @@
+Forced time-outs at every tap
+.include ../cells/sar_core.spice
+.include ../cells/sar_adc.spice
+
+* Four conversions with TFORCE high, at TM = 00, 01, 10 and 11. The taps change while CLK is high.
+
+* supply and timer bias
+VDD vdd 0 {vdd}
+IBIAS vdd ibias 5u
+
+* references through 1 ohm with 1 nF decoupling
+VREFP refp_src 0 {vrefp}
+RREFP refp_src vrefp 1
+CREFP vrefp 0 1n
+VREFN refn_src 0 {vrefn}
+RREFN refn_src vrefn 1
+CREFN vrefn 0 1n
+VVCM vcm_src 0 {vcm}
+RVCM vcm_src vcm 1
+CVCM vcm 0 1n
+
+* a decided input, 0.3 V, through 100 ohm
+VINP srcp 0 {vcm+0.15}
+VINN srcn 0 {vcm-0.15}
+RINP srcp vinp 100
+RINN srcn vinn 100
+
+* 5 MHz clock, 50 ns sampling phase, through 50 ohm
+VCLK clk_src 0 pulse(0 {vdd} 1n 100p 100p 50n 200n)
+RCLK clk_src clk 50
+
+* tap code per conversion, TFORCE held high
+VTM1 tm1 0 pwl(0 0 400n 0 400.1n {vdd})
+VTM0 tm0 0 pwl(0 0 200n 0 200.1n {vdd} 400n {vdd} 400.1n 0 600n 0 600.1n {vdd})
+VTF tforce 0 {vdd}
+
+XADC vinp vinn vrefp vrefn vcm clk ibias tm1 tm0 tforce
++ d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 to9 to8 to7 to6 to5 to4 to3 to2 to1 to0 eoc vdd 0 sar_adc
+
+* output loads of the test logic and wiring
+CD9 d9 0 20f
+CD8 d8 0 20f
+CD7 d7 0 20f
+CD6 d6 0 20f
+CD5 d5 0 20f
+CD4 d4 0 20f
+CD3 d3 0 20f
+CD2 d2 0 20f
+CD1 d1 0 20f
+CD0 d0 0 20f
+CTO9 to9 0 20f
+CTO8 to8 0 20f
+CTO7 to7 0 20f
+CTO6 to6 0 20f
+CTO5 to5 0 20f
+CTO4 to4 0 20f
+CTO3 to3 0 20f
+CTO2 to2 0 20f
+CTO1 to1 0 20f
+CTO0 to0 0 20f
+CEOC eoc 0 20f
+
+.tran 0.1n 802n
+.control
+save v(clk) v(eoc) v(vcm) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(to9) v(to8) v(to7) v(to6) v(to5) v(to4) v(to3) v(to2) v(to1) v(to0) v(xadc.botp8) v(xadc.botp7) v(xadc.botp6) v(xadc.botp5) v(xadc.botp4) v(xadc.botp3) v(xadc.botp2) v(xadc.botp1) v(xadc.botp0) v(xadc.botn8) v(xadc.botn7) v(xadc.botn6) v(xadc.botn5) v(xadc.botn4) v(xadc.botn3) v(xadc.botn2) v(xadc.botn1) v(xadc.botn0)
+run
+linearize v(clk) v(eoc) v(vcm) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(to9) v(to8) v(to7) v(to6) v(to5) v(to4) v(to3) v(to2) v(to1) v(to0) v(xadc.botp8) v(xadc.botp7) v(xadc.botp6) v(xadc.botp5) v(xadc.botp4) v(xadc.botp3) v(xadc.botp2) v(xadc.botp1) v(xadc.botp0) v(xadc.botn8) v(xadc.botn7) v(xadc.botn6) v(xadc.botn5) v(xadc.botn4) v(xadc.botn3) v(xadc.botn2) v(xadc.botn1) v(xadc.botn0)
+wrdata timeout.txt v(clk) v(eoc) v(vcm) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(to9) v(to8) v(to7) v(to6) v(to5) v(to4) v(to3) v(to2) v(to1) v(to0) v(xadc.botp8) v(xadc.botp7) v(xadc.botp6) v(xadc.botp5) v(xadc.botp4) v(xadc.botp3) v(xadc.botp2) v(xadc.botp1) v(xadc.botp0) v(xadc.botn8) v(xadc.botn7) v(xadc.botn6) v(xadc.botn5) v(xadc.botn4) v(xadc.botn3) v(xadc.botn2) v(xadc.botn1) v(xadc.botn0)
+quit
+.endc
+.end

@@ -1,0 +1,50 @@
+* SAR double-tail comparator
+
+.subckt sar_comparator INP INN CLKC OUTP OUTN VDD VSS
+
+* Clock inverter for the latch tail
+* drives the 25 fF gate of the latch tail
+XMCKP CLKB CLKC VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMCKN CLKB CLKC VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* First stage tail
+* a switch, so the input pair sets 0.3 to 0.45 ns of integration
+XMT1 TAIL1 CLKC VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* Input pair
+* 4 um2 per device for 3 mV offset sigma, short and wide for gain
+XMINP FP INP TAIL1 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.25 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XMINN FN INN TAIL1 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.25 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+
+* Integrating node reset
+* recharges 50 fF within about 0.2 ns at ss
+XMRP FP CLKC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRN FN CLKC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Integrating capacitance
+* brings each node to about 50 fF for 300 uV noise at 125 C
+XCFP FP VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCFN FN VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+
+* Latch tail
+* wide so the latch keeps its headroom at 1.62 V
+XMT2 TAIL2 CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* Output reset and input devices
+* strong against the latch PMOS, which would otherwise set the offset
+XMDP OUTP FP VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMDN OUTN FN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+
+* Cross-coupled latch
+* Low-threshold devices keep the latch in strong inversion at ss, -40 C and 1.62 V, for 30 ps regeneration.
+XMLNP OUTP OUTN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMLNN OUTN OUTP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMLPP OUTP OUTN TAIL2 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMLPN OUTN OUTP TAIL2 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* Direct output reset
+* Clears the outputs as soon as the latch tail turns off, without waiting for the integrating nodes.
+XMZP OUTP CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMZN OUTN CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends sar_comparator

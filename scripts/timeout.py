@@ -1,0 +1,78 @@
+"""Forced time-out bench analysis"""
+
+import os
+import sys
+
+import numpy as np
+
+from waveform import BenchError, crossings, first_after, read_wrdata, sample, supply_voltage
+
+BITS = list(range(9, -1, -1))
+WEIGHTS = list(range(8, -1, -1))
+COLUMNS = (["clk", "eoc", "vcm"] + [f"d{bit}" for bit in BITS] + [f"to{bit}" for bit in BITS]
+           + [f"botp{k}" for k in WEIGHTS] + [f"botn{k}" for k in WEIGHTS])
+TAPS = ["00", "01", "10", "11"]
+READ_BEFORE_EDGE = 0.5e-9
+# a bottom plate driven to a reference moves 0.45 V, coupling moves it a few millivolts
+PLATE_LIMIT = 0.05
+
+
+def check_conversion(time, signals, half, start, end):
+    """Errors of one forced conversion and its EOC delay."""
+    errors = []
+    read = end - READ_BEFORE_EDGE
+    for bit in BITS:
+        if sample(time, signals[f"d{bit}"], read) > half:
+            errors.append(f"D{bit} is set")
+        if sample(time, signals[f"to{bit}"], read) < half:
+            errors.append(f"TO{bit} is not set")
+    window = (time >= start) & (time <= read)
+    for name in COLUMNS:
+        if name.startswith("bot"):
+            deviation = np.max(np.abs(signals[name][window] - signals["vcm"][window]))
+            if deviation > PLATE_LIMIT:
+                errors.append(f"{name} left VCM by {1e3 * deviation:.0f} mV")
+    eoc = crossings(time, signals["eoc"], half, rising=True)
+    eoc = eoc[(eoc > start) & (eoc < end)]
+    if len(eoc) == 0:
+        errors.append("no EOC")
+        return errors, None
+    return errors, float(eoc[0]) - start
+
+
+def analyse(path, vdd):
+    half = vdd / 2
+    time, signals = read_wrdata(path, COLUMNS)
+    falls = crossings(time, signals["clk"], half, rising=False)
+    rises = crossings(time, signals["clk"], half, rising=True)
+    if len(falls) < len(TAPS):
+        raise BenchError(f"{len(falls)} conversions in the record, expected {len(TAPS)}")
+    figures = {}
+    total = 0
+    for tap, start in zip(TAPS, falls):
+        end = first_after(rises, start)
+        errors, delay = check_conversion(time, signals, half, start, end)
+        for error in errors:
+            print(f"TM = {tap}: {error}", flush=True)
+        total += len(errors)
+        if delay is not None:
+            print(f"TM = {tap}: EOC {1e9 * delay:.3f} ns after CLK falls", flush=True)
+            figures[f"eoc_ns_tm{tap}"] = 1e9 * delay
+    figures["timeout_errors"] = total
+    return figures
+
+
+def main(argv):
+    path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "timeout.txt")
+    try:
+        figures = analyse(path, supply_voltage())
+    except BenchError as error:
+        print(f"timeout: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,86 @@
+import numpy as np
+import pytest
+
+import budget
+from waveform import BenchError
+
+VDD = 1.8
+STEP = 0.01e-9
+HALF_LSB = 1.6 / 1024 / 2
+
+
+def pulse(time, start, width):
+    return np.where((time >= start) & (time < start + width), VDD, 0.0)
+
+
+def record(tmp_path, tau=0.3e-9, slow_bit=None, dead_bit=None, delay=0.2e-9):
+    """A budget record with a 6 ns time-out, a 4 ns settle window and exponential DAC steps."""
+    time = np.arange(0, 170e-9, STEP)
+    columns = {"clk": np.where(time < 10e-9, VDD, 0.0), "eoc": np.where(time > 120e-9, VDD, 0.0)}
+    columns["clkc"] = pulse(time, 11e-9, 6e-9) + pulse(time, 21e-9, 6e-9)
+    columns["tout"] = pulse(time, 17e-9, 0.5e-9)
+    difference = np.zeros_like(time)
+    for k, bit in enumerate(budget.BITS):
+        start = 5e-9 + 12e-9 * k
+        columns[f"rdy{bit}"] = pulse(time, start, 0.5e-9)
+        size = (-1) ** k * 0.9 * 2 ** (bit - 1) / 576
+        if bit == dead_bit:
+            size = 0.0
+        constant = 3 * tau if bit == slow_bit else tau
+        moving = np.clip(time - start - delay, 0, None)
+        difference += np.where(time > start + delay, size * (1 - np.exp(-moving / constant)), 0.0)
+    columns["topp"] = 0.9 + difference / 2
+    columns["topn"] = 0.9 - difference / 2
+    data = np.column_stack([np.column_stack([time, columns[name]]) for name in budget.COLUMNS])
+    path = tmp_path / "budget.txt"
+    np.savetxt(path, data)
+    return path
+
+
+def expected_step(bit, tau, delay=0.2e-9):
+    size = 0.9 * 2 ** (bit - 1) / 576
+    return delay + tau * np.log(size / HALF_LSB)
+
+
+def test_loop_and_steps_have_known_values(tmp_path):
+    figures = budget.analyse(record(tmp_path), VDD)
+    assert figures["timeout_ns"] == pytest.approx(6.0, abs=0.02)
+    assert figures["settle_ns"] == pytest.approx(4.0, abs=0.02)
+    assert figures["forced_conversion_ns"] == pytest.approx(110.0, abs=0.02)
+    assert figures["dac_step_ns"] == pytest.approx(1e9 * expected_step(9, 0.3e-9), abs=0.03)
+    assert figures["settle_margin_ns"] == pytest.approx(4.0 - figures["dac_step_ns"], abs=0.01)
+
+
+@pytest.mark.parametrize("slow_bit", [9, 1])
+def test_slowest_step_is_found_in_either_place(tmp_path, slow_bit):
+    figures = budget.analyse(record(tmp_path, slow_bit=slow_bit), VDD)
+    slowest = max(expected_step(bit, 0.9e-9 if bit == slow_bit else 0.3e-9) for bit in budget.BITS)
+    assert figures["dac_step_ns"] == pytest.approx(1e9 * slowest, abs=0.05)
+
+
+def test_margin_counts_the_longest_sampling_phase(tmp_path):
+    figures = budget.analyse(record(tmp_path), VDD)
+    counted = 1.0 + 10 * (6.0 + figures["dac_step_ns"])
+    assert figures["conversion_ns"] == pytest.approx(max(110.0, counted), abs=0.1)
+    assert figures["margin_ns"] == pytest.approx(200 - 70 - figures["conversion_ns"], abs=0.01)
+
+
+def test_step_slower_than_settle_window_adds_time(tmp_path):
+    loop = {"start": 1e-9, "forced_conversion": 110e-9, "timeout": 6e-9, "settle": 4e-9}
+    conversion, margin = budget.budget(loop, 5e-9)
+    assert conversion == pytest.approx(max(110 + 10 * 1.0, 1 + 10 * 11.0))
+    assert margin == pytest.approx(130 - conversion)
+
+
+def test_weight_that_never_switches_fails(tmp_path):
+    with pytest.raises(BenchError):
+        budget.analyse(record(tmp_path, dead_bit=5), VDD)
+
+
+def test_missing_and_garbled_files_fail(tmp_path):
+    with pytest.raises(BenchError):
+        budget.analyse(tmp_path / "absent.txt", VDD)
+    path = tmp_path / "budget.txt"
+    path.write_text("0 1\n")
+    with pytest.raises(BenchError):
+        budget.analyse(path, VDD)
