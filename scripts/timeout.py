@@ -53,10 +53,10 @@ def analyse(path, vdd):
         end = first_after(rises, start)
         errors, delay = check_conversion(time, signals, half, start, end)
         for error in errors:
-            print(f"TM = {tap}: {error}", flush=True)
+            print(f"tap TM{tap}: {error}", flush=True)
         total += len(errors)
         if delay is not None:
-            print(f"TM = {tap}: EOC {1e9 * delay:.3f} ns after CLK falls", flush=True)
+            print(f"tap TM{tap}: EOC {1e9 * delay:.3f} ns after CLK falls", flush=True)
             figures[f"eoc_ns_tm{tap}"] = 1e9 * delay
     figures["timeout_errors"] = total
     return figures
