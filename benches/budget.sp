@@ -6,8 +6,10 @@ Conversion-time budget
 * sampler as top-plate load, each cell captured by its own ready pulse.
 
 * supply and bias
+* IBIAS is 5 uA in normal operation, and the bias-end rows set 4.5 and 5.5 uA.
+.param ibias=5u
 VDD vdd 0 {vdd}
-IBIAS vdd ibias 5u
+IBIAS vdd ibias {ibias}
 VTM1 tm1 0 0
 VTM0 tm0 0 0
 VTF tforce 0 {vdd}
