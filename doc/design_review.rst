@@ -21,7 +21,7 @@ The plan of the converter was reviewed before design work by reviewers who had n
      - serious
      - Cells capturing raw comparator outputs set both P and N in a close decision, and a weak level frozen by the time-out is read differently by D, the keeper and the driver.
      - RDY enables the capture. High-trip buffers (a half Schmitt trigger tripping near 0.84 VDD) feed an exclusive capture stage whose cross-coupled pair makes both-set unstable, and its buffered output alone drives the driver and D.
-     - Register bench (row ``register_sequence``). *Open:* the core-plus-cell run at ±0.05 LSB and the RDY-to-TOUT skew sweep are not built yet, and are listed.
+     - Capture bench, core and register cell at ±0.05 LSB (row ``capture_exclusive``), and the register bench (row ``register_sequence``). *Open:* the sweep of RDY against TOUT skew is not a bench yet, and is listed.
    * - DR3
      - serious
      - A starved delay line started by CLKC cuts the next comparison short, and a time-out flags the next bit too.
@@ -56,7 +56,7 @@ The plan of the converter was reviewed before design work by reviewers who had n
      - serious
      - Long whole-converter runs put sign-off far over the CI aim.
      - Eight conversions, offset by binary search, faults on short rows only.
-     - The CI log prints each bench's wall time, and the README states the measured CI time.
+     - The README states the wall time of one whole-converter run at ss_cold and of the whole CI run.
    * - DR10
      - moderate
      - A sampler sized for 2.3 pF leaves 2.8 LSB, and the full scale shrinks at cap low.
@@ -66,7 +66,7 @@ The plan of the converter was reviewed before design work by reviewers who had n
      - serious
      - Both starved delays scale as 1/IBIAS, so the ends of a 3 to 8 uA range break the time-out, settle and conversion-time budgets.
      - IBIAS is specified as 5 uA ±10% in normal operation. The range of 3 to 8 uA is for the production test only.
-     - *Open:* no bench runs at 4.5 and 5.5 uA yet, and the case is listed.
+     - Rows ``bias_conversion_time`` (ss_hot) and ``bias_settle_margin`` (ss_hot and ss_cold) run the budget bench at 4.5 and 5.5 uA. *Open:* the error probability at both ends needs the error model, and is listed.
    * - R2
      - serious
      - No bench takes a time-out through the register cells to the end of a conversion.
@@ -81,7 +81,7 @@ The plan of the converter was reviewed before design work by reviewers who had n
      - serious
      - Taps measured before IBIAS is changed give a wrong tau_reg.
      - The production test measures the taps with TFORCE again after IBIAS is set, and fits with those values.
-     - *Open:* the procedure goes into the datasheet with the test logic.
+     - The datasheet's production test gives the procedure. *Open:* the test logic that counts the time-outs is not built yet, and is listed.
    * - R5
      - serious
      - The conversion-time row passes at 50 ns sampling while the port table allows 70 ns.
