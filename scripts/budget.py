@@ -1,11 +1,10 @@
 """Conversion-time budget from the budget bench"""
 
-import os
 import sys
 
 import numpy as np
 
-from waveform import BenchError, crossings, first_after, read_wrdata, sample, supply_voltage
+from waveform import BenchError, crossings, first_after, read_wrdata, sample, run_post
 
 BITS = [9, 8, 7, 6, 5, 4, 3, 2, 1]
 COLUMNS = ["clk", "eoc", "clkc", "tout"] + [f"rdy{bit}" for bit in BITS] + ["topp", "topn"]
@@ -102,15 +101,7 @@ def analyse(path, vdd):
 
 
 def main(argv):
-    path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "budget.txt")
-    try:
-        figures = analyse(path, supply_voltage())
-    except BenchError as error:
-        print(f"budget: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return run_post("budget", "budget.txt", analyse, argv)
 
 
 if __name__ == "__main__":

@@ -1,11 +1,10 @@
 """Convert bench analysis"""
 
-import os
 import sys
 
 import numpy as np
 
-from waveform import BenchError, crossings, read_wrdata, sample, supply_voltage
+from waveform import BenchError, crossings, read_wrdata, sample, run_post
 
 COLUMNS = (["clk", "srcp", "srcn", "eoc", "topp", "topn"]
            + [f"d{bit}" for bit in range(9, -1, -1)]
@@ -82,15 +81,7 @@ def analyse(path, vdd):
 
 
 def main(argv):
-    path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "convert.txt")
-    try:
-        figures = analyse(path, supply_voltage())
-    except BenchError as error:
-        print(f"convert: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return run_post("convert", "convert.txt", analyse, argv)
 
 
 if __name__ == "__main__":

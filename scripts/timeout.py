@@ -1,11 +1,10 @@
 """Forced time-out bench analysis"""
 
-import os
 import sys
 
 import numpy as np
 
-from waveform import BenchError, crossings, first_after, read_wrdata, sample, supply_voltage
+from waveform import BenchError, crossings, first_after, read_wrdata, sample, run_post
 
 BITS = list(range(9, -1, -1))
 WEIGHTS = list(range(8, -1, -1))
@@ -63,15 +62,7 @@ def analyse(path, vdd):
 
 
 def main(argv):
-    path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "timeout.txt")
-    try:
-        figures = analyse(path, supply_voltage())
-    except BenchError as error:
-        print(f"timeout: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return run_post("timeout", "timeout.txt", analyse, argv)
 
 
 if __name__ == "__main__":

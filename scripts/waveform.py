@@ -1,6 +1,7 @@
 """Waveform records written by ngspice"""
 
 import os
+import sys
 
 import numpy as np
 
@@ -53,3 +54,16 @@ def supply_voltage():
         return float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError) as error:
         raise BenchError("SIGNOFF_VDD is not set to a number") from error
+
+
+def run_post(name, record, analyse, argv):
+    """Entry of a post script: analyse the bench's record and print its figures."""
+    path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), record)
+    try:
+        figures = analyse(path, supply_voltage())
+    except BenchError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.6g}")
+    return 0

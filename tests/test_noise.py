@@ -127,22 +127,14 @@ def test_missing_environment_fails(monkeypatch):
     assert noise.main() != 0
 
 
-def test_failed_simulation_fails(tmp_path, monkeypatch):
+@pytest.mark.parametrize("script", [
+    "echo 'Error: no such file'\nexit 1\n",
+    "echo 'noise: integration did not end'\nexit 0\n",
+], ids=["simulation error", "no figures"])
+def test_failed_simulation_fails(tmp_path, monkeypatch, script):
     fake = tmp_path / "bin" / "ngspice"
     fake.parent.mkdir()
-    fake.write_text("#!/bin/sh\necho 'Error: no such file'\nexit 1\n")
-    fake.chmod(fake.stat().st_mode | stat.S_IEXEC)
-    monkeypatch.setenv("PATH", f"{fake.parent}{os.pathsep}{os.environ['PATH']}")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert noise.main() == 1
-
-
-def test_simulation_without_figures_fails(tmp_path, monkeypatch):
-    fake = tmp_path / "bin" / "ngspice"
-    fake.parent.mkdir()
-    fake.write_text("#!/bin/sh\necho 'noise: integration did not end'\nexit 0\n")
+    fake.write_text("#!/bin/sh\n" + script)
     fake.chmod(fake.stat().st_mode | stat.S_IEXEC)
     monkeypatch.setenv("PATH", f"{fake.parent}{os.pathsep}{os.environ['PATH']}")
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
