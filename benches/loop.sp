@@ -9,12 +9,14 @@ Time-out isolation between bit cycles
 VDD vdd 0 {vdd}
 VTM1 tm1 0 0
 VTM0 tm0 0 0
-VCLR clr_src 0 pwl(0 0 0.5n 0 0.6n {vdd} 1.5n {vdd} 1.6n 0)
-VEN en_src 0 pwl(0 0 2n 0 2.1n {vdd})
+* The clear is held 3.5 ns and driven as in the start control. A 1 ns clear from a minimum
+* inverter reached only 0.85 V at ss_cold and left the cells in their power-up state.
+VCLR clr_src 0 pwl(0 0 0.5n 0 0.6n {vdd} 4n {vdd} 4.1n 0)
+VEN en_src 0 pwl(0 0 5n 0 5.1n {vdd})
 XCLRBN clrb clr_src 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XCLRBP clrb clr_src vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XCLRDN clr clrb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XCLRDP clr clrb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XCLRDN clr clrb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCLRDP clr clrb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XENBN enb en_src 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XENBP enb en_src vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XENDN en enb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -150,7 +152,7 @@ XFA2P tforcea fa1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.24
 XFB1N tforceb sel8b 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XFB1P tforceb sel8b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-.tran 20p 130n
+.tran 20p 140n
 .control
 save v(vdd) v(xcorea.clkc) v(xcoreb.clkc) v(touta) v(toutb) v(eoca) v(eocb)
 + v(d9a) v(to9a) v(d8a) v(to8a) v(d7a) v(to7a) v(d6a) v(to6a) v(d5a) v(to5a) v(d4a) v(to4a) v(d3a) v(to3a) v(d2a) v(to2a) v(d1a) v(to1a) v(d0a) v(to0a)

@@ -44,4 +44,14 @@ The production test measures the regeneration time constant of each die from the
 
 You must measure the taps with the same IBIAS as the counts, because the taps scale as 1/IBIAS. Taps measured at another current give a wrong tau_reg in proportion.
 
-On the schematic at tt and 5 uA, the three short taps end a comparison 0.90, 0.82 and 0.75 ns after the comparator clock rises, against about 6.0 ns for the normal time-out. The time-out bench prints the EOC delay at each TM code. The counter that tallies the time-outs is not built yet.
+The table gives EOC after CLK falls with TFORCE set and IBIAS at 5 uA, from the time-out bench of the sign-off run named in the README (schematic). The normal time-out is about 6 ns at tt, and the taps are 0.11 to 0.19 ns apart.
+
+| Corner | TM = 00 | TM = 01 | TM = 10 | TM = 11 |
+| --- | --- | --- | --- | --- |
+| tt | 99.80 ns | 45.92 ns | 44.61 ns | 43.48 ns |
+| ss_hot | 100.55 ns | 49.52 ns | 48.14 ns | 46.74 ns |
+| ss_cold | 121.72 ns | 58.26 ns | 56.38 ns | 54.64 ns |
+| ff_hot | 93.98 ns | 42.66 ns | 41.52 ns | 40.63 ns |
+| ff_cold | 97.36 ns | 43.37 ns | 42.17 ns | 41.25 ns |
+
+The tap spacing is 4 to 6 regeneration time constants at the slow corners, about twice what the count window of step 1 allows for all three taps at one IBIAS. Whether the taps fall in that window at each process corner has not been checked yet, because it needs the error model. The counter that tallies the time-outs is not built yet either.
