@@ -24,5 +24,9 @@ unit:
 signoff:
 	signoff run $(CONFIG)
 
+# Datasheet plot from the last sign-off run, needs matplotlib
+plots:
+	cd scripts && python3 plot_conversion.py ../build/signoff/sar/spec/convert/tt/convert.txt 1.8 ../doc/conversion.png
+
 clean:
 	rm -rf build spec

@@ -66,9 +66,7 @@ CTO1 to1 0 20f
 CTO0 to0 0 20f
 CEOC eoc 0 20f
 
-* The 2 ns step ceiling leaves the step to the truncation-error control. Against a 0.1 ns ceiling
-* it gave the same codes and held residues within 1 uV at tt, in 40% less time.
-.tran 0.1n 1602n 0 2n
+.tran 0.1n 1602n
 .control
 save v(vdd) v(clk) v(srcp) v(srcn) v(eoc) v(xadc.topp) v(xadc.topn) i(vdd)
 + v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)

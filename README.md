@@ -34,6 +34,12 @@ The ports, the operation and the production test are in the [datasheet](doc/data
 
 RESULTS
 
+![One conversion at tt](doc/conversion.png)
+
+The plot shows the differential top-plate voltage through the first conversion of the convert bench at tt, an input of +0.79 V (schematic). `make plots` draws it from the last sign-off run with `scripts/plot_conversion.py`, which needs matplotlib.
+
+The error model, the SystemVerilog test logic with its flow, and the drawn and extracted core are not built yet. Their rows, and every other open item, stand in `signoff/pending` with their reasons.
+
 ## Running it
 
 You need ngspice, Python 3 with NumPy and pytest, the SKY130 PDK under `$PDK_ROOT`, and the `signoff` command. `signoff` is the project's sign-off tool and the project cannot be signed off without it. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of open items that CI prints.
