@@ -23,15 +23,43 @@ Every figure in this datasheet is from a schematic simulation with estimated wir
 
 While CLK is high the input is tracked, every bottom plate is held at VCM and the loop is held off. About 2 ns after CLK rises (1.7 to 3.7 ns over the corners) the register cells and time-out flags are cleared. D and TO are valid from EOC until that clear, so you can register them on the rising edge of CLK. CLK falling starts the conversion. EOC rises after the tenth comparison.
 
-The code is offset binary, and the transition from 511 to 512 lies at 0 V within the comparator offset. The full scale is 1.626 Vpp at tt, so +0.79 V converts to 1008 and -0.79 V to 14 (convert bench, schematic). At code centres a conversion ends about 54 ns after CLK falls.
+The code is offset binary, and the transition from 511 to 512 lies at 0 V within the comparator offset. The full scale is 1.626 Vpp at tt, so +0.79 V converts to 1008 and -0.79 V to 14 (convert bench, schematic). At code centres a conversion ends about 45 ns after CLK falls at tt.
 
 You must keep IBIAS within 5 uA ±10% in normal operation. Both the time-out and the settle delay scale as 1/IBIAS, and the conversion-time and settle budgets hold at 4.5 and 5.5 uA (rows ``bias_conversion_time`` and ``bias_settle_margin``). Without IBIAS no time-out fires, so a metastable comparison holds the loop until the next sampling phase clears it.
 
 ## Performance
 
-The figures below are from the sign-off run named in the README, on the schematic.
+The table is `spec/table.md` of the CI run of 2026-12-23 (23:18 to 00:11 UTC) on commit 8a1e155, a clean clone with an empty HOME. Every figure in it is from the schematic, with estimated wire loads, because no block is drawn or extracted yet. Rows without a figure belong to parts that are not built yet.
 
-RESULTS
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Code error at DC inputs after a gain and offset fit, typical corner | at most 1 | 0.65431 | LSB | tt | 0.65431 | 0.65431 | met on the schematic |
+| Code error at DC inputs after a gain and offset fit, every corner | at most 1 | 0.65431 | LSB | tt | 0.025816 | 0.65431 | met on the schematic |
+| Regeneration time constant, extracted comparator | at most 150 | 33.966 | ps | ss_hot | 30.162 | 33.966 | met on the schematic |
+| Comparator input-referred noise, .noise estimate | at most 400 | 295.62 | uV | ff_hot temp=125 | 283.43 | 295.62 | met on the schematic |
+| Comparator input-referred noise, .noise estimate (stretch) | at most 250 | 295.62 | uV | ff_hot temp=125 | 283.43 | 295.62 | missed on the schematic (stretch) |
+| Comparator offset sigma, untrimmed, fixed-seed mismatch | at most 6 | 2.2882 | mV | tt, sigma of 30 samples | 2.2882 | 2.2882 | met on the schematic |
+| Time left before the next sample after sampling and ten worst-case bit cycles | at least 20 | 30.624 | ns | ss_hot | 30.624 | 30.624 | met on the schematic |
+| P(code error above 4 LSB), model with block parameters of the same corner | at most 1e-09 |  | per conversion |  |  |  | not measured |
+| P(code error above 4 LSB), model (stretch) | at most 1e-12 |  | per conversion |  |  |  | not measured (stretch) |
+| Model decision time against the transistors, worst of five input differences | at most 10 |  | % |  |  |  | not measured |
+| Power from the 1.8 V supply and the timer bias at 5 MS/s | at most 300 | 213.04 | uW | tt | 213.04 | 213.04 | met on the schematic |
+| Self-checking logic bench failures | at most 0 |  |  |  |  |  | not measured |
+| Outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack, slow and fast Liberty corners | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack, slow and fast Liberty corners | at least 0 |  | ns |  |  |  | not measured |
+| Violations left after routing | at most 0 |  |  |  |  |  | not measured |
+| Settle delay less the slowest differential DAC step, every corner | at least 0 | 0.85548 | ns | ss_hot | 0.85548 | 2.3789 | met on the schematic |
+| Differential full scale of the converter | at least 1.6 | 1.6127 | V | ff_hot | 1.6127 | 1.6386 | met on the schematic |
+| Full-scale step error at the end of a 45 ns sampling phase into both arrays | at most 0.25 | 0 | LSB | tt | 0 | 0 | met on the schematic |
+| Whole converter with TFORCE at each TM code: every flag set, no bit written, EOC reached | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Loop after a balance-point comparison and after an easy one: bits, flags and pointer | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Change of the time-out after an easy comparison against an isolated one | at most 5 | 4.2403 | % | ff_cold | 3.7594 | 4.2403 | met on the schematic |
+| Core and register cell at +-0.05 LSB: exactly one of P and N sets | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Register cells, pointer and clear through whole conversions | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Conversion-time margin at both ends of the normal IBIAS range | at least 20 | 21.563 | ns | ss_hot ibias=4.5u | 21.563 | 38.057 | met on the schematic |
+| Settle delay less the slowest DAC step at both ends of the normal IBIAS range | at least 0 | 0.59759 | ns | ss_hot ibias=5.5u | 0.59759 | 2.1571 | met on the schematic |
+| Time that a VCM switch and a reference device of the 256-unit driver are both on | at most 0 | 0 | ps | tt | 0 | 0 | met on the schematic |
 
 ## Production test
 
@@ -44,7 +72,7 @@ The production test measures the regeneration time constant of each die from the
 
 You must measure the taps with the same IBIAS as the counts, because the taps scale as 1/IBIAS. Taps measured at another current give a wrong tau_reg in proportion.
 
-The table gives EOC after CLK falls with TFORCE set and IBIAS at 5 uA, from the time-out bench of the sign-off run named in the README (schematic). The normal time-out is about 6 ns at tt, and the taps are 0.11 to 0.19 ns apart.
+The table gives EOC after CLK falls with TFORCE set and IBIAS at 5 uA, from the time-out bench of the same CI run (schematic). The normal time-out is about 6 ns at tt, and the taps are 0.11 to 0.19 ns apart.
 
 | Corner | TM = 00 | TM = 01 | TM = 10 | TM = 11 |
 | --- | --- | --- | --- | --- |
