@@ -99,7 +99,7 @@ XMT3N TOUT EXPIREDB VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.
 XMT3P TOUT EXPIREDB VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
 
 * settle ramp, starved fall on CLKC falling
-* 6.5 fF plus the node's own 5 fF at 5 uA, for a 3.3 ns window from TOUT at tt
+* 6.5 fF plus the node's own 5 fF at 5 uA, for a 3.7 ns window from TOUT at tt
 XMSP RAMPS CLKCB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSS RAMPS CLKCB SLEG VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCS RAMPS VSS sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8

@@ -66,7 +66,7 @@ The table is `spec/table.md` of the CI run of 2026-12-23 (23:18 to 00:11 UTC) on
 
 ![One conversion at tt](doc/conversion.png)
 
-The plot shows the differential top-plate voltage through the first conversion of the convert bench at tt, an input of +0.79 V (schematic). `make plots` draws it from the last sign-off run with `scripts/plot_conversion.py`, which needs matplotlib.
+The plot shows the differential top-plate voltage through the first conversion of the convert bench at tt, an input of +0.79 V, from the same CI run of commit 8a1e155 (schematic). `make plots` draws it again from the last sign-off run with `scripts/plot_conversion.py`, which needs matplotlib.
 
 The error model, the SystemVerilog test logic with its flow, and the drawn and extracted core are not built yet. Their rows, and every other open item, stand in `signoff/pending` with their reasons.
 

@@ -2,7 +2,7 @@
 
 pinpoint-sar is a 10-bit, 5 MS/s fully differential successive-approximation ADC for SKY130 at 1.8 V. The input is sampled on the top plates of two binary-weighted MIM capacitor arrays, and VCM-based switching moves their bottom plates. The bit cycles are self-timed. Each comparison ends as soon as the double-tail comparator has decided, and a current-starved one-shot timer ends it after a fixed time-out when it has not. The time-out resets the comparator only. It never writes a bit, so a comparison that times out leaves its capacitor pair at VCM, sets that bit's time-out flag, and the remaining cycles go on.
 
-Every figure in this datasheet is from a schematic simulation with estimated wire loads. No block is drawn or extracted yet.
+Every figure in this datasheet is from a schematic simulation with estimated wire loads, in the CI run of commit 8a1e155 that the README names, unless a line says otherwise. No block is drawn or extracted yet.
 
 ## Ports
 
@@ -21,11 +21,11 @@ Every figure in this datasheet is from a schematic simulation with estimated wir
 
 ## Operation
 
-While CLK is high the input is tracked, every bottom plate is held at VCM and the loop is held off. About 2 ns after CLK rises (1.7 to 3.7 ns over the corners) the register cells and time-out flags are cleared. D and TO are valid from EOC until that clear, so you can register them on the rising edge of CLK. CLK falling starts the conversion. EOC rises after the tenth comparison.
+While CLK is high the input is tracked, every bottom plate is held at VCM and the loop is held off. About 2 ns after CLK rises (1.72 to 3.70 ns over the corners, register bench) the register cells and time-out flags are cleared. D and TO are valid from EOC until that clear, so you can register them on the rising edge of CLK. CLK falling starts the conversion. EOC rises after the tenth comparison.
 
-The code is offset binary, and the transition from 511 to 512 lies at 0 V within the comparator offset. The full scale is 1.626 Vpp at tt, so +0.79 V converts to 1008 and -0.79 V to 14 (convert bench, schematic). At code centres a conversion ends about 45 ns after CLK falls at tt.
+The code is offset binary, and the transition from 511 to 512 lies at 0 V within the comparator offset. The full scale is 1.626 Vpp at tt, so +0.79 V converts to 1008 and -0.79 V to 14 (convert bench, CI run of commit 8a1e155, schematic). At code centres a conversion ends about 45 ns after CLK falls at tt.
 
-You must keep IBIAS within 5 uA ±10% in normal operation. Both the time-out and the settle delay scale as 1/IBIAS, and the conversion-time and settle budgets hold at 4.5 and 5.5 uA (rows ``bias_conversion_time`` and ``bias_settle_margin``). Without IBIAS no time-out fires, so a metastable comparison holds the loop until the next sampling phase clears it.
+You must keep IBIAS within 5 uA ±10% in normal operation. Both the time-out and the settle delay scale as 1/IBIAS, and the conversion-time and settle budgets hold at 4.5 and 5.5 uA (rows bias_conversion_time and bias_settle_margin, schematic). Without IBIAS no time-out fires, so a metastable comparison holds the loop until the next sampling phase clears it.
 
 ## Performance
 

@@ -1,6 +1,6 @@
 # Capture latch set both outputs
 
-The first capture stage of the register cell blocked the other side only through series devices. With BP and BN both high within 0.1 ns of each other at ff_hot, both P and N set, which drives the two DAC sides in opposite directions from one bit.
+The first capture stage of the register cell blocked the other side only through series devices. With BP and BN both high within 0.1 ns of each other at ff_hot, both P and N set (a design-time plain ngspice run, schematic), which drives the two DAC sides in opposite directions from one bit.
 
 Each side was its own bistable latch, and both crossed their trip points before the blocking devices took effect.
 
