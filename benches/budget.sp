@@ -14,16 +14,8 @@ VTM1 tm1 0 0
 VTM0 tm0 0 0
 VTF tforce 0 {vdd}
 
-* references through 1 ohm with 1 nF decoupling
-VREFP refp_src 0 {vrefp}
-RREFP refp_src vrefp 1
-CREFP vrefp 0 1n
-VREFN refn_src 0 {vrefn}
-RREFN refn_src vrefn 1
-CREFN vrefn 0 1n
-VVCM vcm_src 0 {vcm}
-RVCM vcm_src vcm 1
-CVCM vcm 0 1n
+* references
+.include references.inc
 
 * loop rig, a 10 ns sampling phase then one forced conversion
 VCLK clk_src 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
@@ -92,7 +84,7 @@ CBUS_BN bn 0 30f
 CBUS_RDY rdy 0 40f
 CBUS_CYC cyc 0 40f
 
-* DAC rig, sampler tracking VCM for 3 ns, then nine steps 12 ns apart
+* DAC rig, sampler tracking VCM for 3 ns, then nine steps 8 ns apart
 VSCK sclk_src 0 pwl(0 {vdd} 3n {vdd} 3.1n 0)
 RSCK sclk_src sclk 50
 RSIP vcm_src sinp 100
@@ -100,6 +92,7 @@ RSIN vcm_src sinn 100
 XSAMPLER sinp sinn topp topn sclk vdd 0 sar_sampler
 XDACP topp botp8 botp7 botp6 botp5 botp4 botp3 botp2 botp1 botp0 vcm 0 sar_cdac
 XDACN topn botn8 botn7 botn6 botn5 botn4 botn3 botn2 botn1 botn0 vcm 0 sar_cdac
+XDECOUPLING vrefp vrefn vcm 0 sar_decoupling
 VCKC ckc 0 0
 XCMP topp topn ckc cmpp cmpn vdd 0 sar_comparator
 VSEL dsel 0 {vdd}
@@ -123,7 +116,7 @@ XDRVP9 dp9 dn9 dlo botp8 vrefp vrefn vcm vdd 0 sar_driver weight=256
 XDRVN9 dn9 dp9 dlo botn8 vrefp vrefn vcm vdd 0 sar_driver weight=256
 CDD9 dd9 0 20f
 * bit 8, weight 128, N decision
-VR8 dr8_src 0 pwl(0 0 17n 0 17.05n {vdd} 17.5n {vdd} 17.55n 0)
+VR8 dr8_src 0 pwl(0 0 13n 0 13.05n {vdd} 13.5n {vdd} 13.55n 0)
 XDR8AN dr8b dr8_src 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XDR8AP dr8b dr8_src vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XDR8BN drdy8 dr8b 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -133,7 +126,7 @@ XDRVP8 dp8 dn8 dlo botp7 vrefp vrefn vcm vdd 0 sar_driver weight=128
 XDRVN8 dn8 dp8 dlo botn7 vrefp vrefn vcm vdd 0 sar_driver weight=128
 CDD8 dd8 0 20f
 * bit 7, weight 64, P decision
-VR7 dr7_src 0 pwl(0 0 29n 0 29.05n {vdd} 29.5n {vdd} 29.55n 0)
+VR7 dr7_src 0 pwl(0 0 21n 0 21.05n {vdd} 21.5n {vdd} 21.55n 0)
 XDR7AN dr7b dr7_src 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XDR7AP dr7b dr7_src vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XDR7BN drdy7 dr7b 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -143,7 +136,7 @@ XDRVP7 dp7 dn7 dlo botp6 vrefp vrefn vcm vdd 0 sar_driver weight=64
 XDRVN7 dn7 dp7 dlo botn6 vrefp vrefn vcm vdd 0 sar_driver weight=64
 CDD7 dd7 0 20f
 * bit 6, weight 32, N decision
-VR6 dr6_src 0 pwl(0 0 41n 0 41.05n {vdd} 41.5n {vdd} 41.55n 0)
+VR6 dr6_src 0 pwl(0 0 29n 0 29.05n {vdd} 29.5n {vdd} 29.55n 0)
 XDR6AN dr6b dr6_src 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XDR6AP dr6b dr6_src vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XDR6BN drdy6 dr6b 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -153,7 +146,7 @@ XDRVP6 dp6 dn6 dlo botp5 vrefp vrefn vcm vdd 0 sar_driver weight=32
 XDRVN6 dn6 dp6 dlo botn5 vrefp vrefn vcm vdd 0 sar_driver weight=32
 CDD6 dd6 0 20f
 * bit 5, weight 16, P decision
-VR5 dr5_src 0 pwl(0 0 53n 0 53.05n {vdd} 53.5n {vdd} 53.55n 0)
+VR5 dr5_src 0 pwl(0 0 37n 0 37.05n {vdd} 37.5n {vdd} 37.55n 0)
 XDR5AN dr5b dr5_src 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XDR5AP dr5b dr5_src vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XDR5BN drdy5 dr5b 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -163,7 +156,7 @@ XDRVP5 dp5 dn5 dlo botp4 vrefp vrefn vcm vdd 0 sar_driver weight=16
 XDRVN5 dn5 dp5 dlo botn4 vrefp vrefn vcm vdd 0 sar_driver weight=16
 CDD5 dd5 0 20f
 * bit 4, weight 8, N decision
-VR4 dr4_src 0 pwl(0 0 65n 0 65.05n {vdd} 65.5n {vdd} 65.55n 0)
+VR4 dr4_src 0 pwl(0 0 45n 0 45.05n {vdd} 45.5n {vdd} 45.55n 0)
 XDR4AN dr4b dr4_src 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XDR4AP dr4b dr4_src vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XDR4BN drdy4 dr4b 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -173,7 +166,7 @@ XDRVP4 dp4 dn4 dlo botp3 vrefp vrefn vcm vdd 0 sar_driver weight=8
 XDRVN4 dn4 dp4 dlo botn3 vrefp vrefn vcm vdd 0 sar_driver weight=8
 CDD4 dd4 0 20f
 * bit 3, weight 4, P decision
-VR3 dr3_src 0 pwl(0 0 77n 0 77.05n {vdd} 77.5n {vdd} 77.55n 0)
+VR3 dr3_src 0 pwl(0 0 53n 0 53.05n {vdd} 53.5n {vdd} 53.55n 0)
 XDR3AN dr3b dr3_src 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XDR3AP dr3b dr3_src vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XDR3BN drdy3 dr3b 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -183,7 +176,7 @@ XDRVP3 dp3 dn3 dlo botp2 vrefp vrefn vcm vdd 0 sar_driver weight=4
 XDRVN3 dn3 dp3 dlo botn2 vrefp vrefn vcm vdd 0 sar_driver weight=4
 CDD3 dd3 0 20f
 * bit 2, weight 2, N decision
-VR2 dr2_src 0 pwl(0 0 89n 0 89.05n {vdd} 89.5n {vdd} 89.55n 0)
+VR2 dr2_src 0 pwl(0 0 61n 0 61.05n {vdd} 61.5n {vdd} 61.55n 0)
 XDR2AN dr2b dr2_src 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XDR2AP dr2b dr2_src vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XDR2BN drdy2 dr2b 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -193,7 +186,7 @@ XDRVP2 dp2 dn2 dlo botp1 vrefp vrefn vcm vdd 0 sar_driver weight=2
 XDRVN2 dn2 dp2 dlo botn1 vrefp vrefn vcm vdd 0 sar_driver weight=2
 CDD2 dd2 0 20f
 * bit 1, weight 1, P decision
-VR1 dr1_src 0 pwl(0 0 101n 0 101.05n {vdd} 101.5n {vdd} 101.55n 0)
+VR1 dr1_src 0 pwl(0 0 69n 0 69.05n {vdd} 69.5n {vdd} 69.55n 0)
 XDR1AN dr1b dr1_src 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XDR1AP dr1b dr1_src vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XDR1BN drdy1 dr1b 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -203,7 +196,8 @@ XDRVP1 dp1 dn1 dlo botp0 vrefp vrefn vcm vdd 0 sar_driver weight=1
 XDRVN1 dn1 dp1 dlo botn0 vrefp vrefn vcm vdd 0 sar_driver weight=1
 CDD1 dd1 0 20f
 
-.tran 50p 170n
+.options klu
+.tran 50p 125n
 .control
 save v(clk) v(eoc) v(xcore.clkc) v(tout) v(drdy9) v(drdy8) v(drdy7) v(drdy6) v(drdy5) v(drdy4) v(drdy3) v(drdy2) v(drdy1) v(topp) v(topn)
 run

@@ -10,16 +10,8 @@ Whole converter at eight DC inputs
 VDD vdd 0 {vdd}
 IBIAS vdd ibias 5u
 
-* references through 1 ohm with 1 nF decoupling
-VREFP refp_src 0 {vrefp}
-RREFP refp_src vrefp 1
-CREFP vrefp 0 1n
-VREFN refn_src 0 {vrefn}
-RREFN refn_src vrefn 1
-CREFN vrefn 0 1n
-VVCM vcm_src 0 {vcm}
-RVCM vcm_src vcm 1
-CVCM vcm 0 1n
+* references
+.include references.inc
 
 * inputs step at each sampling edge, 1 ns edges through 100 ohm
 VINP srcp 0 pwl(0 {vcm} 1n {vcm} 2n {vcm+vd1/2} 201n {vcm+vd1/2} 202n {vcm+vd2/2} 401n {vcm+vd2/2}
@@ -66,6 +58,7 @@ CTO1 to1 0 20f
 CTO0 to0 0 20f
 CEOC eoc 0 20f
 
+.options klu
 .tran 0.1n 1602n
 .control
 save v(vdd) v(clk) v(srcp) v(srcn) v(eoc) v(xadc.topp) v(xadc.topn) i(vdd)

@@ -4,118 +4,11 @@ SAR DAC step settling
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* References through 1 ohm with 1 nF decoupling
-vrefpsrc refpsrc 0 {vrefp}
-rrefp refpsrc vrefp 1
-crefp vrefp 0 1n
-vrefnsrc refnsrc 0 {vrefn}
-rrefn refnsrc vrefn 1
-crefn vrefn 0 1n
-vvcmsrc vcmsrc 0 {vcm}
-rvcm vcmsrc vcm 1
-cvcm vcm 0 1n
+* references
+.include references.inc
 
-* Sampling clock and SMP, buffered
-* The sampler holds VCM on the top plates until 20 ns, then they float as after sampling.
-vclk clksrc 0 pulse({vdd} 0 20n 100p 100p 1u 2u)
-xclk1n clkb clksrc vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xclk1p clkb clksrc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xclk2n clk clkb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xclk2p clk clkb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* Input at VCM through 100 ohm
-rinp vcmsrc vinp 100
-rinn vcmsrc vinn 100
-
-* Sampler, off after 20 ns
-xsampler vinp vinn topp topn clk vdd vss sar_sampler
-
-* Comparator in reset as the top-plate load
-vclkc clkcsrc 0 {vdd}
-xclkcn clkc clkcsrc vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xclkcp clkc clkcsrc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcomparator topp topn clkc outp outn vdd vss sar_comparator
-
-* Capacitor arrays
-xcdacp topp bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 vcm vss sar_cdac
-xcdacn topn bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vcm vss sar_cdac
-
-* Drivers, P side takes (P, N) and N side takes (N, P)
-xdp256 p256 n256 clk bp8 vrefp vrefn vcm vdd vss sar_driver weight=256
-xdn256 n256 p256 clk bn8 vrefp vrefn vcm vdd vss sar_driver weight=256
-xdp128 p128 n128 clk bp7 vrefp vrefn vcm vdd vss sar_driver weight=128
-xdn128 n128 p128 clk bn7 vrefp vrefn vcm vdd vss sar_driver weight=128
-xdp64 p64 n64 clk bp6 vrefp vrefn vcm vdd vss sar_driver weight=64
-xdn64 n64 p64 clk bn6 vrefp vrefn vcm vdd vss sar_driver weight=64
-xdp32 p32 n32 clk bp5 vrefp vrefn vcm vdd vss sar_driver weight=32
-xdn32 n32 p32 clk bn5 vrefp vrefn vcm vdd vss sar_driver weight=32
-xdp16 p16 n16 clk bp4 vrefp vrefn vcm vdd vss sar_driver weight=16
-xdn16 n16 p16 clk bn4 vrefp vrefn vcm vdd vss sar_driver weight=16
-xdp8 p8 n8 clk bp3 vrefp vrefn vcm vdd vss sar_driver weight=8
-xdn8 n8 p8 clk bn3 vrefp vrefn vcm vdd vss sar_driver weight=8
-xdp4 p4 n4 clk bp2 vrefp vrefn vcm vdd vss sar_driver weight=4
-xdn4 n4 p4 clk bn2 vrefp vrefn vcm vdd vss sar_driver weight=4
-xdp2 p2 n2 clk bp1 vrefp vrefn vcm vdd vss sar_driver weight=2
-xdn2 n2 p2 clk bn1 vrefp vrefn vcm vdd vss sar_driver weight=2
-xdp1 p1 n1 clk bp0 vrefp vrefn vcm vdd vss sar_driver weight=1
-xdn1 n1 p1 clk bn0 vrefp vrefn vcm vdd vss sar_driver weight=1
-
-* Decision pulses, one weight and one direction at a time every 18 ns
-* Each source is inverted by a register-output inverter, so P or N is high for 10 ns.
-vsp256 sp256 0 pulse({vdd} 0 30n 100p 100p 10n 1u)
-xip256n p256 sp256 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xip256p p256 sp256 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-vsn256 sn256 0 pulse({vdd} 0 48n 100p 100p 10n 1u)
-xin256n n256 sn256 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xin256p n256 sn256 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-vsp128 sp128 0 pulse({vdd} 0 66n 100p 100p 10n 1u)
-xip128n p128 sp128 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xip128p p128 sp128 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-vsn128 sn128 0 pulse({vdd} 0 84n 100p 100p 10n 1u)
-xin128n n128 sn128 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xin128p n128 sn128 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-vsp64 sp64 0 pulse({vdd} 0 102n 100p 100p 10n 1u)
-xip64n p64 sp64 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xip64p p64 sp64 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-vsn64 sn64 0 pulse({vdd} 0 120n 100p 100p 10n 1u)
-xin64n n64 sn64 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xin64p n64 sn64 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-vsp32 sp32 0 pulse({vdd} 0 138n 100p 100p 10n 1u)
-xip32n p32 sp32 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xip32p p32 sp32 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-vsn32 sn32 0 pulse({vdd} 0 156n 100p 100p 10n 1u)
-xin32n n32 sn32 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xin32p n32 sn32 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-vsp16 sp16 0 pulse({vdd} 0 174n 100p 100p 10n 1u)
-xip16n p16 sp16 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xip16p p16 sp16 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-vsn16 sn16 0 pulse({vdd} 0 192n 100p 100p 10n 1u)
-xin16n n16 sn16 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xin16p n16 sn16 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-vsp8 sp8 0 pulse({vdd} 0 210n 100p 100p 10n 1u)
-xip8n p8 sp8 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xip8p p8 sp8 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-vsn8 sn8 0 pulse({vdd} 0 228n 100p 100p 10n 1u)
-xin8n n8 sn8 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xin8p n8 sn8 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-vsp4 sp4 0 pulse({vdd} 0 246n 100p 100p 10n 1u)
-xip4n p4 sp4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xip4p p4 sp4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-vsn4 sn4 0 pulse({vdd} 0 264n 100p 100p 10n 1u)
-xin4n n4 sn4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xin4p n4 sn4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-vsp2 sp2 0 pulse({vdd} 0 282n 100p 100p 10n 1u)
-xip2n p2 sp2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xip2p p2 sp2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-vsn2 sn2 0 pulse({vdd} 0 300n 100p 100p 10n 1u)
-xin2n n2 sn2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xin2p n2 sn2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-vsp1 sp1 0 pulse({vdd} 0 318n 100p 100p 10n 1u)
-xip1n p1 sp1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xip1p p1 sp1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-vsn1 sn1 0 pulse({vdd} 0 336n 100p 100p 10n 1u)
-xin1n n1 sn1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xin1p n1 sn1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+* DAC rig, one weight and one direction every 18 ns from 30 ns
+.include dacrig.inc
 
 * Unit capacitor alone, for its value at this corner
 vunit unit 0 pwl(0 0 354n 35.4)
@@ -123,7 +16,8 @@ xunit unit 0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 
 .tran 10p 354n
 .save v(topp) v(topn) v(vdd) i(vunit)
-.save v(xdp256.vg) v(xdp256.vgb) v(xdp256.dng) v(xdp256.upgb) v(vcm) v(vrefn) v(vrefp)
+.save v(xdp256.vg) v(xdp256.vgb) v(xdp256.dng) v(xdp256.upgb) v(xdn256.vg) v(xdn256.vgb) v(xdn256.dng) v(xdn256.upgb)
+.save v(bp8) v(bn8) v(vcm) v(vrefn) v(vrefp) i(lrefp) i(lrefn) i(lvcm)
 .save v(p256) v(n256) v(p128) v(n128) v(p64) v(n64) v(p32) v(n32) v(p16) v(n16) v(p8) v(n8) v(p4) v(n4) v(p2) v(n2) v(p1) v(n1)
 
 .control
@@ -139,6 +33,9 @@ let twin = 10e-9
 let slowest = 0
 let failures = 0
 let index = 0
+let chargep = 0
+let chargen = 0
+let firstside = 1
 echo "Measuring each weight and direction"
 
 foreach weight 256 128 64 32 16 8 4 2 1
@@ -156,6 +53,8 @@ foreach weight 256 128 64 32 16 8 4 2 1
     meas tran tedge when v($side$weight)=$&half rise=1 from=$&edgefrom to=$&edgeto
 
 * Settled value and the last exit from its band
+    let settled = 10
+    let initial = -10
     meas tran settled avg vd from=$&finalfrom to=$&finalto
     meas tran initial find vd at=$&before
     let verr = abs(vd - settled)
@@ -173,6 +72,18 @@ foreach weight 256 128 64 32 16 8 4 2 1
         let worst = step
       end
     end
+
+* Charge through the VREFP and VREFN pins while the weight is switched
+    let drawn = 1
+    let returned = -1
+    meas tran drawn integ i(lrefp) from=$&edgefrom to=$&finalto
+    meas tran returned integ i(lrefn) from=$&edgefrom to=$&finalto
+    let drawnpc = drawn * 1e12
+    let returnedpc = -returned * 1e12
+    echo "weight $weight, $side high: VREFP gives $&drawnpc pC, VREFN takes $&returnedpc pC"
+    let chargep = chargep + firstside * drawnpc
+    let chargen = chargen + (1 - firstside) * drawnpc
+    let firstside = 1 - firstside
     let index = index + 1
   end
   echo "dac_step_ns_w$weight = $&worst"
@@ -181,25 +92,43 @@ foreach weight 256 128 64 32 16 8 4 2 1
   end
 end
 
-* Break-before-make of the 256 unit driver
-* Counts the time a VCM switch and a reference device both have a gate beyond their source level,
+* Break-before-make of both 256-unit drivers
+* Counts the time a VCM switch and a reference device both have a gate beyond their source,
 * by 0.2 V for the low-threshold VCM switch and 0.3 V for the reference devices.
-let vcmon = (v(xdp256.vg) gt (v(vcm) + 0.2)) + (v(xdp256.vgb) lt (v(vcm) - 0.2))
-let refon = (v(xdp256.dng) gt (v(vrefn) + 0.3)) + (v(xdp256.upgb) lt (v(vrefp) - 0.3))
-let overlap = (vcmon gt 0) * (refon gt 0)
-meas tran overlaptime integ overlap from=25e-9 to=353e-9
-let overlapps = overlaptime * 1e12
+* A device's source is its lower terminal for an NMOS and its higher one for a PMOS, so after a
+* reference phase the VCM switch's source is the bottom plate, not VCM.
+let overlapps = 1e6
+let overlapsum = 0
+foreach side p n
+  let bottom = v(b{$side}8)
+  let vcmlow = (bottom + v(vcm) - abs(bottom - v(vcm))) / 2
+  let vcmhigh = (bottom + v(vcm) + abs(bottom - v(vcm))) / 2
+  let refnlow = (bottom + v(vrefn) - abs(bottom - v(vrefn))) / 2
+  let refphigh = (bottom + v(vrefp) + abs(bottom - v(vrefp))) / 2
+  let vcmon = (v(xd{$side}256.vg) gt (vcmlow + 0.2)) + (v(xd{$side}256.vgb) lt (vcmhigh - 0.2))
+  let refon = (v(xd{$side}256.dng) gt (refnlow + 0.3)) + (v(xd{$side}256.upgb) lt (refphigh - 0.3))
+  let overlap = (vcmon gt 0) * (refon gt 0)
+  let overlaptime = 1
+  meas tran overlaptime integ overlap from=25e-9 to=353e-9
+  let driverps = overlaptime * 1e12
+  echo "256-unit driver of array $side: VCM switch and a reference device both on for $&driverps ps"
+  let overlapsum = overlapsum + driverps
+end
+let overlapps = overlapsum
 echo "bbm_overlap_ps = $&overlapps"
 
 * Full scale from the first 256 unit step, a quarter of it
 let before = t0 - 0.5e-9
 let finalfrom = t0 + twin - 1.2e-9
 let finalto = t0 + twin - 0.2e-9
+let initial = 0
+let settled = 0
 meas tran initial find vd at=$&before
 meas tran settled avg vd from=$&finalfrom to=$&finalto
 let fullscale = 4 * abs(settled - initial)
 
 * Unit and total capacitance
+let unitcurrent = 0
 meas tran unitcurrent avg i(vunit) from=1e-9 to=353e-9
 let unit = abs(unitcurrent) / (35.4 / 354e-9) * 1e15
 let total = 0.9 * 512 * 2 / fullscale
@@ -208,6 +137,13 @@ echo "ctot_units = $&total"
 let totalff = total * unit
 echo "ctot_ff = $&totalff"
 echo "full_scale_v = $&fullscale"
+
+* Charge per conversion, every weight switched in one direction
+let charge = chargep
+if chargen > chargep
+  let charge = chargen
+end
+echo "reference_charge_pc = $&charge"
 
 echo "dac_step_failures = $&failures"
 if failures = 0

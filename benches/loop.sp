@@ -152,191 +152,73 @@ XFA2P tforcea fa1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.24
 XFB1N tforceb sel8b 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XFB1P tforceb sel8b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-.tran 20p 140n
+.options klu
+.tran 20p 115n
 .control
 save v(vdd) v(xcorea.clkc) v(xcoreb.clkc) v(touta) v(toutb) v(eoca) v(eocb)
 + v(d9a) v(to9a) v(d8a) v(to8a) v(d7a) v(to7a) v(d6a) v(to6a) v(d5a) v(to5a) v(d4a) v(to4a) v(d3a) v(to3a) v(d2a) v(to2a) v(d1a) v(to1a) v(d0a) v(to0a)
 + v(d9b) v(to9b) v(d8b) v(to8b) v(d7b) v(to7b) v(d6b) v(to6b) v(d5b) v(to5b) v(d4b) v(to4b) v(d3b) v(to3b) v(d2b) v(to2b) v(d1b) v(to1b) v(d0b) v(to0b)
 run
 let half = v(vdd)[0]/2
+
+* Time-outs, preset to fail
+let isolated = -1
+let after_easy = -1
 meas tran isolated trig v(xcoreb.clkc) val=half rise=1 targ v(toutb) val=half rise=1
 meas tran after_easy trig v(xcorea.clkc) val=half rise=2 targ v(touta) val=half rise=1
 meas tran eoc_a when v(eoca)=half rise=1
 meas tran eoc_b when v(eocb)=half rise=1
 let isolated_ns = isolated*1e9
 let after_easy_ns = after_easy*1e9
-let timeout_shift_pct = 100*abs(after_easy-isolated)/isolated
+let timeout_shift_pct = 1000
+if isolated > 0 and after_easy > 0
+  let timeout_shift_pct = 100*abs(after_easy-isolated)/isolated
+end
 let last = length(v(eoca))-1
+
+* Bits and flags
+* Rig A decides bit 9 and times out every later bit, rig B the reverse.
 let errors = 0
-* expected A: D9 set, TO9 clear, every later bit flagged and zero
-* expected B: TO9 set and D9 zero, every later bit decided one and unflagged
-if (v(d9a)[last] > half) <> 1
-  echo "rig A bit 9: D is not 1"
+if isolated < 0 or after_easy < 0
+  echo "loop: a time-out was not measured"
   let errors = errors + 1
 end
-if (v(to9a)[last] > half) <> 0
-  echo "rig A bit 9: TO is not 0"
-  let errors = errors + 1
+foreach bit 9 8 7 6 5 4 3 2 1 0
+  set want_d = 0
+  set want_to = 1
+  if $bit = 9
+    set want_d = 1
+    set want_to = 0
+  end
+  set flip = 0
+  foreach rig a b
+    if $flip = 1
+      let flipped_d = 1 - $want_d
+      let flipped_to = 1 - $want_to
+      set want_d = "$&flipped_d"
+      set want_to = "$&flipped_to"
+    end
+    set flip = 1
+    set d_node = "d{$bit}{$rig}"
+    set to_node = "to{$bit}{$rig}"
+    if (v($d_node)[last] > half) <> $want_d
+      echo "rig $rig bit $bit: D is not $want_d"
+      let errors = errors + 1
+    end
+    if (v($to_node)[last] > half) <> $want_to
+      echo "rig $rig bit $bit: TO is not $want_to"
+      let errors = errors + 1
+    end
+  end
 end
-if (v(d8a)[last] > half) <> 0
-  echo "rig A bit 8: D is not 0"
-  let errors = errors + 1
-end
-if (v(to8a)[last] > half) <> 1
-  echo "rig A bit 8: TO is not 1"
-  let errors = errors + 1
-end
-if (v(d7a)[last] > half) <> 0
-  echo "rig A bit 7: D is not 0"
-  let errors = errors + 1
-end
-if (v(to7a)[last] > half) <> 1
-  echo "rig A bit 7: TO is not 1"
-  let errors = errors + 1
-end
-if (v(d6a)[last] > half) <> 0
-  echo "rig A bit 6: D is not 0"
-  let errors = errors + 1
-end
-if (v(to6a)[last] > half) <> 1
-  echo "rig A bit 6: TO is not 1"
-  let errors = errors + 1
-end
-if (v(d5a)[last] > half) <> 0
-  echo "rig A bit 5: D is not 0"
-  let errors = errors + 1
-end
-if (v(to5a)[last] > half) <> 1
-  echo "rig A bit 5: TO is not 1"
-  let errors = errors + 1
-end
-if (v(d4a)[last] > half) <> 0
-  echo "rig A bit 4: D is not 0"
-  let errors = errors + 1
-end
-if (v(to4a)[last] > half) <> 1
-  echo "rig A bit 4: TO is not 1"
-  let errors = errors + 1
-end
-if (v(d3a)[last] > half) <> 0
-  echo "rig A bit 3: D is not 0"
-  let errors = errors + 1
-end
-if (v(to3a)[last] > half) <> 1
-  echo "rig A bit 3: TO is not 1"
-  let errors = errors + 1
-end
-if (v(d2a)[last] > half) <> 0
-  echo "rig A bit 2: D is not 0"
-  let errors = errors + 1
-end
-if (v(to2a)[last] > half) <> 1
-  echo "rig A bit 2: TO is not 1"
-  let errors = errors + 1
-end
-if (v(d1a)[last] > half) <> 0
-  echo "rig A bit 1: D is not 0"
-  let errors = errors + 1
-end
-if (v(to1a)[last] > half) <> 1
-  echo "rig A bit 1: TO is not 1"
-  let errors = errors + 1
-end
-if (v(d0a)[last] > half) <> 0
-  echo "rig A bit 0: D is not 0"
-  let errors = errors + 1
-end
-if (v(to0a)[last] > half) <> 1
-  echo "rig A bit 0: TO is not 1"
-  let errors = errors + 1
-end
-if v(eoca)[last] < half
-  echo "rig A: no EOC"
-  let errors = errors + 1
-end
-if (v(d9b)[last] > half) <> 0
-  echo "rig B bit 9: D is not 0"
-  let errors = errors + 1
-end
-if (v(to9b)[last] > half) <> 1
-  echo "rig B bit 9: TO is not 1"
-  let errors = errors + 1
-end
-if (v(d8b)[last] > half) <> 1
-  echo "rig B bit 8: D is not 1"
-  let errors = errors + 1
-end
-if (v(to8b)[last] > half) <> 0
-  echo "rig B bit 8: TO is not 0"
-  let errors = errors + 1
-end
-if (v(d7b)[last] > half) <> 1
-  echo "rig B bit 7: D is not 1"
-  let errors = errors + 1
-end
-if (v(to7b)[last] > half) <> 0
-  echo "rig B bit 7: TO is not 0"
-  let errors = errors + 1
-end
-if (v(d6b)[last] > half) <> 1
-  echo "rig B bit 6: D is not 1"
-  let errors = errors + 1
-end
-if (v(to6b)[last] > half) <> 0
-  echo "rig B bit 6: TO is not 0"
-  let errors = errors + 1
-end
-if (v(d5b)[last] > half) <> 1
-  echo "rig B bit 5: D is not 1"
-  let errors = errors + 1
-end
-if (v(to5b)[last] > half) <> 0
-  echo "rig B bit 5: TO is not 0"
-  let errors = errors + 1
-end
-if (v(d4b)[last] > half) <> 1
-  echo "rig B bit 4: D is not 1"
-  let errors = errors + 1
-end
-if (v(to4b)[last] > half) <> 0
-  echo "rig B bit 4: TO is not 0"
-  let errors = errors + 1
-end
-if (v(d3b)[last] > half) <> 1
-  echo "rig B bit 3: D is not 1"
-  let errors = errors + 1
-end
-if (v(to3b)[last] > half) <> 0
-  echo "rig B bit 3: TO is not 0"
-  let errors = errors + 1
-end
-if (v(d2b)[last] > half) <> 1
-  echo "rig B bit 2: D is not 1"
-  let errors = errors + 1
-end
-if (v(to2b)[last] > half) <> 0
-  echo "rig B bit 2: TO is not 0"
-  let errors = errors + 1
-end
-if (v(d1b)[last] > half) <> 1
-  echo "rig B bit 1: D is not 1"
-  let errors = errors + 1
-end
-if (v(to1b)[last] > half) <> 0
-  echo "rig B bit 1: TO is not 0"
-  let errors = errors + 1
-end
-if (v(d0b)[last] > half) <> 1
-  echo "rig B bit 0: D is not 1"
-  let errors = errors + 1
-end
-if (v(to0b)[last] > half) <> 0
-  echo "rig B bit 0: TO is not 0"
-  let errors = errors + 1
-end
-if v(eocb)[last] < half
-  echo "rig B: no EOC"
-  let errors = errors + 1
+
+* End of conversion
+foreach rig a b
+  set eoc_node = "eoc{$rig}"
+  if v($eoc_node)[last] < half
+    echo "rig $rig: no EOC"
+    let errors = errors + 1
+  end
 end
 echo "timeout_isolated_ns = $&isolated_ns"
 echo "timeout_after_easy_ns = $&after_easy_ns"

@@ -1,6 +1,6 @@
 Comparator regeneration time constant
 
-.param dv=1u
+.param dv=0
 
 * Supplies
 VDD VDD 0 {vdd}
@@ -35,50 +35,145 @@ CRDY RDY VSS 70f
 .tran 1p 8n
 
 .control
-run
-
-* Decision time at five inputs
-* 1 and 10 uV lie on the exponential line at the slow corners, and the result holds with
-* reltol 1e-5 and a 0.5 ps step, so they are well above the solver's floor.
+* Figures start failed, and values that outlive a run are kept as variables
+set tau_ps = -1
+set line_error_pct = 1000
 set failed = 0
-set count = 0
-foreach level 1u 10u 100u 1m 10m
-  if $count > 0
-    alterparam dv = $level
-    reset
-    run
-  end
-  let half = v(vdd)[0]/2
-  let tclk = -1
-  let trdy = -1
-  meas tran tclk when v(clkc)=$&half rise=1
-  meas tran trdy when v(rdy)=$&half rise=1
-  if tclk < 0 or trdy < 0
-    echo "regen: no decision at $level V"
-    set failed = 1
+
+* Balance point, bisected from +-5 mV to 0.1 uV
+* A positive difference must set BP, a negative one BN, and each run says which.
+set low = -5e-3
+set high = 5e-3
+set step = 0
+while $step < 18
+  if $step = 0
+    set trial = $high
   else
-    let delay = trdy - tclk
-    let shown = delay * 1e9
-    echo "decision at $level V: $&shown ns"
-    set delay_$count = "$&delay"
+    if $step = 1
+      set trial = $low
+    else
+      let middle = ($low + $high) / 2
+      set trial = "$&middle"
+    end
   end
-  let next = $count + 1
-  set count = "$&next"
+  alterparam dv = $trial
+  reset
+  run
+  let half = v(vdd)[0]/2
+  let bp_end = -1
+  let bn_end = -1
+  meas tran bp_end find v(bp) at=7n
+  meas tran bn_end find v(bn) at=7n
+  set decision = 0
+  if bp_end > half and bn_end < half
+    set decision = 1
+  end
+  if bn_end > half and bp_end < half
+    set decision = -1
+  end
+  if $decision = 0
+    echo "regen: no clean decision at $trial V"
+    set failed = 1
+    break
+  end
+  if $step = 0 and $decision < 0
+    echo "regen: +5 mV set BN, the wrong polarity"
+    set failed = 1
+    break
+  end
+  if $step = 1 and $decision > 0
+    echo "regen: -5 mV set BP, the wrong polarity"
+    set failed = 1
+    break
+  end
+  if $step > 1
+    if $decision > 0
+      set high = $trial
+    else
+      set low = $trial
+    end
+  end
+  let next = $step + 1
+  set step = "$&next"
+end
+let balance = ($low + $high) / 2
+set balance = "$&balance"
+let balance_uv = $balance * 1e6
+echo "balance point: $&balance_uv uV"
+
+* Decision time on each side of the balance point
+* Each decision must take the side of its input, and 1 and 10 uV lie above the solver's floor.
+set count = 0
+foreach side 1 -1
+  foreach level 1e-6 1e-5 1e-4
+    if $failed = 0
+      let trial = $balance + $side * $level
+      set trial = "$&trial"
+      alterparam dv = $trial
+      reset
+      run
+      let half = v(vdd)[0]/2
+      let tclk = -1
+      let trdy = -1
+      let bp_end = -1
+      let bn_end = -1
+      meas tran tclk when v(clkc)=$&half rise=1
+      meas tran trdy when v(rdy)=$&half rise=1
+      meas tran bp_end find v(bp) at=7n
+      meas tran bn_end find v(bn) at=7n
+      if tclk < 0 or trdy < tclk
+        echo "regen: no decision at $level V from balance, side $side"
+        set failed = 1
+      end
+      if $side > 0 and bp_end < half
+        echo "regen: BP did not set at $level V above balance"
+        set failed = 1
+      end
+      if $side < 0 and bn_end < half
+        echo "regen: BN did not set at $level V below balance"
+        set failed = 1
+      end
+      let delay = trdy - tclk
+      let shown = delay * 1e9
+      echo "decision at $level V, side $side: $&shown ns"
+      set delay_$count = "$&delay"
+      let next = $count + 1
+      set count = "$&next"
+    end
+  end
 end
 
-* Time constant from the two smallest inputs, checked on the third
+* Time constant from 1 and 10 uV, checked at 100 uV, worse side
 if $failed = 0
-  let t1 = $delay_0
-  let t2 = $delay_1
-  let t3 = $delay_2
-  let tau = (t1 - t2) / ln(10)
-  let tau_ps = tau * 1e12
-  let line_error_pct = 100 * abs(t3 - (t2 - tau * ln(10))) / (tau * ln(10))
-  echo "tau_ps = $&tau_ps"
-  echo "line_error_pct = $&line_error_pct"
-else
-  echo "regen: failed, no tau"
+  let tau_p = ($delay_0 - $delay_1) / ln(10)
+  let tau_n = ($delay_3 - $delay_4) / ln(10)
+  let error_p = 100 * abs($delay_2 - ($delay_1 - tau_p * ln(10))) / (tau_p * ln(10))
+  let error_n = 100 * abs($delay_5 - ($delay_4 - tau_n * ln(10))) / (tau_n * ln(10))
+  let tau_p_ps = tau_p * 1e12
+  let tau_n_ps = tau_n * 1e12
+  echo "tau from the positive side: $&tau_p_ps ps, line error $&error_p %"
+  echo "tau from the negative side: $&tau_n_ps ps, line error $&error_n %"
+  let worst_error = error_p
+  if error_n > error_p
+    let worst_error = error_n
+  end
+  set line_error_pct = "$&worst_error"
+  if tau_p > 0 and tau_n > 0 and worst_error <= 10
+    let worst_tau = tau_p_ps
+    if tau_n_ps > tau_p_ps
+      let worst_tau = tau_n_ps
+    end
+    set tau_ps = "$&worst_tau"
+  end
 end
+
+* Only a straight line gives a time constant
+if $tau_ps > 0
+  echo "tau_ps = $tau_ps"
+else
+  echo "regen: decision time is not a straight line in ln(input), so no tau"
+end
+echo "line_error_pct = $line_error_pct"
 quit
 .endc
 .end

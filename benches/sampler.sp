@@ -4,16 +4,8 @@ SAR sampler settling and hold droop
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* References through 1 ohm with 1 nF decoupling
-vrefpsrc refpsrc 0 {vrefp}
-rrefp refpsrc vrefp 1
-crefp vrefp 0 1n
-vrefnsrc refnsrc 0 {vrefn}
-rrefn refnsrc vrefn 1
-crefn vrefn 0 1n
-vvcmsrc vcmsrc 0 {vcm}
-rvcm vcmsrc vcm 1
-cvcm vcm 0 1n
+* references
+.include references.inc
 
 * Sampling clock, 50 ns high every 200 ns, buffered
 vclk clksrc 0 pulse({vdd} 0 50n 100p 100p 150n 200n)
@@ -22,10 +14,21 @@ xclk1p clkb clksrc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 xclk2n clk clkb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xclk2p clk clkb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Full-scale input through 100 ohm with 1 ns edges
-* Each sample starts from the opposite extreme, and the input returns to VCM while the top plates hold.
-vinpsrc inpsrc 0 pwl(0 0.5 51n 0.5 52n 0.9 200n 0.9 201n 1.3 251n 1.3 252n 0.9 400n 0.9 401n 0.5 451n 0.5 452n 0.9)
-vinnsrc innsrc 0 pwl(0 1.3 51n 1.3 52n 0.9 200n 0.9 201n 0.5 251n 0.5 252n 0.9 400n 0.9 401n 1.3 451n 1.3 452n 0.9)
+* Input steps through 100 ohm with 1 ns edges
+* Differential inputs in V, one sample every 200 ns:
+* -0.8, +0.8, 0, -0.8, 0, +0.8, +0.4, -0.8, +0.4, +0.8, -0.4, -0.8, -0.4, +0.8.
+* Each extreme steps to the other extreme, to 0 V and to +-0.4 V, since the gates are weakest at mid-scale.
+* The input returns to VCM while the top plates hold.
+vinpsrc inpsrc 0 pwl(0 0.5 51n 0.5 52n 0.9 200n 0.9 201n 1.3 251n 1.3 252n 0.9 400n 0.9 401n 0.9 451n 0.9 452n 0.9
++ 600n 0.9 601n 0.5 651n 0.5 652n 0.9 800n 0.9 801n 0.9 851n 0.9 852n 0.9 1000n 0.9 1001n 1.3 1051n 1.3 1052n 0.9
++ 1200n 0.9 1201n 1.1 1251n 1.1 1252n 0.9 1400n 0.9 1401n 0.5 1451n 0.5 1452n 0.9 1600n 0.9 1601n 1.1 1651n 1.1 1652n 0.9
++ 1800n 0.9 1801n 1.3 1851n 1.3 1852n 0.9 2000n 0.9 2001n 0.7 2051n 0.7 2052n 0.9 2200n 0.9 2201n 0.5 2251n 0.5 2252n 0.9
++ 2400n 0.9 2401n 0.7 2451n 0.7 2452n 0.9 2600n 0.9 2601n 1.3 2651n 1.3 2652n 0.9)
+vinnsrc innsrc 0 pwl(0 1.3 51n 1.3 52n 0.9 200n 0.9 201n 0.5 251n 0.5 252n 0.9 400n 0.9 401n 0.9 451n 0.9 452n 0.9
++ 600n 0.9 601n 1.3 651n 1.3 652n 0.9 800n 0.9 801n 0.9 851n 0.9 852n 0.9 1000n 0.9 1001n 0.5 1051n 0.5 1052n 0.9
++ 1200n 0.9 1201n 0.7 1251n 0.7 1252n 0.9 1400n 0.9 1401n 1.3 1451n 1.3 1452n 0.9 1600n 0.9 1601n 0.7 1651n 0.7 1652n 0.9
++ 1800n 0.9 1801n 0.5 1851n 0.5 1852n 0.9 2000n 0.9 2001n 1.1 2051n 1.1 2052n 0.9 2200n 0.9 2201n 1.3 2251n 1.3 2252n 0.9
++ 2400n 0.9 2401n 1.1 2451n 1.1 2452n 0.9 2600n 0.9 2601n 0.5 2651n 0.5 2652n 0.9)
 rinp inpsrc vinp 100
 rinn innsrc vinn 100
 
@@ -62,8 +65,9 @@ xdn2 vss vss clk bn1 vrefp vrefn vcm vdd vss sar_driver weight=2
 xdp1 vss vss clk bp0 vrefp vrefn vcm vdd vss sar_driver weight=1
 xdn1 vss vss clk bn0 vrefp vrefn vcm vdd vss sar_driver weight=1
 
-.tran 10p 600n
-.save v(topp) v(topn) v(inpsrc) v(innsrc)
+.options klu
+.tran 50p 2800n
+.save v(topp) v(topn) v(inpsrc) v(innsrc) v(xsampler.clkb) v(xsampler.clkd) v(vdd)
 
 .control
 run
@@ -78,14 +82,20 @@ let settlefailures = 0
 echo "Measuring settling at the end of each 45 ns sampling phase"
 
 * Settling error against the source, 45 ns after CLK rises
-foreach edge 200 400
+* Every measured value starts at a failing preset, since a failed meas keeps it.
+foreach edge 200 400 600 800 1000 1200 1400 1600 1800 2000 2200 2400 2600
   let tsettle = $edge * 1e-9 + 45.1e-9
   let tlast = $edge * 1e-9 + 49.9e-9
   let thold = $edge * 1e-9 + 52.5e-9
+  let tprevious = $edge * 1e-9 - 150e-9
+  let held = 10
+  let source = -10
+  let previous = 0
   meas tran held find vd at=$&tsettle
   meas tran source find vs at=$&tsettle
+  meas tran previous find vd at=$&tprevious
   let error = (held - source) / lsb
-  echo "sample at $edge ns: source $&source V, settling error $&error LSB"
+  echo "sample at $edge ns: step from $&previous V to $&source V, settling error $&error LSB"
   if abs(error) > settlemax
     let settlemax = abs(error)
   end
@@ -107,6 +117,8 @@ foreach edge 200 400
   end
 
 * Step left by the opening gates
+  let before = 10
+  let after = -10
   meas tran before find vs at=$&tlast
   meas tran after find vd at=$&thold
   let pedestal = (after - before) / lsb
@@ -117,11 +129,13 @@ foreach edge 200 400
 end
 
 * Hold droop of each top plate over the hold
-echo "Measuring hold droop at both input extremes"
-foreach edge 0 200 400
+echo "Measuring hold droop after every sample"
+foreach edge 0 200 400 600 800 1000 1200 1400 1600 1800 2000 2200 2400 2600
   let tstart = $edge * 1e-9 + 52.5e-9
   let tend = $edge * 1e-9 + 199.9e-9
   foreach plate topp topn
+    let vstart = 10
+    let vend = -10
     meas tran vstart find v($plate) at=$&tstart
     meas tran vend find v($plate) at=$&tend
     let droop = (vend - vstart) * 1e3
@@ -132,6 +146,28 @@ foreach edge 0 200 400
   end
 end
 
+* Gate edges, 10 to 90%, where the sampling phase ends and where the next begins
+echo "Measuring the edges of the sampler's gates"
+let low = v(vdd)[0] * 0.1
+let high = v(vdd)[0] * 0.9
+let edgemax = 0
+foreach gate clkb clkd
+  foreach edge 50 200
+    let tfrom = $edge * 1e-9 - 1e-9
+    let tto = $edge * 1e-9 + 5e-9
+    let tlow = -1
+    let thigh = 1
+    meas tran tlow when v(xsampler.$gate)=$&low cross=1 from=$&tfrom to=$&tto
+    meas tran thigh when v(xsampler.$gate)=$&high cross=1 from=$&tfrom to=$&tto
+    let edgetime = abs(thigh - tlow) * 1e9
+    echo "$gate at $edge ns: 10 to 90% in $&edgetime ns"
+    if edgetime > edgemax
+      let edgemax = edgetime
+    end
+  end
+end
+
+echo "gate_edge_ns = $&edgemax"
 echo "settle_error_lsb = $&settlemax"
 echo "pedestal_lsb = $&pedestalmax"
 if settlefailures = 0

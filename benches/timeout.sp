@@ -8,16 +8,8 @@ Forced time-outs at every tap
 VDD vdd 0 {vdd}
 IBIAS vdd ibias 5u
 
-* references through 1 ohm with 1 nF decoupling
-VREFP refp_src 0 {vrefp}
-RREFP refp_src vrefp 1
-CREFP vrefp 0 1n
-VREFN refn_src 0 {vrefn}
-RREFN refn_src vrefn 1
-CREFN vrefn 0 1n
-VVCM vcm_src 0 {vcm}
-RVCM vcm_src vcm 1
-CVCM vcm 0 1n
+* references
+.include references.inc
 
 * a decided input, 0.3 V, through 100 ohm
 VINP srcp 0 {vcm+0.15}
@@ -25,13 +17,16 @@ VINN srcn 0 {vcm-0.15}
 RINP srcp vinp 100
 RINN srcn vinn 100
 
-* 5 MHz clock, 50 ns sampling phase, through 50 ohm
-VCLK clk_src 0 pulse(0 {vdd} 1n 100p 100p 50n 200n)
+* 45 ns sampling phases, the shortest that the port table allows, through 50 ohm
+* Each conversion phase is cut to what ten forced cycles need at ss, -40 C and 1.98 V with some
+* room, 125 ns for the normal time-out and 80 ns for each tap.
+VCLK clk_src 0 pwl(0 0 1n 0 1.1n {vdd} 46n {vdd} 46.1n 0 171n 0 171.1n {vdd} 216n {vdd} 216.1n 0
++ 296n 0 296.1n {vdd} 341n {vdd} 341.1n 0 421n 0 421.1n {vdd} 466n {vdd} 466.1n 0 546n 0 546.1n {vdd})
 RCLK clk_src clk 50
 
 * tap code per conversion, TFORCE held high
-VTM1 tm1 0 pwl(0 0 400n 0 400.1n {vdd})
-VTM0 tm0 0 pwl(0 0 200n 0 200.1n {vdd} 400n {vdd} 400.1n 0 600n 0 600.1n {vdd})
+VTM1 tm1 0 pwl(0 0 297n 0 297.1n {vdd})
+VTM0 tm0 0 pwl(0 0 172n 0 172.1n {vdd} 297n {vdd} 297.1n 0 422n 0 422.1n {vdd})
 VTF tforce 0 {vdd}
 
 XADC vinp vinn vrefp vrefn vcm clk ibias tm1 tm0 tforce
@@ -60,7 +55,8 @@ CTO1 to1 0 20f
 CTO0 to0 0 20f
 CEOC eoc 0 20f
 
-.tran 0.1n 802n
+.options klu
+.tran 0.1n 548n
 .control
 save v(clk) v(eoc) v(vcm) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(to9) v(to8) v(to7) v(to6) v(to5) v(to4) v(to3) v(to2) v(to1) v(to0) v(xadc.botp8) v(xadc.botp7) v(xadc.botp6) v(xadc.botp5) v(xadc.botp4) v(xadc.botp3) v(xadc.botp2) v(xadc.botp1) v(xadc.botp0) v(xadc.botn8) v(xadc.botn7) v(xadc.botn6) v(xadc.botn5) v(xadc.botn4) v(xadc.botn3) v(xadc.botn2) v(xadc.botn1) v(xadc.botn0)
 run

@@ -7,6 +7,9 @@
 XCONTROL CLK EOC SMP CLR EN VDD VSS sar_control
 XSAMPLER VINP VINN TOPP TOPN CLK VDD VSS sar_sampler
 
+* reference decoupling
+XDECOUPLING VREFP VREFN VCM VSS sar_decoupling
+
 * capacitor arrays
 XDACP TOPP BOTP8 BOTP7 BOTP6 BOTP5 BOTP4 BOTP3 BOTP2 BOTP1 BOTP0 VCM VSS sar_cdac
 XDACN TOPN BOTN8 BOTN7 BOTN6 BOTN5 BOTN4 BOTN3 BOTN2 BOTN1 BOTN0 VCM VSS sar_cdac

@@ -4,17 +4,20 @@
 
 * Clock inverter for the latch tail
 * drives the 25 fF gate of the latch tail
-XMCKP CLKB CLKC VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMCKN CLKB CLKC VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* drawn as two halves, one at each end of the cell, so the clock wiring is mirrored too
+XMCKP CLKB CLKC VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.87 as=0.87 pd=7.16 ps=7.16
+XMCKN CLKB CLKC VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=2 ad=0.435 as=0.435 pd=4.16 ps=4.16
 
 * First stage tail
 * a switch, so the input pair sets 0.3 to 0.45 ns of integration
-XMT1 TAIL1 CLKC VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* drawn as two halves, one beside each end of the input pair
+XMT1 TAIL1 CLKC VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.87 as=0.87 pd=7.16 ps=7.16
 
 * Input pair
 * 4 um2 per device for 3 mV offset sigma, short and wide for gain
-XMINP FP INP TAIL1 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.25 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-XMINN FN INN TAIL1 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.25 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+* drawn ABBA in two-finger units of 4 um, with dummies at both ends
+XMINP FP INP TAIL1 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.25 nf=4 ad=2.32 as=4.64 pd=17.16 ps=34.32
+XMINN FN INN TAIL1 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.25 nf=4 ad=2.32 as=4.64 pd=17.16 ps=34.32
 
 * Integrating node reset
 * recharges 50 fF within about 0.2 ns at ss
@@ -28,7 +31,7 @@ XCFN FN VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * Latch tail
 * wide so the latch keeps its headroom at 1.62 V
-XMT2 TAIL2 CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMT2 TAIL2 CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=4.64 pd=17.16 ps=34.32
 
 * Output reset and input devices
 * strong against the latch PMOS, which would otherwise set the offset
@@ -36,11 +39,12 @@ XMDP OUTP FP VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=2 ad=1.16 as=2.32 pd=8
 XMDN OUTN FN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * Cross-coupled latch
-* Low-threshold devices keep the latch in strong inversion at ss, -40 C and 1.62 V, for 30 ps regeneration.
+* Low-threshold devices keep the latch in strong inversion at ss, -40 C and 1.62 V. Regeneration takes
+* 31 to 35 ps on the schematic and 49 to 52 ps drawn, against the limit of 150 ps.
 XMLNP OUTP OUTN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMLNN OUTN OUTP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMLPP OUTP OUTN TAIL2 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMLPN OUTN OUTP TAIL2 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMLPP OUTP OUTN TAIL2 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMLPN OUTN OUTP TAIL2 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * Direct output reset
 * Clears the outputs as soon as the latch tail turns off, without waiting for the integrating nodes.

@@ -5,7 +5,7 @@
 * bias mirror from IBIAS
 * long devices keep the legs equal while the ramps pull their drains down to 0.5 V
 XMBIAS IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* the time-out leg carries twice IBIAS, the settle leg once
+* the time-out and settle legs carry twice IBIAS
 XMLT1 LEGT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMLT2 LEGT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * the tap leg carries four times IBIAS, because its node is mostly parasitic
@@ -13,7 +13,8 @@ XMLQ1 LEGQ IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58
 XMLQ2 LEGQ IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMLQ3 LEGQ IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMLQ4 LEGQ IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMLS SLEG IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLS1 SLEG IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLS2 SLEG IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * leg steering, so every mirror leg stays in saturation
 * A leg switched off drops into triode and pulls charge from the shared gate, which
@@ -23,16 +24,19 @@ XMQD VDD QOFF LEGQ VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 p
 XMSD VDD CLKC SLEG VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * clock phases
-XMCI1N CLKCB CLKC VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMCI1P CLKCB CLKC VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+* CLKCB runs the length of the timer, about 19 fF of wiring
+XMCI1N CLKCB CLKC VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMCI1P CLKCB CLKC VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
 
 * normal time-out ramp, starved fall on CLKC rising
-* the 3 um precharge device returns 71 fF to VDD within 0.2 ns at ss, 1.62 V
-XMTP RAMPT CLKC VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* wide switch keeps the leg in saturation down to the 0.6 V trip at ss, -40 C
+* the 4 um precharge device returns the ramp to 0.9 VDD within 0.2 ns of CLKC falling
+XMTP RAMPT CLKC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* wide switch keeps the leg drain above 0.5 V, in saturation, at ss, -40 C
 XMTS RAMPT CLKC LEGT VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 54 fF and 17 fF of its own give 6 ns at ss, 125 C
-XCT RAMPT VSS sky130_fd_pr__cap_mim_m3_1 w=5.05 l=5.05
+* 14 fF here and about 11 fF of wiring set the time-out, about 3.45 ns at ss, 125 C and 5.5 uA
+* on the extracted timer. The decision time at 10 mV is 1.21 ns there on the schematic (regen
+* bench), or 1.6 ns if the extracted comparator is slower by 45/34. T_g = 3.45 - 1.6 = 1.85 ns = 41 x 45 ps.
+XCT RAMPT VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 
 * tap leg runs only in test mode
 * With TM = 00 both its switches stay off, so it draws nothing and never kicks the shared gate.
@@ -73,8 +77,10 @@ XMDBN TMZB TMZ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 p
 XMDBP TMZB TMZ VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * ramp detectors
+* At ss, -40 C and 1.62 V a standard PMOS has almost no overdrive near mid-rail, so the
+* detector lagged the ramp down to 0.6 V. The low-threshold PMOS trips at 0.83 to 0.89 V from -40 to 125 C.
 XMT1N TEND RAMPT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMT1P TEND RAMPT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMT1P TEND RAMPT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMQ1N QEND RAMPQ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMQ1P QEND RAMPQ VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
@@ -99,10 +105,11 @@ XMT3N TOUT EXPIREDB VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.
 XMT3P TOUT EXPIREDB VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
 
 * settle ramp, starved fall on CLKC falling
-* 6.5 fF plus the node's own 5 fF at 5 uA, for a 3.7 ns window from TOUT at tt
+* 6 fF here, 5 fF of devices and about 10 fF of wiring at 10 uA give a 3.9 ns window from TOUT
+* at ss, 125 C on the extracted timer
 XMSP RAMPS CLKCB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSS RAMPS CLKCB SLEG VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCS RAMPS VSS sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XCS RAMPS VSS sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
 
 * settle detect
 XMS1N SDONE RAMPS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -115,9 +122,4 @@ XMS3N SETTLED SWAIT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.
 XMS4N SETTLED EXPIRED VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMS3P SETTLEDM SWAIT VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XMS4P SETTLED EXPIRED SETTLEDM VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-
-* estimated wire loads
-C_WIRE_RAMPT RAMPT VSS 2f
-C_WIRE_RAMPQ RAMPQ VSS 1f
-C_WIRE_RAMPS RAMPS VSS 2f
 .ends sar_timer

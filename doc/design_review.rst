@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the converter was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan and reported faults that each came with a failing case. A second reading of the plan and the specification added cases R1 to R5. The table keeps every case, how the design answers it, and the bench or row that covers it now. A case marked *open* has no covering run yet, and the reason is given. Every covering run named here is a schematic simulation, because no block is drawn yet.
+The plan of the converter was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan and reported faults that each came with a failing case. A second reading of the plan and the specification added cases R1 to R5, and a review of the first whole converter added R6 to R15. The table keeps every case, how the design answers it, and the bench or row that covers it now. A case marked *open* has no covering run yet, and the reason is given. The comparator, the ready detector and the loop gate are drawn, and every run that includes them simulates their extracted netlists. The other blocks are schematics with estimated wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan of the converter was reviewed before design work by reviewers who had n
      - serious
      - Cells capturing raw comparator outputs set both P and N in a close decision, and a weak level frozen by the time-out is read differently by D, the keeper and the driver.
      - RDY enables the capture. High-trip buffers (a half Schmitt trigger tripping near 0.84 VDD) feed an exclusive capture stage whose cross-coupled pair makes both-set unstable, and its buffered output alone drives the driver and D.
-     - Capture bench, core and register cell at ±0.05 LSB (row ``capture_exclusive``), and the register bench (row ``register_sequence``). *Open:* the sweep of RDY against TOUT skew is not a bench yet, and is listed.
+     - Capture bench, core and register cell at ±0.05 LSB (row ``capture_exclusive``), and the register bench (row ``register_sequence``). The planted layout fault ``integrating_track`` leaves the drawn comparator 0.46 mV off balance and fails that row. In place of a sweep of RDY against TOUT in fixed steps, the race bench (row ``race``) bisects the input across the capture edge and checks D against the driver in every run.
    * - DR3
      - serious
      - A starved delay line started by CLKC cuts the next comparison short, and a time-out flags the next bit too.
@@ -87,3 +87,53 @@ The plan of the converter was reviewed before design work by reviewers who had n
      - The conversion-time row passes at 50 ns sampling while the port table allows 70 ns.
      - ``margin_ns`` is computed with the longest CLK high time of the port table, 70 ns.
      - Row ``conversion_time`` (budget bench).
+   * - R6
+     - serious
+     - The DAC weights named the kit's mismatch multiplier in a way one of its two model sets drops, so a weight of 256 units could spread like one unit, and no bench measured the weights.
+     - Every MIM instance gives the multiplier under both names. A linearity bench measures the nine weights of both arrays with the comparator and sampler as top-plate load, and a model of the code transitions gives DNL and INL. The 1.5 um unit is kept.
+     - Rows ``missing_codes`` and ``integral_linearity`` (linearity bench, 30 fixed-seed samples at tt). The same deck with the kit's other model set, whose matching figure is six times larger, gives no missing code in 30 seeds and an INL of at most 0.92 LSB (a run outside CI).
+   * - R7
+     - serious
+     - The sampler misses settling at mid-scale at ss_cold and 1.62 V, and its bench only stepped between the extremes, where it read 0 LSB.
+     - The bench steps from each extreme to the other, to 0 V and to ±0.4 V. The gates are 1.5 times wider, sized at mid-scale at ss_cold and 1.62 V, and their clock inverters twice as wide.
+     - Row ``sampler_settling``. A step from +0.8 V to 0 V at ss_cold leaves 0.019 LSB after 45 ns, against 0.36 LSB before.
+   * - R8
+     - serious
+     - With every comparison timed out, EOC came 121.7 ns after CLK fell at ss_cold against 100.6 ns at ss_hot, because the time-out detector tripped near 0.6 V at cold. The margin was -1.2 ns at ss_cold and 4.5 uA, and -5.0 ns at ss, -40 C and 1.98 V.
+     - The detector's PMOS is a low-threshold device, which trips at 0.83 to 0.89 V from -40 to 125 C. The time-out is sized by hand from the measured regeneration, not the planned 100 ps, and its capacitors count the drawn timer's wiring. The settle ramp has a second mirror leg.
+     - Row ``bias_conversion_time`` now at ss_hot and ss_cold, at 4.5 and 5.5 uA (budget bench, extracted timer). The timer bench holds the ramp reset (row ``timer_reset``) and, over 30 mismatch samples at ss_hot and ss_cold, the time-out, the settle delay and the cycle (rows ``timer_timeout_mismatch``, ``timer_settle_mismatch`` and ``timer_cycle_mismatch``). The planted fault ``settle_capacitor`` fails the cycle row.
+   * - R9
+     - serious
+     - No bench timed out an undecided comparator. Near balance RDY came 420 to 750 ps after TOUT and the cell still captured, because ACT stays high until CYC rises, so the DAC step started inside a settle window that had already begun.
+     - The loop gate holds the ready detector's FORCE input from TOUT as well as from TFORCE, so no RDY rises once the time-out has reached the ready detector. The capture edge is then 110 to 250 ps after TOUT, before the settle window needs the step.
+     - Race bench at every corner (row ``race``): core, bit 9 and bit 8 with their drivers on both arrays at TM = 01, the input moved until RDY meets TOUT and then bisected across the capture edge on each side of zero. Every run checks the capture nodes, P9, N9, the bottom plates and the top-plate settling at the end of the window, and that the next comparison leaves bit 9 alone.
+   * - R10
+     - serious
+     - Every DAC bench fed the references through 1 Ω from 1 nF, so the droop of a real reference path was never simulated.
+     - The datasheet states the reference interface. The macro holds 100 pF on each reference and 50 pF on VCM behind 4.8 Ω (``sar_decoupling``), and ``benches/references.inc`` models the board capacitor, the package and the bond wire.
+     - Dacstep bench (``reference_charge_pc``, ``dac_step_ns``) and budget bench at ss_cold (``settle_margin``), convert bench at tt. *Open:* the settle margin at ss_hot with the interface, which is thin and moves with the timer's settle delay.
+   * - R11
+     - serious
+     - A stuck or low-gain converter passed the conversion rows, because the gain and offset fit absorbs any gain and the full scale had no maximum.
+     - The convert script also compares each code with the ideal code of a 1.6 V converter before any fit, fails when a conversion is missing, and the full scale has a maximum of 1.7 V.
+     - Rows ``conversion_raw`` and ``full_scale``. Tests of the convert script with codes alternating 511 and 512, a half-gain converter, an offset converter and a missing conversion.
+   * - R12
+     - serious
+     - The regeneration figure took the 1 and 10 uV delays from zero input, so a 5 uV offset turned a true 150 ps into 14.5 ps, and the straight-line check was printed but judged by nothing.
+     - The regen bench bisects the balance point to 0.1 uV, checks the polarity of every decision, measures 1, 10 and 100 uV on both sides of the balance point, and prints ``tau_ps`` (the slower side) only when both lines are straight within 10%.
+     - Row ``regeneration``. A test runs the bench's own deck on a behavioural latch of known time constant: 30 and 60 ps read back within 5%, the slower side is taken in either order, a 20 uV offset moves only the balance point, and swapped outputs or a latch that never decides give no figure.
+   * - R13
+     - moderate
+     - The break-before-make figure took the VCM switch's threshold from VCM, while after a reference phase the switch's source is the bottom plate.
+     - Each device's threshold is taken from its actual source, the lower terminal of an NMOS and the higher of a PMOS, for the 256-unit drivers of both arrays.
+     - Row ``break_before_make`` (dacstep bench), 0 ps at tt, ss_hot, ss_cold at 1.98 V and ff_hot at 1.62 V.
+   * - R14
+     - moderate
+     - The README promised a small, bounded error from a time-out. A skipped comparison i leaves D low by about 2^(9-i) LSB, 256 LSB for the first.
+     - The README and the datasheet say what a time-out does to the code, and that a set TO flag marks a comparison that reached the time-out, which may still have captured a decision just before it.
+     - The race bench shows TO9 set in every run that reached the time-out, captured or not.
+   * - R15
+     - moderate
+     - Tests could not catch the faults they guard: the conversion-time term of the budget never won over the forced-cycle term, the step-size check passed a half-size or wrong-sign step, and the spot density, the simulator log check and the deck measurements had no test.
+     - Known-answer tests for each, with both orders wherever a worst is picked.
+     - Unit tests of the budget, noise and convert scripts, and the regen deck test above.

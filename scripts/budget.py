@@ -17,6 +17,8 @@ UNITS = 576
 REFERENCE_SPAN = 0.9
 # a step is read only up to this long before the next ready pulse
 WINDOW_GUARD = 0.5e-9
+# and must have settled this long before the end of its window
+SETTLED_GUARD = 1e-9
 STEP_TOLERANCE = 0.25
 
 
@@ -53,6 +55,8 @@ def dac_steps(time, signals, half):
         outside = np.nonzero(np.abs(difference[window] - final) > HALF_LSB)[0]
         times = time[window]
         settled = times[min(outside[-1] + 1, len(times) - 1)] if len(outside) else start
+        if settled > end - SETTLED_GUARD:
+            raise BenchError(f"bit {bit} was still moving {1e9 * (end - settled):.2f} ns before its window ended")
         if previous is not None and abs(before - previous) > HALF_LSB:
             raise BenchError(f"the top plates moved {1e3 * (before - previous):.2f} mV before bit {bit} switched")
         steps[bit] = {"time": settled - start, "size": final - before}
@@ -61,10 +65,12 @@ def dac_steps(time, signals, half):
 
 
 def check_sizes(steps):
-    """Each step must be near its ideal size, so that a weight that never switched cannot pass."""
+    """Each step must be near its ideal size and sign, so that a weight that never switched cannot pass."""
     for bit, step in steps.items():
-        ideal = REFERENCE_SPAN * 2 ** (bit - 1) / UNITS
-        if abs(abs(step["size"]) - ideal) > STEP_TOLERANCE * ideal:
+        # the rig decides P on bits 9, 7, 5, 3 and 1, which lowers TOPP against TOPN
+        sign = -1 if (9 - bit) % 2 == 0 else 1
+        ideal = sign * REFERENCE_SPAN * 2 ** (bit - 1) / UNITS
+        if abs(step["size"] - ideal) > STEP_TOLERANCE * abs(ideal):
             raise BenchError(f"bit {bit} stepped {1e3 * step['size']:+.3f} mV, expected about {1e3 * ideal:.3f} mV")
 
 

@@ -10,6 +10,9 @@ COLUMNS = (["clk", "srcp", "srcn", "eoc", "topp", "topn"]
            + [f"d{bit}" for bit in range(9, -1, -1)]
            + [f"to{bit}" for bit in range(9, -1, -1)])
 BITS = 10
+# the deck converts eight inputs, and a record with fewer is a failed run
+CONVERSIONS = 8
+IDEAL_FULL_SCALE = 1.6
 READ_BEFORE_EDGE = 0.5e-9
 DROOP_START = 1e-9
 
@@ -57,6 +60,12 @@ def fit(records):
     return gain, offset, residue
 
 
+def ideal_code(volts):
+    """Code of an ideal converter with the nominal 1.6 V full scale."""
+    lsb = IDEAL_FULL_SCALE / (1 << BITS)
+    return int(np.clip(np.floor(volts / lsb + (1 << (BITS - 1))), 0, (1 << BITS) - 1))
+
+
 def analyse(path, vdd):
     time, signals = read_wrdata(path, COLUMNS)
     records = conversions(time, signals, vdd)
@@ -67,10 +76,16 @@ def analyse(path, vdd):
         print(f"conversion {number}: input {record['input']:+.6f} V, code {record['code']}, "
               f"time-outs {record['timeouts'] or 'none'}, {eoc}", flush=True)
     gain, offset, residue = fit(records)
-    figures = {"code_error_lsb": float(np.max(np.abs(residue))), "full_scale_v": (1 << BITS) / gain}
+    raw = [abs(record["code"] - ideal_code(record["input"])) for record in records]
+    figures = {"code_error_lsb": float(np.max(np.abs(residue))),
+               "raw_code_error_lsb": float(max(raw)),
+               "full_scale_v": (1 << BITS) / gain}
     if any(record["eoc"] is None for record in records):
         print("a conversion did not reach EOC, so its code is not valid", flush=True)
-        figures["code_error_lsb"] = float(1 << BITS)
+        figures["code_error_lsb"] = figures["raw_code_error_lsb"] = float(1 << BITS)
+    if len(records) != CONVERSIONS:
+        print(f"{len(records)} conversions in the record, expected {CONVERSIONS}", flush=True)
+        figures["code_error_lsb"] = figures["raw_code_error_lsb"] = float(1 << BITS)
     ends = [record for record in records if record["eoc"] is not None]
     if ends:
         largest = max(abs(record["input"]) for record in ends)

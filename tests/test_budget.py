@@ -13,7 +13,7 @@ def pulse(time, start, width):
     return np.where((time >= start) & (time < start + width), VDD, 0.0)
 
 
-def record(tmp_path, tau=0.3e-9, slow_bit=None, dead_bit=None, delay=0.2e-9):
+def record(tmp_path, tau=0.3e-9, slow_bit=None, dead_bit=None, delay=0.2e-9, scaled_bit=None, scale=1.0):
     """A budget record with a 6 ns time-out, a 4 ns settle window and exponential DAC steps."""
     time = np.arange(0, 170e-9, STEP)
     columns = {"clk": np.where(time < 10e-9, VDD, 0.0), "eoc": np.where(time > 120e-9, VDD, 0.0)}
@@ -23,9 +23,11 @@ def record(tmp_path, tau=0.3e-9, slow_bit=None, dead_bit=None, delay=0.2e-9):
     for k, bit in enumerate(budget.BITS):
         start = 5e-9 + 12e-9 * k
         columns[f"rdy{bit}"] = pulse(time, start, 0.5e-9)
-        size = (-1) ** k * 0.9 * 2 ** (bit - 1) / 576
+        size = -((-1) ** k) * 0.9 * 2 ** (bit - 1) / 576
         if bit == dead_bit:
             size = 0.0
+        if bit == scaled_bit:
+            size *= scale
         constant = 3 * tau if bit == slow_bit else tau
         moving = np.clip(time - start - delay, 0, None)
         difference += np.where(time > start + delay, size * (1 - np.exp(-moving / constant)), 0.0)
@@ -72,6 +74,11 @@ def test_step_slower_than_settle_window_adds_time(tmp_path):
     assert margin == pytest.approx(130 - conversion)
 
 
+def test_step_still_moving_at_the_next_pulse_fails(tmp_path):
+    with pytest.raises(BenchError, match="still moving"):
+        budget.analyse(record(tmp_path, tau=1.5e-9, slow_bit=7), VDD)
+
+
 def test_weight_that_never_switches_fails(tmp_path):
     with pytest.raises(BenchError):
         budget.analyse(record(tmp_path, dead_bit=5), VDD)
@@ -84,3 +91,24 @@ def test_missing_and_garbled_files_fail(tmp_path):
     path.write_text("0 1\n")
     with pytest.raises(BenchError):
         budget.analyse(path, VDD)
+
+
+@pytest.mark.parametrize("scale", [0.5, -1.0], ids=["half size", "wrong sign"])
+@pytest.mark.parametrize("bit", [9, 2])
+def test_half_size_or_wrong_sign_step_fails(tmp_path, bit, scale):
+    with pytest.raises(BenchError, match=f"bit {bit} stepped"):
+        budget.analyse(record(tmp_path, scaled_bit=bit, scale=scale), VDD)
+
+
+def test_counted_cycles_win_over_a_short_forced_conversion():
+    loop = {"start": 1e-9, "forced_conversion": 60e-9, "timeout": 6e-9, "settle": 4e-9}
+    conversion, margin = budget.budget(loop, 3e-9)
+    assert conversion == pytest.approx(1 + 10 * (6 + 3))
+    assert margin == pytest.approx(130 - 91)
+
+
+def test_forced_conversion_wins_over_short_counted_cycles():
+    loop = {"start": 1e-9, "forced_conversion": 110e-9, "timeout": 6e-9, "settle": 4e-9}
+    conversion, margin = budget.budget(loop, 3e-9)
+    assert conversion == pytest.approx(110)
+    assert margin == pytest.approx(20)

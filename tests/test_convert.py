@@ -40,13 +40,14 @@ def record(tmp_path, inputs, codes, droop=None, eoc=True):
     return path
 
 
-INPUTS = [0.7898438, -0.7898438, 0.4007813, -0.4007813, 0.0007813, -0.0007813]
+INPUTS = [0.7898438, -0.7898438, 0.4007813, -0.4007813, 0.0007813, -0.0007813, 0.6007813, -0.6007813]
 
 
 def test_ideal_converter_has_no_error(tmp_path):
     path = record(tmp_path, INPUTS, [ideal_code(v) for v in INPUTS])
     figures = convert.analyse(path, VDD)
     assert figures["code_error_lsb"] < 0.05
+    assert figures["raw_code_error_lsb"] == 0
     assert figures["full_scale_v"] == pytest.approx(1.6, rel=0.002)
     assert figures["timeouts"] == 0
 
@@ -56,6 +57,35 @@ def test_gain_error_shows_in_full_scale(tmp_path):
     figures = convert.analyse(record(tmp_path, INPUTS, codes), VDD)
     assert figures["full_scale_v"] == pytest.approx(2.0, rel=0.01)
     assert figures["code_error_lsb"] < 1.0
+
+
+def test_stuck_converter_fails_before_the_fit(tmp_path):
+    codes = [512 if k % 2 == 0 else 511 for k in range(len(INPUTS))]
+    figures = convert.analyse(record(tmp_path, INPUTS, codes), VDD)
+    assert figures["raw_code_error_lsb"] > 400
+    assert figures["full_scale_v"] > 100 or figures["full_scale_v"] < 0
+
+
+def test_half_gain_converter_fails_before_the_fit(tmp_path):
+    codes = [ideal_code(v / 2) for v in INPUTS]
+    figures = convert.analyse(record(tmp_path, INPUTS, codes), VDD)
+    assert figures["code_error_lsb"] < 1.0
+    assert figures["full_scale_v"] == pytest.approx(3.2, rel=0.01)
+    assert figures["raw_code_error_lsb"] == pytest.approx(252, abs=2)
+
+
+def test_offset_converter_shows_only_before_the_fit(tmp_path):
+    codes = [ideal_code(v + 5 * LSB) for v in INPUTS]
+    figures = convert.analyse(record(tmp_path, INPUTS, codes), VDD)
+    assert figures["code_error_lsb"] < 0.05
+    assert figures["raw_code_error_lsb"] == 5
+
+
+def test_missing_conversion_fails(tmp_path):
+    path = record(tmp_path, INPUTS[:-1], [ideal_code(v) for v in INPUTS[:-1]])
+    figures = convert.analyse(path, VDD)
+    assert figures["code_error_lsb"] == 1024
+    assert figures["raw_code_error_lsb"] == 1024
 
 
 @pytest.mark.parametrize("wrong", [0, 5])

@@ -141,3 +141,48 @@ def test_failed_simulation_fails(tmp_path, monkeypatch, script):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert noise.main() == 1
+
+
+# Spot density
+def test_spot_density_takes_the_nearest_point_on_a_log_scale():
+    frequency = [1e6, 1e7, 1e8, 1e9]
+    density = [4e-9, 3e-9, 2e-9, 1e-9]
+    assert noise.spot_density(frequency, density, 1.2e7) == 3e-9
+    assert noise.spot_density(frequency, density, 8e7) == 2e-9
+    # 2.5e8 is nearer to 1e8 than to 1e9 on a log scale, though not on a linear one
+    assert noise.spot_density(frequency, density, 2.5e8) == 2e-9
+    assert noise.spot_density(frequency, density, 5e8) == 1e-9
+
+
+def test_spot_density_does_not_depend_on_the_order_of_values():
+    frequency = [1e6, 1e7, 1e8]
+    assert noise.spot_density(frequency, [1e-9, 5e-9, 9e-9], 1e7) == 5e-9
+    assert noise.spot_density(frequency, [9e-9, 5e-9, 1e-9], 1e7) == 5e-9
+
+
+# Simulator log check
+def fake_ngspice(tmp_path, monkeypatch, script):
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir(exist_ok=True)
+    fake.write_text("#!/bin/sh\n" + script)
+    fake.chmod(fake.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{fake.parent}{os.pathsep}{os.environ['PATH']}")
+
+
+def test_clean_log_is_returned(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "echo 'tint_s = 3e-10'\nexit 0\n")
+    log = noise.run_ngspice("* deck\n", tmp_path, "clean")
+    assert "tint_s = 3e-10" in log
+    assert (tmp_path / "clean.log").read_text() == log
+
+
+@pytest.mark.parametrize("script", [
+    "echo 'doAnalyses: TRAN:  Timestep too small'\nexit 0\n",
+    "echo 'tran simulation(s) aborted'\nexit 0\n",
+    "echo 'Error: unknown subckt: sar_comparator'\nexit 0\n",
+    "echo 'tint_s = 3e-10'\nexit 1\n",
+], ids=["timestep", "aborted", "error line", "exit status"])
+def test_failed_log_raises(tmp_path, monkeypatch, script):
+    fake_ngspice(tmp_path, monkeypatch, script)
+    with pytest.raises(noise.NoiseError):
+        noise.run_ngspice("* deck\n", tmp_path, "failed")

@@ -1,0 +1,308 @@
+Race between a decision and the time-out
+.include ../cells/sar_core.spice
+
+* The input is bisected towards the balance point of the whole rig, whose offset the
+* sampler and the drawn comparator set. A comparison that the time-out ends without a
+* capture counts as above the balance point, so the bisection closes on the edge of that
+* window, where RDY comes ever later after TOUT. Every run checks bit 9's capture nodes,
+* outputs and drivers at the end of the settle window, and that the next comparison leaves
+* them alone.
+
+.param dv=1m
+.param tap=1
+.param ibias=5u
+
+* supply, bias and test controls
+* The test tap TM = tap, with IBIAS up to the production test's 8 uA, ends the comparison
+* within the range of decision times that the simulator resolves, which the normal time-out
+* far exceeds.
+VDD vdd 0 {vdd}
+IBIAS vdd ibias {ibias}
+VTM1 tm1 0 {tap > 1.5 ? vdd : 0}
+VTM0 tm0 0 {(tap == 1 || tap == 3) ? vdd : 0}
+VTF tforce 0 0
+VLO lo 0 0
+
+* references and the macro's own decoupling
+.include references.inc
+XDECOUPLING vrefp vrefn vcm 0 sar_decoupling
+
+* 4 ns sampling phase, then one conversion
+VCLK clk_src 0 pwl(0 {vdd} 4n {vdd} 4.1n 0)
+RCLK clk_src clk 50
+XCONTROL clk lo smp clr en vdd 0 sar_control
+
+* input through 100 ohm
+VINP srcp 0 {vcm+dv/2}
+VINN srcn 0 {vcm-dv/2}
+RINP srcp vinp 100
+RINN srcn vinn 100
+XSAMPLER vinp vinn topp topn clk vdd 0 sar_sampler
+
+* both arrays
+XDACP topp botp8 botp7 botp6 botp5 botp4 botp3 botp2 botp1 botp0 vcm 0 sar_cdac
+XDACN topn botn8 botn7 botn6 botn5 botn4 botn3 botn2 botn1 botn0 vcm 0 sar_cdac
+
+* core, bit 9 and bit 8
+XCORE topp topn en tm1 tm0 tforce ibias bp bn rdy tout cyc vdd 0 sar_core
+XCELL9 bp bn rdy tout cyc en sel8 clr p9 n9 d9 to9 vdd 0 sar_cell
+XCELL8 bp bn rdy tout cyc sel8 sel7 clr p8 n8 d8 to8 vdd 0 sar_cell
+XDRVP9 p9 n9 smp botp8 vrefp vrefn vcm vdd 0 sar_driver weight=256
+XDRVN9 n9 p9 smp botn8 vrefp vrefn vcm vdd 0 sar_driver weight=256
+XDRVP8 p8 n8 smp botp7 vrefp vrefn vcm vdd 0 sar_driver weight=128
+XDRVN8 n8 p8 smp botn7 vrefp vrefn vcm vdd 0 sar_driver weight=128
+
+* undecided weights held at VCM by their own drivers
+XDRVP7 lo lo smp botp6 vrefp vrefn vcm vdd 0 sar_driver weight=64
+XDRVN7 lo lo smp botn6 vrefp vrefn vcm vdd 0 sar_driver weight=64
+XDRVP6 lo lo smp botp5 vrefp vrefn vcm vdd 0 sar_driver weight=32
+XDRVN6 lo lo smp botn5 vrefp vrefn vcm vdd 0 sar_driver weight=32
+XDRVP5 lo lo smp botp4 vrefp vrefn vcm vdd 0 sar_driver weight=16
+XDRVN5 lo lo smp botn4 vrefp vrefn vcm vdd 0 sar_driver weight=16
+XDRVP4 lo lo smp botp3 vrefp vrefn vcm vdd 0 sar_driver weight=8
+XDRVN4 lo lo smp botn3 vrefp vrefn vcm vdd 0 sar_driver weight=8
+XDRVP3 lo lo smp botp2 vrefp vrefn vcm vdd 0 sar_driver weight=4
+XDRVN3 lo lo smp botn2 vrefp vrefn vcm vdd 0 sar_driver weight=4
+XDRVP2 lo lo smp botp1 vrefp vrefn vcm vdd 0 sar_driver weight=2
+XDRVN2 lo lo smp botn1 vrefp vrefn vcm vdd 0 sar_driver weight=2
+XDRVP1 lo lo smp botp0 vrefp vrefn vcm vdd 0 sar_driver weight=1
+XDRVN1 lo lo smp botn0 vrefp vrefn vcm vdd 0 sar_driver weight=1
+
+* test logic and wiring, estimated as in the top level
+CD9 d9 0 20f
+CTO9 to9 0 20f
+CD8 d8 0 20f
+CTO8 to8 0 20f
+CBUS_BP bp 0 30f
+CBUS_BN bn 0 30f
+CBUS_RDY rdy 0 40f
+CBUS_CYC cyc 0 40f
+
+.options klu
+.tran 50p 16n
+
+.control
+save v(clk) v(rdy) v(tout) v(xcore.clkc) v(p9) v(n9) v(d9) v(xcell9.px) v(xcell9.nx) v(to9)
++ v(p8) v(n8) v(botp8) v(botn8) v(vrefp) v(vrefn) v(vcm) v(topp) v(topn)
+
+* Failures start at one, so that a bench that never reaches its checks fails
+set race_errors = 1
+set errors = 0
+set runs = 0
+set near_ps = 1000
+set late_ps = -1000
+set missed = 0
+
+* Bisection from +-1 mV in 14 steps, about 0.1 uV at the end
+set low = -1e-3
+set high = 1e-3
+set step = 0
+while $step < 14
+  let middle = ($low + $high) / 2
+  set trial = "$&middle"
+  alterparam dv = $trial
+  reset
+  run
+  let runs = $runs + 1
+  set runs = "$&runs"
+  let half = v(vdd)[0] / 2
+  let high_level = 0.9 * v(vdd)[0]
+  let low_level = 0.1 * v(vdd)[0]
+
+  * times of this run
+  let tstart = -1
+  let tnext = -1
+  let trdy = -1
+  let ttout = -1
+  meas tran tstart when v(xcore.clkc)=$&half rise=1 td=4n
+  meas tran tnext when v(xcore.clkc)=$&half rise=2 td=4n
+  meas tran trdy when v(rdy)=$&half rise=1 td=4n
+  meas tran ttout when v(tout)=$&half rise=1 td=4n
+  if tstart < 0 or tnext < tstart
+    echo "race: run at $trial V never reached its second comparison"
+    let errors = $errors + 1
+    set errors = "$&errors"
+    break
+  end
+  let has_rdy = 0
+  if trdy > tstart and trdy < tnext
+    let has_rdy = 1
+  end
+  let has_tout = 0
+  if ttout > tstart and ttout < tnext
+    let has_tout = 1
+  end
+
+  * the next comparison's decision point
+  let trdy2 = -1
+  let ttout2 = -1
+  meas tran trdy2 when v(rdy)=$&half rise=1 td=$&tnext
+  meas tran ttout2 when v(tout)=$&half rise=1 td=$&tnext
+  let tdecide = trdy2
+  if ttout2 > tnext and (ttout2 < trdy2 or trdy2 < tnext)
+    let tdecide = ttout2
+  end
+  if tdecide < tnext
+    echo "race: run at $trial V has no decision point in the next comparison"
+    let errors = $errors + 1
+    set errors = "$&errors"
+    break
+  end
+
+  * bit 9 at the end of the settle window and at the next decision point
+  let tcheck = tnext - 20p
+  let tearly = tnext - 520p
+  let tafter = tdecide - 20p
+  meas tran p9_end find v(p9) at=$&tcheck
+  meas tran n9_end find v(n9) at=$&tcheck
+  meas tran px_end find v(xcell9.px) at=$&tcheck
+  meas tran nx_end find v(xcell9.nx) at=$&tcheck
+  meas tran to9_end find v(to9) at=$&tcheck
+  meas tran d9_end find v(d9) at=$&tcheck
+  meas tran botp_end find v(botp8) at=$&tcheck
+  meas tran botn_end find v(botn8) at=$&tcheck
+  meas tran topp_end find v(topp) at=$&tcheck
+  meas tran topn_end find v(topn) at=$&tcheck
+  meas tran topp_early find v(topp) at=$&tearly
+  meas tran topn_early find v(topn) at=$&tearly
+  meas tran p9_after find v(p9) at=$&tafter
+  meas tran n9_after find v(n9) at=$&tafter
+  meas tran px_after find v(xcell9.px) at=$&tafter
+  meas tran nx_after find v(xcell9.nx) at=$&tafter
+  let tcaptured = tdecide + 0.5n
+  meas tran p8_last find v(p8) at=$&tcaptured
+  meas tran n8_last find v(n8) at=$&tcaptured
+  let refp = v(vrefp)[0]
+  let refn = v(vrefn)[0]
+  let common = v(vcm)[0]
+  let bad = 0
+
+  * every capture node and output at a rail
+  if (p9_end > low_level and p9_end < high_level) or (n9_end > low_level and n9_end < high_level)
+    echo "race: P9 or N9 between levels at the end of the settle window"
+    let bad = bad + 1
+  end
+  if (px_end > low_level and px_end < high_level) or (nx_end > low_level and nx_end < high_level)
+    echo "race: a capture node of bit 9 between levels at the end of the settle window"
+    let bad = bad + 1
+  end
+  if p9_end > half and n9_end > half
+    echo "race: P9 and N9 both set"
+    let bad = bad + 1
+  end
+  let captured = 0
+  if p9_end > half or n9_end > half
+    let captured = 1
+  end
+
+  * the driver fully on or fully off, as P9 and N9 say
+  let wantp = common
+  let wantn = common
+  if p9_end > half
+    let wantp = refn
+    let wantn = refp
+  end
+  if n9_end > half
+    let wantp = refp
+    let wantn = refn
+  end
+  if abs(botp_end - wantp) > 20m or abs(botn_end - wantn) > 20m
+    echo "race: bit 9's bottom plates are not where P9 and N9 put them"
+    let bad = bad + 1
+  end
+
+  * D9 reads what the driver does
+  if (d9_end > half and p9_end < half) or (d9_end < half and p9_end > half)
+    echo "race: D9 disagrees with P9"
+    let bad = bad + 1
+  end
+
+  * the flag marks a time-out
+  if has_tout = 1 and to9_end < half
+    echo "race: the time-out did not set TO9"
+    let bad = bad + 1
+  end
+
+  * settled for the last 0.5 ns of the window, within half an LSB
+  let moved = abs((topp_end - topn_end) - (topp_early - topn_early))
+  if moved > 0.78m
+    let shown = moved * 1e3
+    echo "race: the top plates still moved $&shown mV at the end of the settle window"
+    let bad = bad + 1
+  end
+
+  * the next comparison leaves bit 9 alone
+  if abs(p9_after - p9_end) > low_level or abs(n9_after - n9_end) > low_level
+    echo "race: P9 or N9 moved during the next comparison"
+    let bad = bad + 1
+  end
+  if abs(px_after - px_end) > low_level or abs(nx_after - nx_end) > low_level
+    echo "race: a capture node of bit 9 moved during the next comparison"
+    let bad = bad + 1
+  end
+  if p8_last > half and n8_last > half
+    echo "race: the next comparison set both P8 and N8"
+    let bad = bad + 1
+  end
+  if captured = 1 and p8_last < half and n8_last < half
+    echo "race: the comparison after a captured bit 9 did not decide"
+    let bad = bad + 1
+  end
+
+  * RDY against TOUT
+  let skew_ps = -300
+  if has_rdy = 1 and has_tout = 1
+    let skew_ps = 1e12 * (trdy - ttout)
+  end
+  let decision_ns = 1e9 * (trdy - tstart)
+  if has_rdy = 0
+    let decision_ns = -1
+  end
+  echo "run $runs: input $trial V, RDY at $&decision_ns ns, $&skew_ps ps after TOUT, P9 $&p9_end, N9 $&n9_end, TO9 $&to9_end, $&bad errors"
+  let errors = $errors + bad
+  set errors = "$&errors"
+  if captured = 1 and has_tout = 1 and abs(skew_ps) < $near_ps
+    let near = abs(skew_ps)
+    set near_ps = "$&near"
+  end
+  if captured = 1 and has_tout = 1 and skew_ps > $late_ps
+    set late_ps = "$&skew_ps"
+  end
+
+  * next input
+  if captured = 0
+    set missed = 1
+  end
+  if captured = 0 or p9_end > half
+    set high = $trial
+  else
+    set low = $trial
+  end
+  let next = $step + 1
+  set step = "$&next"
+end
+
+* every part of the race was reached
+echo "closest capture to TOUT $near_ps ps, latest capture $late_ps ps after TOUT"
+if $near_ps > 50
+  echo "race: no capture came within 50 ps of TOUT"
+  let errors = $errors + 1
+  set errors = "$&errors"
+end
+if $late_ps < 0
+  echo "race: no capture came after TOUT"
+  let errors = $errors + 1
+  set errors = "$&errors"
+end
+if $missed = 0
+  echo "race: the bisection never reached a comparison that the time-out ended without a capture"
+  let errors = $errors + 1
+  set errors = "$&errors"
+end
+
+set race_errors = $errors
+echo "race_runs = $runs"
+echo "race_errors = $race_errors"
+quit
+.endc
+.end

@@ -1,0 +1,63 @@
+# Layout plot
+
+"""Render GDS files side by side into one small PNG with KLayout in batch mode.
+
+    python layout/plot.py OUT.png A.gds B.gds ...
+"""
+
+import os
+import sys
+
+import klayout.db as db
+import klayout.lay as lay
+
+WIDTH = 1200
+SPACE = 4.0        # um between cells
+PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+SHOWN = {"64/20", "65/20", "65/44", "66/20", "67/20", "68/20", "69/20", "70/20", "71/20", "89/44"}
+
+
+def merge(paths):
+    """Place the top cell of each GDS side by side in one layout."""
+    merged = db.Layout()
+    merged.dbu = 0.001
+    top = merged.create_cell("plot")
+    x = 0.0
+    for path in paths:
+        source = db.Layout()
+        source.read(path)
+        cell = merged.create_cell(source.top_cell().name)
+        cell.copy_tree(source.top_cell())
+        bounds = cell.dbbox()
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x - bounds.left, -bounds.bottom)))
+        print(f"plot: {path} is {bounds.width():.1f} by {bounds.height():.1f} um")
+        x += bounds.width() + SPACE
+    return merged
+
+
+def render(layout, out):
+    """Draw the merged layout with the kit's colours and save it as a PNG."""
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "true")
+    index = view.show_layout(layout, False)
+    if os.path.exists(PROPERTIES):
+        view.load_layer_props(PROPERTIES)
+    # only the layers a reader needs, so the devices stay readable
+    for node in view.each_layer():
+        source = f"{node.source_layer}/{node.source_datatype}"
+        node.visible = source in SHOWN
+    view.max_hier()
+    view.zoom_fit()
+    # height from the cells' own aspect, with a small margin
+    bounds = layout.top_cell().dbbox()
+    height = int(WIDTH * bounds.height() / bounds.width() * 1.1) + 20
+    view.save_image(out, WIDTH, height)
+    print(f"plot: wrote {out}")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) < 3:
+        sys.exit(__doc__)
+    render(merge(sys.argv[2:]), sys.argv[1])

@@ -2,14 +2,14 @@
 
 pinpoint-sar is a 10-bit, 5 MS/s fully differential successive-approximation ADC for SKY130 at 1.8 V. The input is sampled on the top plates of two binary-weighted MIM capacitor arrays, and VCM-based switching moves their bottom plates. The bit cycles are self-timed. Each comparison ends as soon as the double-tail comparator has decided, and a current-starved one-shot timer ends it after a fixed time-out when it has not. The time-out resets the comparator only. It never writes a bit, so a comparison that times out leaves its capacitor pair at VCM, sets that bit's time-out flag, and the remaining cycles go on.
 
-Every figure in this datasheet is from a schematic simulation with estimated wire loads, in the CI run of commit 8a1e155 that the README names, unless a line says otherwise. No block is drawn or extracted yet.
+The core (comparator, ready detector, loop gate and timer) is drawn, and every figure that involves it comes from its extracted layout with capacitance-only extraction. The sampler, the capacitor arrays, the drivers, the register cells, the start control and the reference decoupling are schematics with estimated wire loads. Each figure below names the run that made it.
 
 ## Ports
 
 | Port | Direction | Level | Description |
 | --- | --- | --- | --- |
 | VINP, VINN | input | 0.5 to 1.3 V | Differential input around VCM, 1.6 Vpp full scale |
-| VREFP, VREFN, VCM | input | 1.35, 0.45, 0.9 V | References and common mode, decoupled off the macro |
+| VREFP, VREFN, VCM | input | 1.35, 0.45, 0.9 V | References and common mode, decoupled inside the macro and on the board as the reference interface below states |
 | CLK | input | CMOS | 5 MHz. High is the sampling phase, 45 to 70 ns |
 | IBIAS | input | 5 uA ±10% | Timer bias current, sunk by the macro. 3 to 8 uA is allowed in the production test only |
 | TM1, TM0 | input | CMOS, static | 00 is the normal time-out, and 01, 10 and 11 select the short test taps |
@@ -21,45 +21,46 @@ Every figure in this datasheet is from a schematic simulation with estimated wir
 
 ## Operation
 
-While CLK is high the input is tracked, every bottom plate is held at VCM and the loop is held off. About 2 ns after CLK rises (1.72 to 3.70 ns over the corners, register bench) the register cells and time-out flags are cleared. D and TO are valid from EOC until that clear, so you can register them on the rising edge of CLK. CLK falling starts the conversion. EOC rises after the tenth comparison.
+While CLK is high the input is tracked, every bottom plate is held at VCM and the loop is held off. About 2 ns after CLK rises the register cells and time-out flags are cleared. D and TO are valid from EOC until that clear, so you can register them on the rising edge of CLK. CLK falling starts the conversion. EOC rises after the tenth comparison.
 
-The code is offset binary, and the transition from 511 to 512 lies at 0 V within the comparator offset. The full scale is 1.626 Vpp at tt, so +0.79 V converts to 1008 and -0.79 V to 14 (convert bench, CI run of commit 8a1e155, schematic). At code centres a conversion ends about 45 ns after CLK falls at tt.
+The code is offset binary, and the transition from 511 to 512 lies at 0 V within the comparator offset.
 
-You must keep IBIAS within 5 uA ±10% in normal operation. Both the time-out and the settle delay scale as 1/IBIAS, and the conversion-time and settle budgets hold at 4.5 and 5.5 uA (rows bias_conversion_time and bias_settle_margin, schematic). Without IBIAS no time-out fires, so a metastable comparison holds the loop until the next sampling phase clears it.
+You must keep IBIAS within 5 uA ±10% in normal operation. Both the time-out and the settle delay scale as 1/IBIAS, and the conversion-time and settle budgets are held at 4.5 and 5.5 uA (rows bias_conversion_time and bias_settle_margin). Without IBIAS no time-out fires, so a metastable comparison holds the loop until the next sampling phase clears it.
+
+## Time-outs and the code
+
+A comparison that has not decided when the time-out expires is reset, its capacitor pair stays at VCM, and its bit reads 0. The conversion goes on and ends in time, but the skipped comparison still costs its weight. For comparison i (i = 1 for D9) the code is then low by about 2^(9-i) LSB, which is 256 LSB for D9. Such a comparison happens only when the input lies within microvolts of that comparison's threshold.
+
+A set TOk flag means that comparison k reached the time-out. It does not mean that the bit was skipped. The time-out also holds the ready signal low, and a decision that arrives just before that hold has propagated is still captured, with TOk set as well. On the drawn core the last capture comes 100 to 250 ps after the time-out, depending on the corner, and in every case the driver and the capture nodes are at full level when the next comparison starts (race bench). Firmware that sees TOk set can treat the code as uncertain by 2^(k-1) LSB.
+
+## Reference interface
+
+The DAC draws the charge of each bit cycle from VREFP and returns it to VREFN, and a capacitor that goes back to VCM draws from VCM. The macro holds its own decoupling of 100 pF on VREFP and on VREFN and 50 pF on VCM, each behind 4.8 Ω, which damps the package inductance against it. You must decouple each of the three pins on the board next to the package, and keep the path from that capacitor to the pad within the table. Every DAC bench and the converter bench model exactly this interface, and no larger source impedance has been simulated.
+
+| Item | VREFP, VREFN | VCM |
+| --- | --- | --- |
+| Board capacitor at the package pin | 100 nF, with at most 0.5 nH and 10 mΩ | 100 nF, with at most 0.5 nH and 10 mΩ |
+| Source resistance behind the board capacitor | at most 1 Ω | at most 1 Ω |
+| Package and bond wire, board capacitor to pad | at most 3 nH and 0.3 Ω | at most 3 nH and 0.3 Ω |
+| Decoupling inside the macro | 100 pF behind 4.8 Ω | 50 pF behind 4.8 Ω |
+| Largest charge of one bit cycle | 0.57 pC | |
+| Charge per conversion | at most 1.4 pC, 7 uA at 5 MS/s | |
+
+The charges are from the pin currents of the dacstep bench at ss_cold and 1.98 V, where the capacitors are largest (design-time `signoff sim` run, schematic). VREFP gives about 0.1 pC more than VREFN takes, because the gate of the reference PMOS couples into VREFP while it turns on, and gives it back at turn-off. The benches damp each 3 nH with 50 Ω in parallel, which acts only above 2.7 GHz and keeps the simulator from crawling on the undamped resonance.
 
 ## Performance
 
-The table is `spec/table.md` of the CI run of 2026-12-23 (23:18 to 00:11 UTC) on commit 8a1e155, a clean clone with an empty HOME. Every figure in it is from the schematic, with estimated wire loads, because no block is drawn or extracted yet. Rows without a figure belong to parts that are not built yet.
+PERFORMANCE_TABLE
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Code error at DC inputs after a gain and offset fit, typical corner | at most 1 | 0.65431 | LSB | tt | 0.65431 | 0.65431 | met on the schematic |
-| Code error at DC inputs after a gain and offset fit, every corner | at most 1 | 0.65431 | LSB | tt | 0.025816 | 0.65431 | met on the schematic |
-| Regeneration time constant, extracted comparator | at most 150 | 33.966 | ps | ss_hot | 30.162 | 33.966 | met on the schematic |
-| Comparator input-referred noise, .noise estimate | at most 400 | 295.62 | uV | ff_hot temp=125 | 283.43 | 295.62 | met on the schematic |
-| Comparator input-referred noise, .noise estimate (stretch) | at most 250 | 295.62 | uV | ff_hot temp=125 | 283.43 | 295.62 | missed on the schematic (stretch) |
-| Comparator offset sigma, untrimmed, fixed-seed mismatch | at most 6 | 2.2882 | mV | tt, sigma of 30 samples | 2.2882 | 2.2882 | met on the schematic |
-| Time left before the next sample after sampling and ten worst-case bit cycles | at least 20 | 30.624 | ns | ss_hot | 30.624 | 30.624 | met on the schematic |
-| P(code error above 4 LSB), model with block parameters of the same corner | at most 1e-09 |  | per conversion |  |  |  | not measured |
-| P(code error above 4 LSB), model (stretch) | at most 1e-12 |  | per conversion |  |  |  | not measured (stretch) |
-| Model decision time against the transistors, worst of five input differences | at most 10 |  | % |  |  |  | not measured |
-| Power from the 1.8 V supply and the timer bias at 5 MS/s | at most 300 | 213.04 | uW | tt | 213.04 | 213.04 | met on the schematic |
-| Self-checking logic bench failures | at most 0 |  |  |  |  |  | not measured |
-| Outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack, slow and fast Liberty corners | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack, slow and fast Liberty corners | at least 0 |  | ns |  |  |  | not measured |
-| Violations left after routing | at most 0 |  |  |  |  |  | not measured |
-| Settle delay less the slowest differential DAC step, every corner | at least 0 | 0.85548 | ns | ss_hot | 0.85548 | 2.3789 | met on the schematic |
-| Differential full scale of the converter | at least 1.6 | 1.6127 | V | ff_hot | 1.6127 | 1.6386 | met on the schematic |
-| Full-scale step error at the end of a 45 ns sampling phase into both arrays | at most 0.25 | 0 | LSB | tt | 0 | 0 | met on the schematic |
-| Whole converter with TFORCE at each TM code: every flag set, no bit written, EOC reached | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Loop after a balance-point comparison and after an easy one: bits, flags and pointer | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Change of the time-out after an easy comparison against an isolated one | at most 5 | 4.2403 | % | ff_cold | 3.7594 | 4.2403 | met on the schematic |
-| Core and register cell at +-0.05 LSB: exactly one of P and N sets | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Register cells, pointer and clear through whole conversions | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Conversion-time margin at both ends of the normal IBIAS range | at least 20 | 21.563 | ns | ss_hot ibias=4.5u | 21.563 | 38.057 | met on the schematic |
-| Settle delay less the slowest DAC step at both ends of the normal IBIAS range | at least 0 | 0.59759 | ns | ss_hot ibias=5.5u | 0.59759 | 2.1571 | met on the schematic |
-| Time that a VCM switch and a reference device of the 256-unit driver are both on | at most 0 | 0 | ps | tt | 0 | 0 | met on the schematic |
+## Linearity
+
+The linearity bench measures the nine weights of both arrays on transistors for 30 fixed-seed mismatch samples, and a model of the code transitions gives DNL and INL from them. With the kit's combined models, which sign-off loads, the most negative DNL and the largest INL are in the performance table (rows missing_codes and integral_linearity). The kit's other model set gives the MIM capacitor six times the mismatch (2.8 %·um). The same deck with that model set gave a worst DNL of -0.77 LSB and a worst INL of 0.92 LSB over 30 seeds, with no missing code, and a DNL sigma of 0.38 LSB at code 511 (a run outside CI). If that figure holds on silicon, about 0.5% of dies would miss a code at 511. A 2 um unit would remove that risk at 1.78 times the array capacitance.
+
+## Layout
+
+![Drawn core](core_layout.png)
+
+The core is drawn by the scripts in `layout/` with the kit's layers directly, and signoff finds no DRC error and an LVS match for each cell. The input pair is an ABBA common-centroid group with dummies at both ends, every P and N path is mirrored about the centre line, the two integrating capacitors sit side by side, and a substrate guard ring surrounds the comparator. The timer's mirror legs are placed symmetrically about their reference, and its ramp capacitors sit together. `make plots` draws the picture again from `build/gds`.
 
 ## Production test
 
