@@ -105,8 +105,8 @@ The plan of the converter was reviewed before design work by reviewers who had n
    * - R9
      - serious
      - No bench timed out an undecided comparator. Near balance RDY came 420 to 750 ps after TOUT and the cell still captured, because ACT stays high until CYC rises, so the DAC step started inside a settle window that had already begun.
-     - The loop gate holds the ready detector's FORCE input from TOUT as well as from TFORCE, so no RDY rises once the time-out has reached the ready detector. The capture edge is then 110 to 250 ps after TOUT, before the settle window needs the step.
-     - Race bench at every corner (row ``race``): core, bit 9 and bit 8 with their drivers on both arrays at TM = 01, the input moved until RDY meets TOUT and then bisected across the capture edge on each side of zero. Every run checks the capture nodes, P9, N9, the bottom plates and the top-plate settling at the end of the window, and that the next comparison leaves bit 9 alone.
+     - The loop gate holds the ready detector's FORCE input from TOUT as well as from TFORCE, so no RDY rises once the time-out has reached the ready detector. On the drawn core the block first took 260 ps and let captures through up to 472 ps after TOUT, so its gates are now three times minimum. The latest capture is then 158 ps after TOUT at tt and 185 ps at ss_hot.
+     - Race bench (rows ``race`` at ss_hot with TM = 01, and ``race_short_tap`` at the other corners with TM = 11 and 8 uA, because there the comparator decides within the simulator's resolution before the longer tap expires): core, bit 9 and bit 8 with their drivers on both arrays and the reference interface, the input bisected towards the rig's balance point. Every run checks the capture nodes, P9, N9, D9, TO9, the bottom plates and the top-plate settling at the end of the window, and that the next comparison leaves bit 9 alone. *Open:* at ss_cold a runt RDY left a capture node between levels until the next comparison, because the capture latch regenerates through its weak keepers, and at the fast corners the bisection does not reach every part of the race. ``race_short_tap`` is listed.
    * - R10
      - serious
      - Every DAC bench fed the references through 1 Ω from 1 nF, so the droop of a real reference path was never simulated.

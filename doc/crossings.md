@@ -1,0 +1,38 @@
+# Crossings of the specification's ranges
+
+The CI corners pair slow devices with 1.62 V and fast devices with 1.98 V. The specification allows every supply at every temperature and every process, so each block's shortest bench was also run once at four crossings that no CI corner covers. They are defined in `sweeps/crossings.toml`, and `make crossings` runs them again, writing each result to `build/crossings/`.
+
+| Crossing | Process | Supply | Temperature | Resistors and capacitors |
+| --- | --- | --- | --- | --- |
+| ss_cold_1v98 | ss | 1.98 V | -40 C | high |
+| ff_hot_1v62 | ff | 1.62 V | 125 C | low |
+| ss_hot_passives_low | ss | 1.62 V | 125 C | low |
+| ff_cold_passives_high | ff | 1.98 V | -40 C | high |
+
+## Results
+
+The comparator, ready detector, loop gate and timer were simulated from their extracted layouts, and the other blocks from their schematics. The timer, regen, capture and register rows come from `signoff sim sweeps/crossings.toml BENCH --corner CROSSING --samples 0` on the commit that drew the whole core. The budget, sampler and dacstep rows come from design-time runs of `signoff sim` with `--corner ss_cold --at vdd=1.98` and `--corner ff_hot --at vdd=1.62`, which are the same two crossings, on the circuits of that change before it was committed.
+
+| Block and bench | Figure | ss_cold_1v98 | ff_hot_1v62 | ss_hot_passives_low | ff_cold_passives_high |
+| --- | --- | --- | --- | --- | --- |
+| Comparator, regen | tau_ps | 29.5 | 42.3 | 52.0 | 25.0 |
+| Core and register cell, capture | capture_errors | 0 | 0 | **1** | 0 |
+| Register cells, register | register_errors | 0 | 0 | 0 | 0 |
+| Register cells, register | clear_delay_ns | 2.53 | 2.31 | 3.64 | 1.72 |
+| Timer, timer | timeout_ns | 4.31 | 3.17 | 3.42 | 4.18 |
+| Timer, timer | settle_ns | 4.76 | 3.44 | 4.21 | 4.20 |
+| Timer, timer | reset_ns | 0.124 | 0.117 | 0.162 | 0.098 |
+| Loop and DAC, budget at 5 uA | margin_ns | 41.8 | 66.4 | not run | not run |
+| Loop and DAC, budget at 5 uA | settle_margin_ns | 1.45 | 0.43 | not run | not run |
+| Sampler, sampler | settle_error_lsb | 6.5e-8 | 1.7e-9 | not run | not run |
+| Sampler, sampler | pedestal_lsb | 3.55 | 9.08 | not run | not run |
+| DAC and drivers, dacstep | dac_step_ns | 2.41 | 2.26 | not run | not run |
+| DAC and drivers, dacstep | bbm_overlap_ps | 0 | 0 | not run | not run |
+
+## What the crossings found
+
+The capture bench misses at ss_hot with low passives. The core and register cell at +0.05 LSB (78 uV) set the wrong side once, where every CI corner and the other crossings set the right one. The drawn comparator's own offset is 0.043 mV at tt, so a shift of a few tens of microvolts at this crossing is enough. The case is listed in `signoff/pending` and is not mended yet.
+
+At ff_hot and 1.62 V the sampler's charge injection is 0.2 LSB away from proportional to the input, which the gain fit of the convert bench cannot remove and no row holds. The settle margin at ff_hot and 1.62 V is 0.43 ns at 5 uA and 0.25 ns at 5.5 uA, the thinnest of any run, because the settle delay follows the low supply while the fast devices keep the DAC step long.
+
+The sampler and dacstep benches were not run at the two crossings of passives against transistors, and the budget bench only at the two supply crossings.
