@@ -20,8 +20,9 @@ xc0 TOP BOT0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=1 mult=1 mf=1
 xdummy TOP VCM sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=1 mult=1 mf=1
 
 * Attenuation to VCM
-* 40 units with about 100 fF of fixed top-plate load keep the full scale at 1.6 Vpp or more at cap low.
-xatt TOP VCM sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=40 mult=40 mf=40
+* 36 units with the fixed top-plate load of the wider sampler and the drawn comparator keep the
+* full scale at 1.6 Vpp or more at cap low, where 40 units gave 1.596 V at ff_hot and ff_cold.
+xatt TOP VCM sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=36 mult=36 mf=36
 
 * Top-plate wire, estimate
 ctopwire TOP VSS 30f

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the converter was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan and reported faults that each came with a failing case. A second reading of the plan and the specification added cases R1 to R5, and a review of the first whole converter added R6 to R15. The table keeps every case, how the design answers it, and the bench or row that covers it now. A case marked *open* has no covering run yet, and the reason is given. The comparator, the ready detector and the loop gate are drawn, and every run that includes them simulates their extracted netlists. The other blocks are schematics with estimated wire loads.
+The plan of the converter was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan and reported faults that each came with a failing case. A second reading of the plan and the specification added cases R1 to R5, and a review of the first whole converter added R6 to R15. The table keeps every case, how the design answers it, and the bench or row that covers it now. A case marked *open* has no covering run yet, and the reason is given. The comparator, the ready detector, the loop gate and the timer are drawn, and every run that includes them simulates their extracted netlists. The other blocks are schematics with estimated wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -89,8 +89,8 @@ The plan of the converter was reviewed before design work by reviewers who had n
      - Row ``conversion_time`` (budget bench).
    * - R6
      - serious
-     - The DAC weights named the kit's mismatch multiplier in a way one of its two model sets drops, so a weight of 256 units could spread like one unit, and no bench measured the weights.
-     - Every MIM instance gives the multiplier under both names. A linearity bench measures the nine weights of both arrays with the comparator and sampler as top-plate load, and a model of the code transitions gives DNL and INL. The 1.5 um unit is kept.
+     - With ``m=256 mult=256`` the 256-unit weight spread like one unit under a MIM model that scales mismatch by ``mf``, and no bench measured the weights.
+     - The kit has two model sets. The combined models that signoff loads scale the MIM mismatch by ``mult`` (0.47 %·um), and the other set by ``mf`` (2.8 %·um), so every MIM instance now gives both. A linearity bench measures the nine weights of both arrays with the comparator and sampler as top-plate load, and a model of the code transitions gives DNL and INL. The 1.5 um unit is kept.
      - Rows ``missing_codes`` and ``integral_linearity`` (linearity bench, 30 fixed-seed samples at tt). The same deck with the kit's other model set, whose matching figure is six times larger, gives no missing code in 30 seeds and an INL of at most 0.92 LSB (a run outside CI).
    * - R7
      - serious

@@ -1,5 +1,8 @@
 # SKY130 layout devices
 
+import os
+import sys
+
 import klayout.db as db
 
 # GDS layers of the kit (sky130A.lyt and the Magic GDS map)
@@ -66,6 +69,17 @@ def new_cell(name):
 def write(layout, path):
     """Write the layout to a GDS file."""
     layout.write(path)
+
+
+def main(name, build):
+    """Draw one cell into build/gds and fail on any strap clash."""
+    os.makedirs("build/gds", exist_ok=True)
+    print(f"{name}: drawing")
+    layout, clashes = build()
+    path = f"build/gds/{name}.gds"
+    write(layout, path)
+    print(f"{name}: wrote {path}, {clashes} strap clashes")
+    sys.exit(1 if clashes else 0)
 
 
 class Device:

@@ -101,10 +101,4 @@ def build():
 
 
 if __name__ == "__main__":
-    os.makedirs("build/gds", exist_ok=True)
-    print(f"{NAME}: drawing")
-    layout, clashes = build()
-    path = f"build/gds/{NAME}.gds"
-    dv.write(layout, path)
-    print(f"{NAME}: wrote {path}, {clashes} strap clashes")
-    sys.exit(1 if clashes else 0)
+    dv.main(NAME, build)

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from waveform import BenchError
+from waveform import BenchError, run_post
 
 BITS = 10
 WEIGHTS = BITS - 1
@@ -96,15 +96,7 @@ def analyse(path):
 
 
 def main(argv):
-    path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")
-    try:
-        figures = analyse(path)
-    except BenchError as error:
-        print(f"linearity: {error}", file=sys.stderr)
-        return 1
-    for figure, value in figures.items():
-        print(f"{figure} = {value:.6g}")
-    return 0
+    return run_post("linearity", "run.log", analyse, argv, supply=False)
 
 
 if __name__ == "__main__":

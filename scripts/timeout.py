@@ -1,5 +1,6 @@
 """Forced time-out bench analysis"""
 
+import os
 import sys
 
 import numpy as np
@@ -39,16 +40,18 @@ def check_conversion(time, signals, half, start, end):
     return errors, float(eoc[0]) - start
 
 
-def analyse(path, vdd):
+def analyse(folder, vdd):
+    """Each tap's forced conversion, one record a tap in the bench's folder."""
     half = vdd / 2
-    time, signals = read_wrdata(path, COLUMNS)
-    falls = crossings(time, signals["clk"], half, rising=False)
-    rises = crossings(time, signals["clk"], half, rising=True)
-    if len(falls) < len(TAPS):
-        raise BenchError(f"{len(falls)} conversions in the record, expected {len(TAPS)}")
     figures = {}
     total = 0
-    for tap, start in zip(TAPS, falls):
+    for tap in TAPS:
+        time, signals = read_wrdata(os.path.join(folder, f"timeout_tm{tap}.txt"), COLUMNS)
+        falls = crossings(time, signals["clk"], half, rising=False)
+        rises = crossings(time, signals["clk"], half, rising=True)
+        if len(falls) < 1:
+            raise BenchError(f"no conversion in the record of TM{tap}")
+        start = float(falls[0])
         end = first_after(rises, start)
         errors, delay = check_conversion(time, signals, half, start, end)
         for error in errors:
@@ -62,7 +65,7 @@ def analyse(path, vdd):
 
 
 def main(argv):
-    return run_post("timeout", "timeout.txt", analyse, argv)
+    return run_post("timeout", ".", analyse, argv)
 
 
 if __name__ == "__main__":

@@ -56,11 +56,11 @@ def supply_voltage():
         raise BenchError("SIGNOFF_VDD is not set to a number") from error
 
 
-def run_post(name, record, analyse, argv):
+def run_post(name, record, analyse, argv, supply=True):
     """Entry of a post script: analyse the bench's record and print its figures."""
     path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), record)
     try:
-        figures = analyse(path, supply_voltage())
+        figures = analyse(path, supply_voltage()) if supply else analyse(path)
     except BenchError as error:
         print(f"{name}: {error}", file=sys.stderr)
         return 1

@@ -9,27 +9,26 @@ STEP = 0.1e-9
 
 
 def record(tmp_path, set_bit=None, clear_flag=None, moved_plate=None, eoc_missing=None):
-    """Four forced conversions whose EOC comes 100, 90, 80 and 70 ns after CLK falls."""
-    time = np.arange(0, 802e-9, STEP)
-    phase = (time - 1e-9) % 200e-9
-    number = np.floor((time - 1e-9) / 200e-9).astype(int)
-    columns = {"clk": np.where((time >= 1e-9) & (phase < 50e-9), VDD, 0.0), "vcm": np.full_like(time, 0.9)}
-    eoc_at = np.array([150e-9, 140e-9, 130e-9, 120e-9])[np.clip(number, 0, 3)]
-    eoc = (phase > eoc_at) & (number < 4)
-    if eoc_missing is not None:
-        eoc &= number != eoc_missing
-    columns["eoc"] = np.where(eoc, VDD, 0.0)
-    converting = (phase > 50e-9) & (number < 4)
-    for bit in timeout.BITS:
-        columns[f"d{bit}"] = np.where(converting & (bit == set_bit), VDD, 0.0)
-        columns[f"to{bit}"] = np.where(converting & (bit != clear_flag), VDD, 0.0)
-    for name in timeout.COLUMNS:
-        if name.startswith("bot"):
-            columns[name] = np.where(converting & (name == moved_plate), 0.45, 0.9)
-    data = np.column_stack([np.column_stack([time, columns[name]]) for name in timeout.COLUMNS])
-    path = tmp_path / "timeout.txt"
-    np.savetxt(path, data)
-    return path
+    """Four forced conversions, one file a tap, whose EOC comes 100, 90, 80 and 70 ns after CLK falls."""
+    time = np.arange(0, 202e-9, STEP)
+    phase = time - 1e-9
+    converting = (phase > 50e-9) & (phase < 200e-9)
+    for number, tap in enumerate(timeout.TAPS):
+        columns = {"clk": np.where((time >= 1e-9) & ((phase < 50e-9) | (phase >= 200e-9)), VDD, 0.0),
+                   "vcm": np.full_like(time, 0.9)}
+        eoc = converting & (phase > 150e-9 - 10e-9 * number)
+        if eoc_missing == number:
+            eoc &= False
+        columns["eoc"] = np.where(eoc, VDD, 0.0)
+        for bit in timeout.BITS:
+            columns[f"d{bit}"] = np.where(converting & (bit == set_bit), VDD, 0.0)
+            columns[f"to{bit}"] = np.where(converting & (bit != clear_flag), VDD, 0.0)
+        for name in timeout.COLUMNS:
+            if name.startswith("bot"):
+                columns[name] = np.where(converting & (name == moved_plate), 0.45, 0.9)
+        data = np.column_stack([np.column_stack([time, columns[name]]) for name in timeout.COLUMNS])
+        np.savetxt(tmp_path / f"timeout_tm{tap}.txt", data)
+    return tmp_path
 
 
 def test_clean_forced_conversions(tmp_path):
@@ -61,9 +60,10 @@ def test_missing_eoc_is_an_error(tmp_path):
 
 
 def test_missing_and_garbled_files_fail(tmp_path):
+    folder = record(tmp_path)
+    (folder / "timeout_tm10.txt").unlink()
+    with pytest.raises(BenchError, match="timeout_tm10"):
+        timeout.analyse(folder, VDD)
+    (folder / "timeout_tm10.txt").write_text("0 1 2 3\n")
     with pytest.raises(BenchError):
-        timeout.analyse(tmp_path / "absent.txt", VDD)
-    path = tmp_path / "timeout.txt"
-    path.write_text("0 1 2 3\n")
-    with pytest.raises(BenchError):
-        timeout.analyse(path, VDD)
+        timeout.analyse(folder, VDD)
