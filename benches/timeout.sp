@@ -3,10 +3,9 @@ Forced time-outs at every tap
 .include ../cells/sar_adc.spice
 
 * One conversion with TFORCE high at each of TM = 00, 01, 10 and 11, each in its own run.
-* TM is static in use. A single run that changed it between conversions took over half an
-* hour at tt, against 80 to 150 s for each conversion on its own.
-
-.param tm1v=0 tm0v=0 rise=171n
+* The control loop alters the TM sources between runs. A single run that changed TM between
+* conversions, and a loop that reloaded the circuit with reset between runs, each took over
+* half an hour at tt.
 
 * supply and timer bias
 VDD vdd 0 {vdd}
@@ -23,13 +22,13 @@ RINN srcn vinn 100
 
 * 45 ns sampling phase, the shortest that the port table allows, through 50 ohm
 * The conversion phase is cut to what ten forced cycles need at ss, -40 C and 1.98 V with some
-* room, 125 ns for the normal time-out and 80 ns for each tap.
-VCLK clk_src 0 pwl(0 0 1n 0 1.1n {vdd} 46n {vdd} 46.1n 0 {rise} 0 {rise+0.1n} {vdd})
+* room, 125 ns for the normal time-out. The taps end sooner.
+VCLK clk_src 0 pwl(0 0 1n 0 1.1n {vdd} 46n {vdd} 46.1n 0 171n 0 171.1n {vdd})
 RCLK clk_src clk 50
 
 * tap code, TFORCE held high
-VTM1 tm1 0 {tm1v*vdd}
-VTM0 tm0 0 {tm0v*vdd}
+VTM1 tm1 0 0
+VTM0 tm0 0 0
 VTF tforce 0 {vdd}
 
 XADC vinp vinn vrefp vrefn vcm clk ibias tm1 tm0 tforce
@@ -59,32 +58,24 @@ CTO0 to0 0 20f
 CEOC eoc 0 20f
 
 .options klu
-.tran 0.1n 172n
 .control
-save v(clk) v(eoc) v(vcm) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(to9) v(to8) v(to7) v(to6) v(to5) v(to4) v(to3) v(to2) v(to1) v(to0) v(xadc.botp8) v(xadc.botp7) v(xadc.botp6) v(xadc.botp5) v(xadc.botp4) v(xadc.botp3) v(xadc.botp2) v(xadc.botp1) v(xadc.botp0) v(xadc.botn8) v(xadc.botn7) v(xadc.botn6) v(xadc.botn5) v(xadc.botn4) v(xadc.botn3) v(xadc.botn2) v(xadc.botn1) v(xadc.botn0)
+save v(vdd) v(clk) v(eoc) v(vcm) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(to9) v(to8) v(to7) v(to6) v(to5) v(to4) v(to3) v(to2) v(to1) v(to0) v(xadc.botp8) v(xadc.botp7) v(xadc.botp6) v(xadc.botp5) v(xadc.botp4) v(xadc.botp3) v(xadc.botp2) v(xadc.botp1) v(xadc.botp0) v(xadc.botn8) v(xadc.botn7) v(xadc.botn6) v(xadc.botn5) v(xadc.botn4) v(xadc.botn3) v(xadc.botn2) v(xadc.botn1) v(xadc.botn0)
 foreach tap 00 01 10 11
-  if $tap = 00
-    alterparam tm1v = 0
-    alterparam tm0v = 0
-    alterparam rise = 171n
-  end
+  * TM1 and TM0 of this tap, from the supply of the first run
   if $tap = 01
-    alterparam tm1v = 0
-    alterparam tm0v = 1
-    alterparam rise = 126n
+    alter vtm1 = 0
+    alter vtm0 = $&supply
   end
   if $tap = 10
-    alterparam tm1v = 1
-    alterparam tm0v = 0
-    alterparam rise = 126n
+    alter vtm1 = $&supply
+    alter vtm0 = 0
   end
   if $tap = 11
-    alterparam tm1v = 1
-    alterparam tm0v = 1
-    alterparam rise = 126n
+    alter vtm1 = $&supply
+    alter vtm0 = $&supply
   end
-  reset
-  run
+  tran 0.1n 172n
+  let supply = v(vdd)[0]
   linearize v(clk) v(eoc) v(vcm) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(to9) v(to8) v(to7) v(to6) v(to5) v(to4) v(to3) v(to2) v(to1) v(to0) v(xadc.botp8) v(xadc.botp7) v(xadc.botp6) v(xadc.botp5) v(xadc.botp4) v(xadc.botp3) v(xadc.botp2) v(xadc.botp1) v(xadc.botp0) v(xadc.botn8) v(xadc.botn7) v(xadc.botn6) v(xadc.botn5) v(xadc.botn4) v(xadc.botn3) v(xadc.botn2) v(xadc.botn1) v(xadc.botn0)
   wrdata timeout_tm{$tap}.txt v(clk) v(eoc) v(vcm) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(to9) v(to8) v(to7) v(to6) v(to5) v(to4) v(to3) v(to2) v(to1) v(to0) v(xadc.botp8) v(xadc.botp7) v(xadc.botp6) v(xadc.botp5) v(xadc.botp4) v(xadc.botp3) v(xadc.botp2) v(xadc.botp1) v(xadc.botp0) v(xadc.botn8) v(xadc.botn7) v(xadc.botn6) v(xadc.botn5) v(xadc.botn4) v(xadc.botn3) v(xadc.botn2) v(xadc.botn1) v(xadc.botn0)
 end
