@@ -65,7 +65,6 @@ xdn2 vss vss clk bn1 vrefp vrefn vcm vdd vss sar_driver weight=2
 xdp1 vss vss clk bp0 vrefp vrefn vcm vdd vss sar_driver weight=1
 xdn1 vss vss clk bn0 vrefp vrefn vcm vdd vss sar_driver weight=1
 
-.options klu
 .tran 50p 2800n
 .save v(topp) v(topn) v(inpsrc) v(innsrc) v(xsampler.clkb) v(xsampler.clkd) v(vdd)
 
