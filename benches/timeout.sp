@@ -61,21 +61,22 @@ CEOC eoc 0 20f
 .control
 save v(vdd) v(clk) v(eoc) v(vcm) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(to9) v(to8) v(to7) v(to6) v(to5) v(to4) v(to3) v(to2) v(to1) v(to0) v(xadc.botp8) v(xadc.botp7) v(xadc.botp6) v(xadc.botp5) v(xadc.botp4) v(xadc.botp3) v(xadc.botp2) v(xadc.botp1) v(xadc.botp0) v(xadc.botn8) v(xadc.botn7) v(xadc.botn6) v(xadc.botn5) v(xadc.botn4) v(xadc.botn3) v(xadc.botn2) v(xadc.botn1) v(xadc.botn0)
 foreach tap 00 01 10 11
-  * TM1 and TM0 of this tap, from the supply of the first run
+  * TM1 and TM0 of this tap, from the supply of the first run, kept as a variable across plots
   if $tap = 01
     alter vtm1 = 0
-    alter vtm0 = $&supply
+    alter vtm0 = $supply
   end
   if $tap = 10
-    alter vtm1 = $&supply
+    alter vtm1 = $supply
     alter vtm0 = 0
   end
   if $tap = 11
-    alter vtm1 = $&supply
-    alter vtm0 = $&supply
+    alter vtm1 = $supply
+    alter vtm0 = $supply
   end
   tran 0.1n 172n
-  let supply = v(vdd)[0]
+  let supply_value = v(vdd)[0]
+  set supply = "$&supply_value"
   linearize v(clk) v(eoc) v(vcm) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(to9) v(to8) v(to7) v(to6) v(to5) v(to4) v(to3) v(to2) v(to1) v(to0) v(xadc.botp8) v(xadc.botp7) v(xadc.botp6) v(xadc.botp5) v(xadc.botp4) v(xadc.botp3) v(xadc.botp2) v(xadc.botp1) v(xadc.botp0) v(xadc.botn8) v(xadc.botn7) v(xadc.botn6) v(xadc.botn5) v(xadc.botn4) v(xadc.botn3) v(xadc.botn2) v(xadc.botn1) v(xadc.botn0)
   wrdata timeout_tm{$tap}.txt v(clk) v(eoc) v(vcm) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(to9) v(to8) v(to7) v(to6) v(to5) v(to4) v(to3) v(to2) v(to1) v(to0) v(xadc.botp8) v(xadc.botp7) v(xadc.botp6) v(xadc.botp5) v(xadc.botp4) v(xadc.botp3) v(xadc.botp2) v(xadc.botp1) v(xadc.botp0) v(xadc.botn8) v(xadc.botn7) v(xadc.botn6) v(xadc.botn5) v(xadc.botn4) v(xadc.botn3) v(xadc.botn2) v(xadc.botn1) v(xadc.botn0)
 end

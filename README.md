@@ -36,7 +36,26 @@ The ports, the operation and the production test are in the [datasheet](doc/data
 
 ## Results
 
-RESULTS_SECTION
+The last whole CI run before this commit was `.ci/run` on commit bb0484f in a clean clone with an empty HOME. It ended in SIGNOFF FAIL. The figures below are from that run (extracted core, other blocks schematic) unless a line says otherwise.
+
+| Row | Limit | Worst | Where | Status |
+| --- | --- | --- | --- | --- |
+| Regeneration time constant, extracted comparator | at most 150 ps | 52.1 ps | ss_hot | met |
+| Comparator noise, .noise estimate | at most 400 uV | 269.8 uV | ff_hot, 125 C | met (stretch 250 uV missed) |
+| Code error after the gain and offset fit, typical | at most 1 LSB | 0.05 LSB | tt | met |
+| Code error after the gain and offset fit, every corner | at most 1 LSB | 1.55 LSB | ff_cold | missed, listed |
+| Full scale | 1.6 to 1.66 V | 1.609 to 1.641 V | ff_hot, ss_cold | met |
+| Power at 5 MS/s | at most 300 uW | 261 uW | tt | met |
+| Conversion-time margin, ss_hot | at least 20 ns | 45.6 ns | ss_hot | met |
+| Conversion-time margin at 4.5 and 5.5 uA, ss_hot and ss_cold | at least 20 ns | 25.6 ns | ss_cold, 4.5 uA | met |
+| Settle margin, every corner | at least 0 ns | 1.03 ns | ss_hot, 5.5 uA | met |
+| Change of the time-out after an easy comparison | at most 5 % | 6.9 % | ss_cold | missed, listed |
+| Race at TM = 01, ss_hot | 0 errors | 0 | ss_hot | met |
+| Race at TM = 11 and 8 uA, other corners | 0 errors | 1 | ss_cold, ff_hot, ff_cold | missed, listed |
+| Timer ramp reset | at most 0.2 ns | 0.205 ns | ss_cold | missed, listed |
+| Timer cycle, 30 mismatch samples | at most 9.9 ns | 9.93 ns | ss_cold | missed, listed |
+
+Two benches failed in that run for reasons of the bench, and were mended after it. The sampler bench stopped at ss_cold under KLU and is back on the default solver. Afterwards it met `sampler_settling` at all five corners (worst 0.018 LSB at ss_cold, `signoff sim` on commit 390098e). The forced time-out bench lost its tap settings between runs. It was mended after that run and met `forced_timeout` at all five corners (`signoff sim` on the working tree of this commit). The whole CI was not run again after those two changes. Every open item stands in `signoff/pending` with its reason.
 
 ## Running it
 
@@ -50,6 +69,6 @@ The tests, which are the unit tests of the measurement scripts followed by the w
 
     make test
 
-`.ci/run` installs what is missing, runs `make test` with an empty HOME, prints the wall and CPU time that `make test` took, and prints the pending list. CI_TIME_SECTION
+`.ci/run` installs what is missing, runs `make test` with an empty HOME, prints the wall and CPU time that `make test` took, and prints the pending list. The CI run of commit bb0484f took 46 minutes of wall time and 281 CPU-minutes on 8 cores for `make test`, as its own log prints. Both exceed the aims of 40 minutes and 180 CPU-minutes. The forced time-out bench at tt ran into its 30-minute limit in that run and accounts for part of it. On a 2-core machine a run of this size would not finish within CI's 120 minutes.
 
 You can run one bench at one corner with `make bench BENCH=regen CORNER=ss_hot`, and draw the core with `make layout`. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges that no CI corner covers (`sweeps/crossings.toml`), and `doc/crossings.md` records what it gave.

@@ -50,7 +50,7 @@ The charges are from the pin currents of the dacstep bench at ss_cold and 1.98 V
 
 ## Performance
 
-PERFORMANCE_TABLE
+The performance table is in the README, from the CI run of commit bb0484f (extracted core, other blocks schematic). Rows still open stand in `signoff/pending` with their reasons.
 
 ## Linearity
 
@@ -73,14 +73,13 @@ The production test measures the regeneration time constant of each die from the
 
 You must measure the taps with the same IBIAS as the counts, because the taps scale as 1/IBIAS. Taps measured at another current give a wrong tau_reg in proportion.
 
-The table gives EOC after CLK falls with TFORCE set and IBIAS at 5 uA, from the time-out bench of the same CI run (schematic). The normal time-out is about 6 ns at tt, and the taps are 0.11 to 0.19 ns apart.
+The table gives EOC after CLK falls with TFORCE set and IBIAS at 5 uA, from the time-out bench on the working tree of the last commit (`signoff sim`, extracted core, other blocks schematic).
 
 | Corner | TM = 00 | TM = 01 | TM = 10 | TM = 11 |
 | --- | --- | --- | --- | --- |
-| tt | 99.80 ns | 45.92 ns | 44.61 ns | 43.48 ns |
-| ss_hot | 100.55 ns | 49.52 ns | 48.14 ns | 46.74 ns |
-| ss_cold | 121.72 ns | 58.26 ns | 56.38 ns | 54.64 ns |
-| ff_hot | 93.98 ns | 42.66 ns | 41.52 ns | 40.63 ns |
-| ff_cold | 97.36 ns | 43.37 ns | 42.17 ns | 41.25 ns |
+| tt | 80.47 ns | 61.00 ns | 59.93 ns | 59.73 ns |
+| ss_hot | 85.71 ns | 68.87 ns | 67.72 ns | 67.39 ns |
+| ss_cold | 99.26 ns | 82.09 ns | 80.58 ns | 80.07 ns |
+| ff_cold | 77.97 ns | 56.23 ns | 55.32 ns | 55.21 ns |
 
-The tap spacing is 4 to 6 regeneration time constants at the slow corners, about twice what the count window of step 1 allows for all three taps at one IBIAS. Whether the taps fall in that window at each process corner has not been checked yet, because it needs the error model. The counter that tallies the time-outs is not built yet either.
+The taps were not resized after the time-out and the drawn core changed. Whether they fall in the count window of step 1 at each process corner has not been checked yet, because it needs the error model. The counter that tallies the time-outs is not built yet either.
