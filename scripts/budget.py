@@ -20,12 +20,24 @@ WINDOW_GUARD = 0.5e-9
 # and must have settled this long before the end of its window
 SETTLED_GUARD = 1e-9
 STEP_TOLERANCE = 0.25
+# the specification's least margin before the next sample
+MARGIN_LIMIT_NS = 20.0
 
 
 def loop_times(time, signals, half):
     """Forced conversion, time-out and settle window of the loop rig, in seconds."""
     clk_fall = first_after(crossings(time, signals["clk"], half, rising=False), 0.0)
-    eoc = first_after(crossings(time, signals["eoc"], half, rising=True), clk_fall)
+    ends = crossings(time, signals["eoc"], half, rising=True)
+    if np.any(ends > clk_fall):
+        eoc = first_after(ends, clk_fall)
+    else:
+        # A conversion that outlasts the run is at least the run long. That bound is
+        # reported only where it already leaves less than the least margin.
+        eoc = time[-1]
+        if 1e9 * (eoc - clk_fall) < PERIOD_NS - SAMPLING_NS - MARGIN_LIMIT_NS:
+            raise BenchError(f"EOC did not rise in the {1e9 * (eoc - clk_fall):.2f} ns after CLK fell")
+        print(f"budget: EOC did not rise before the run ended, so the forced conversion "
+              f"is at least {1e9 * (eoc - clk_fall):.2f} ns", flush=True)
     clkc_rises = crossings(time, signals["clkc"], half, rising=True)
     first_compare = first_after(clkc_rises, clk_fall)
     timeout = first_after(crossings(time, signals["tout"], half, rising=True), first_compare)

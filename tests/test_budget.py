@@ -112,3 +112,23 @@ def test_forced_conversion_wins_over_short_counted_cycles():
     conversion, margin = budget.budget(loop, 3e-9)
     assert conversion == pytest.approx(110)
     assert margin == pytest.approx(20)
+
+
+def test_conversion_that_outlasts_the_run_fails_the_margin(tmp_path):
+    path = record(tmp_path)
+    data = np.loadtxt(path)
+    data[:, 2 * budget.COLUMNS.index("eoc") + 1] = 0.0
+    np.savetxt(path, data)
+    figures = budget.analyse(path, VDD)
+    assert figures["forced_conversion_ns"] == pytest.approx(160.0, abs=0.02)
+    assert figures["margin_ns"] < budget.MARGIN_LIMIT_NS
+
+
+def test_short_run_without_eoc_gives_no_value(tmp_path):
+    path = record(tmp_path)
+    data = np.loadtxt(path)
+    data = data[data[:, 0] < 100e-9]
+    data[:, 2 * budget.COLUMNS.index("eoc") + 1] = 0.0
+    np.savetxt(path, data)
+    with pytest.raises(BenchError, match="EOC did not rise"):
+        budget.analyse(path, VDD)
