@@ -196,7 +196,8 @@ XDRVP1 dp1 dn1 dlo botp0 vrefp vrefn vcm vdd 0 sar_driver weight=1
 XDRVN1 dn1 dp1 dlo botn0 vrefp vrefn vcm vdd 0 sar_driver weight=1
 CDD1 dd1 0 20f
 
-.options klu
+* The project's reltol of 1e-4 is for the microvolt benches. This deck gave the same figures at 1e-3.
+.options klu reltol=1e-3
 .tran 50p 125n
 .control
 save v(clk) v(eoc) v(xcore.clkc) v(tout) v(drdy9) v(drdy8) v(drdy7) v(drdy6) v(drdy5) v(drdy4) v(drdy3) v(drdy2) v(drdy1) v(topp) v(topn)

@@ -14,7 +14,9 @@ vss vss 0 0
 vunit unit 0 pwl(0 0 354n 35.4)
 xunit unit 0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 
-.tran 10p 354n
+* reltol 1e-3 and steps up to 50 ps gave the figures of the project's 1e-4 and 10 ps steps
+.options reltol=1e-3
+.tran 10p 354n 0 50p
 .save v(topp) v(topn) v(vdd) i(vunit)
 .save v(xdp256.vg) v(xdp256.vgb) v(xdp256.dng) v(xdp256.upgb) v(xdn256.vg) v(xdn256.vgb) v(xdn256.dng) v(xdn256.upgb)
 .save v(bp8) v(bn8) v(vcm) v(vrefn) v(vrefp) i(lrefp) i(lrefn) i(lvcm)
