@@ -24,7 +24,11 @@ RINP srcp vinp 100
 RINN srcn vinn 100
 
 * 5 MHz clock, 50 ns sampling phase, through 50 ohm
-VCLK clk_src 0 pulse(0 {vdd} 1n 100p 100p 50n 200n)
+* The run starts in a sampling phase, as every conversion does, with the cells cleared and the bottom plates at VCM.
+* An operating point taken with CLK low balances each register cell's exclusive pair with P and N both set, a state
+* that no real cell holds. Every driver then joins VREFP to VREFN, and the references lose up to 20 mV, which the
+* board capacitors give back over the whole first conversion.
+VCLK clk_src 0 pulse({vdd} 0 51.1n 100p 100p 149.9n 200n)
 RCLK clk_src clk 50
 
 * test controls off

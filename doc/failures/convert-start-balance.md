@@ -1,0 +1,16 @@
+# Convert bench started with every register cell balanced
+
+The CI run of commit bb0484f missed the row conversion at ff_cold with 1.55 LSB, and ss_hot stood at 0.98 LSB. At ff_cold the first conversion, at +0.79 V, read 1017 where the symmetric code is 1014, and the bench printed a hold droop of 3.44 mV after its EOC against 0.01 mV at ff_hot.
+
+A short deck of three conversions (+0.79, -0.79 and +0.79 V, schematic sampler and DAC, extracted core) showed the cause. The bench took its operating point with CLK low. At ff_cold and ss_hot that operating point put every register cell at the balance point of its exclusive pair, with both capture nodes at the same voltage (0.66 V at ff_cold) and P and N both set. Every driver then held its reference devices on together, which joined VREFP to VREFN and pulled the reference difference to 880 mV at ff_cold and 891 mV at ss_hot, where it should be 900 mV. The first sampling phase cleared the cells, but the board capacitors gave the charge back over about 400 ns. The first conversion saw a reference that rose from 891 to 898 mV while it converted, and the same input read 1017 in the first conversion and 1013 in the third. The droop after EOC was the same recovery seen on the bottom plates.
+
+No real cell holds this state. Started from both capture nodes at 0 V, or from 0.67 and 0.65 V, cell 9 fell to one side within 5 ns with CLK held low (ff_cold). The circuit was not changed.
+
+The convert bench now starts in a sampling phase, as every conversion does, so its operating point has the cells cleared and every bottom plate at VCM. The sampling edges and the run's length are unchanged. The figures below are from `signoff sim` runs of the working tree (extracted core, other blocks schematic, reltol=1e-4).
+
+| Corner | Codes | Error after fit | Hold droop |
+| --- | --- | --- | --- |
+| ff_cold | 1013 10 767 256 512 511 894 129 | 0.72 LSB | 0.009 mV |
+| ss_hot | 1005 18 762 261 512 511 887 136 | 0.08 LSB | 0.010 mV |
+
+The timeout bench also takes its operating point with CLK low. Its figures are flags and EOC, which a balanced cell at the start does not move, since the first sampling phase clears it.
