@@ -6,11 +6,15 @@ A short deck of three conversions (+0.79, -0.79 and +0.79 V, schematic sampler a
 
 No real cell holds this state. Started from both capture nodes at 0 V, or from 0.67 and 0.65 V, cell 9 fell to one side within 5 ns with CLK held low (ff_cold). The circuit was not changed.
 
-The convert bench now starts in a sampling phase, as every conversion does, so its operating point has the cells cleared and every bottom plate at VCM. The sampling edges and the run's length are unchanged. The figures below are from `signoff sim` runs of the working tree (extracted core, other blocks schematic, reltol=1e-4).
+The convert bench now starts in a sampling phase, as every conversion does, so its operating point has the cells cleared and every bottom plate at VCM. The sampling edges and the run's length are unchanged. The figures below are from `signoff sim` runs of commit 3e5f3a3 (extracted core, other blocks schematic, reltol=1e-4).
 
-| Corner | Codes | Error after fit | Hold droop |
-| --- | --- | --- | --- |
-| ff_cold | 1013 10 767 256 512 511 894 129 | 0.72 LSB | 0.009 mV |
-| ss_hot | 1005 18 762 261 512 511 887 136 | 0.08 LSB | 0.010 mV |
+| Corner | Codes | Error after fit | Full scale | Hold droop |
+| --- | --- | --- | --- | --- |
+| tt | 1009 14 764 259 512 511 890 133 | 0.05 LSB | 1.626 V | 0.008 mV |
+| ss_hot | 1005 18 762 261 512 511 887 136 | 0.08 LSB | 1.639 V | 0.010 mV |
+| ss_cold | 1004 19 762 261 512 511 886 137 | 0.54 LSB | 1.642 V | 0.006 mV |
+| ff_cold | 1013 10 767 256 512 511 894 129 | 0.72 LSB | 1.610 V | 0.009 mV |
 
-The timeout bench also takes its operating point with CLK low. Its figures are flags and EOC, which a balanced cell at the start does not move, since the first sampling phase clears it.
+The codes at tt are those of the CI run, since its operating point had no balanced cell. At ss_cold one cell was balanced and the references were 4 mV low at the start.
+
+What is left at ff_cold is the sampler's charge injection. Just after the gates open, the top-plate difference stands 7.3, 9.9 and 11.9 mV above the input at 0.40, 0.60 and 0.79 V. A straight line through zero and the last point gives 6.0 mV at 0.40 V, so the pedestal bows by 1.3 mV, about 0.8 LSB, which the gain fit cannot remove. At ss_hot the same bow is 0.3 mV. The PMOS of each gate has nine times the gate area of the NMOS, so its channel charge sets the pedestal. Why the bow is four times larger at ff_cold than at ss_hot was not isolated.
