@@ -196,7 +196,7 @@ XDRVP1 dp1 dn1 dlo botp0 vrefp vrefn vcm vdd 0 sar_driver weight=1
 XDRVN1 dn1 dp1 dlo botn0 vrefp vrefn vcm vdd 0 sar_driver weight=1
 CDD1 dd1 0 20f
 
-* The project's reltol of 1e-4 is for the microvolt benches. This deck gave the same figures at 1e-3.
+* The project's reltol of 1e-4 is for the microvolt benches. At tt, 1e-3 moved the margins by at most 0.5%.
 .options klu reltol=1e-3
 .tran 50p 125n
 .control

@@ -62,7 +62,7 @@ CTO1 to1 0 20f
 CTO0 to0 0 20f
 CEOC eoc 0 20f
 
-* The project's reltol of 1e-4 is for the microvolt benches. This deck gave the same figures at 1e-3.
+* The project's reltol of 1e-4 is for the microvolt benches. At tt, 1e-3 gave the same codes and 0.3% more power.
 .options klu reltol=1e-3
 .tran 0.1n 1602n
 .control

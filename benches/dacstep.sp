@@ -14,7 +14,7 @@ vss vss 0 0
 vunit unit 0 pwl(0 0 354n 35.4)
 xunit unit 0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 
-* reltol 1e-3 and steps up to 50 ps gave the figures of the project's 1e-4 and 10 ps steps
+* At tt, reltol 1e-3 with steps up to 50 ps moved the slowest step by under 0.1% against 1e-4 and 10 ps
 .options reltol=1e-3
 .tran 10p 354n 0 50p
 .save v(topp) v(topn) v(vdd) i(vunit)

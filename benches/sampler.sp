@@ -65,7 +65,7 @@ xdn2 vss vss clk bn1 vrefp vrefn vcm vdd vss sar_driver weight=2
 xdp1 vss vss clk bp0 vrefp vrefn vcm vdd vss sar_driver weight=1
 xdn1 vss vss clk bn0 vrefp vrefn vcm vdd vss sar_driver weight=1
 
-* The project's reltol of 1e-4 is for the microvolt benches. This deck gave the same figures at 1e-3.
+* The project's reltol of 1e-4 is for the microvolt benches. At tt, 1e-3 gave the same settling time and errors below 1e-7 LSB.
 .options reltol=1e-3
 .tran 50p 2800n
 .save v(topp) v(topn) v(inpsrc) v(innsrc) v(xsampler.clkb) v(xsampler.clkd) v(vdd)

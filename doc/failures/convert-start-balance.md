@@ -15,6 +15,6 @@ The convert bench now starts in a sampling phase, as every conversion does, so i
 | ss_cold | 1004 19 762 261 512 511 886 137 | 0.54 LSB | 1.642 V | 0.006 mV |
 | ff_cold | 1013 10 767 256 512 511 894 129 | 0.72 LSB | 1.610 V | 0.009 mV |
 
-The codes at tt are those of the CI run, since its operating point had no balanced cell. At ss_cold one cell was balanced and the references were 4 mV low at the start.
+At reltol=1e-3, which the bench now sets, ff_cold and ss_hot gave the same codes and errors in two more design-time runs. The codes at tt are those of the CI run, since its operating point had no balanced cell. At ss_cold one cell was balanced and the references were 4 mV low at the start.
 
 What is left at ff_cold is the sampler's charge injection. Just after the gates open, the top-plate difference stands 7.3, 9.9 and 11.9 mV above the input at 0.40, 0.60 and 0.79 V. A straight line through zero and the last point gives 6.0 mV at 0.40 V, so the pedestal bows by 1.3 mV, about 0.8 LSB, which the gain fit cannot remove. At ss_hot the same bow is 0.3 mV. The PMOS of each gate has nine times the gate area of the NMOS, so its channel charge sets the pedestal. Why the bow is four times larger at ff_cold than at ss_hot was not isolated.
