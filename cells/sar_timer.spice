@@ -3,25 +3,30 @@
 .subckt sar_timer CLKC TM1 TM0 IBIAS TOUT SETTLED VDD VSS
 
 * bias mirror from IBIAS
-* long devices keep the legs equal while the ramps pull their drains down to 0.5 V
-XMBIAS IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* L = 4 halves the current spread of L = 2, since the area doubles and gm/I falls.
+* The reference sets both ramps at once, so its spread sets most of the cycle's.
+XMBIAS IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * the time-out and settle legs carry twice IBIAS
-XMLT1 LEGT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMLT2 LEGT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLT1 LEGT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLT2 LEGT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * the tap leg carries four times IBIAS, because its node is mostly parasitic
-XMLQ1 LEGQ IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMLQ2 LEGQ IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMLQ3 LEGQ IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMLQ4 LEGQ IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMLS1 SLEG IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMLS2 SLEG IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLQ1 LEGQ IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLQ2 LEGQ IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLQ3 LEGQ IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLQ4 LEGQ IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLS1 SLEG IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLS2 SLEG IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * leg steering, so every mirror leg stays in saturation
-* A leg switched off drops into triode and pulls charge from the shared gate, which
-* then takes several nanoseconds to recover and moves the next time-out by 9%.
+* A leg that falls into triode changes the channel charge on the shared gate, which then
+* takes several nanoseconds to recover and moves the next time-out. Each leg is dumped to VDD
+* whenever its ramp is idle, and also once its detector has fired, so no ramp runs on to 0 V.
+* The dump switches match the ramp switches, so the leg drain sits near 0.71 V either way.
 XMTD VDD CLKCB LEGT VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTX VDD EXPIRED LEGT VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMQD VDD QOFF LEGQ VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMSD VDD CLKC SLEG VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSX VDD SDONE SLEG VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * clock phases
 * CLKCB runs the length of the timer, about 19 fF of wiring
@@ -31,12 +36,14 @@ XMCI1P CLKCB CLKC VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.97
 * normal time-out ramp, starved fall on CLKC rising
 * the 4 um precharge device returns the ramp to 0.9 VDD within 0.2 ns of CLKC falling
 XMTP RAMPT CLKC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* wide switch keeps the leg drain above 0.5 V, in saturation, at ss, -40 C
-XMTS RAMPT CLKC LEGT VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 14 fF here and about 11 fF of wiring set the time-out, about 3.45 ns at ss, 125 C and 5.5 uA
-* on the extracted timer. The decision time at 10 mV is 1.21 ns there on the schematic (regen
-* bench), or 1.6 ns if the extracted comparator is slower by 45/34. T_g = 3.45 - 1.6 = 1.85 ns = 41 x 45 ps.
-XCT RAMPT VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+* wide switches keep the leg drain in saturation, at ss, -40 C
+* The ramp stops just past the detector's trip, so the precharge has less to restore.
+XMTS RAMPT CLKC MIDT VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTE MIDT EXPIREDB LEGT VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 10 fF here and the wiring of the drawn timer set the time-out, 3.9 ns at ss, 125 C and 5 uA,
+* about 3.55 ns at 5.5 uA, on the extracted timer. With a decision time at 10 mV of 1.6 ns there,
+* T_g = 3.55 - 1.6 = 1.95 ns = 37 x 52 ps, the extracted tau_reg at ss_hot.
+XCT RAMPT VSS sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 
 * tap leg runs only in test mode
 * With TM = 00 both its switches stay off, so it draws nothing and never kicks the shared gate.
@@ -105,15 +112,18 @@ XMT3N TOUT EXPIREDB VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.
 XMT3P TOUT EXPIREDB VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
 
 * settle ramp, starved fall on CLKC falling
-* 6 fF here, 5 fF of devices and about 10 fF of wiring at 10 uA give a 3.9 ns window from TOUT
-* at ss, 125 C on the extracted timer
+* 5 fF here, the devices and the wiring at 10 uA give a 4.5 ns window from TOUT to the next
+* CLKC at ss, 125 C on the extracted timer, about 1.4 ns above the slowest DAC step
 XMSP RAMPS CLKCB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSS RAMPS CLKCB SLEG VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCS RAMPS VSS sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
+* the ramp stops once SWAIT falls, as the time-out ramp does
+XMSS RAMPS CLKCB MIDS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSE MIDS SWAIT SLEG VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCS RAMPS VSS sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
 
 * settle detect
+* low-threshold PMOS as in the time-out detector, so the settle delay does not grow at -40 C
 XMS1N SDONE RAMPS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMS1P SDONE RAMPS VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMS1P SDONE RAMPS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMS2N SWAIT SDONE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMS2P SWAIT SDONE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 

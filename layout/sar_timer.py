@@ -11,6 +11,7 @@ GAP = 0.3
 PITCH = 0.5
 NMOS_Y = 1.0
 FINGER = 2.0       # tallest finger in either row
+MIRROR_L = 4.0     # mirror length, for matching
 
 N = "nfet_01v8"
 P = "pfet_01v8"
@@ -50,13 +51,17 @@ COLUMNS = [
     # ramp detectors, ramps and leg steering, under the capacitors and next to the mirror
     ((N, 0.42, 0.15, 1, ["QEND", "VSS"], "RAMPQ"), (P, 0.84, 0.15, 1, ["QEND", "VDD"], "RAMPQ")),      # XMQ1
     ((N, 0.42, 0.15, 1, ["TEND", "VSS"], "RAMPT"), (PL, 1, 0.35, 1, ["TEND", "VDD"], "RAMPT")),        # XMT1
-    ((N, 0.42, 0.15, 1, ["SDONE", "VSS"], "RAMPS"), (P, 0.84, 0.15, 1, ["SDONE", "VDD"], "RAMPS")),    # XMS1
+    ((N, 0.42, 0.15, 1, ["SDONE", "VSS"], "RAMPS"), (PL, 1, 0.35, 1, ["SDONE", "VDD"], "RAMPS")),      # XMS1
     ((N, 0.84, 0.15, 1, ["VDD", "LEGQ"], "QOFF"), None),                                               # XMQD
     ((N, 0.84, 0.15, 1, ["LEGQ", "RAMPQ"], "QON"), (P, 0.84, 0.15, 1, ["VDD", "RAMPQ"], "QON")),       # XMQS, XMQP
-    ((N, 2, 0.15, 1, ["VDD", "LEGT"], "CLKCB"), None),                                                 # XMTD
-    ((N, 2, 0.15, 1, ["RAMPT", "LEGT"], "CLKC"), (P, 4, 0.15, 2, ["RAMPT", "VDD", "RAMPT"], "CLKC")),  # XMTS, XMTP
-    ((N, 2, 0.15, 1, ["VDD", "SLEG"], "CLKC"), None),                                                  # XMSD
-    ((N, 2, 0.15, 1, ["SLEG", "RAMPS"], "CLKCB"), (P, 2, 0.15, 1, ["VDD", "RAMPS"], "CLKCB")),         # XMSS, XMSP
+    ((N, 2, 0.15, 1, ["VDD", "LEGT"], "EXPIRED"), None),                                               # XMTX
+    ((N, 2, 0.15, 1, ["LEGT", "VDD"], "CLKCB"), None),                                                 # XMTD
+    ((N, 2, 0.15, 1, ["LEGT", "MIDT"], "EXPIREDB"), None),                                             # XMTE
+    ((N, 2, 0.15, 1, ["MIDT", "RAMPT"], "CLKC"), (P, 4, 0.15, 2, ["RAMPT", "VDD", "RAMPT"], "CLKC")),  # XMTS, XMTP
+    ((N, 2, 0.15, 1, ["VDD", "SLEG"], "SDONE"), None),                                                 # XMSX
+    ((N, 2, 0.15, 1, ["SLEG", "VDD"], "CLKC"), None),                                                  # XMSD
+    ((N, 2, 0.15, 1, ["SLEG", "MIDS"], "SWAIT"), None),                                                # XMSE
+    ((N, 2, 0.15, 1, ["MIDS", "RAMPS"], "CLKCB"), (P, 2, 0.15, 1, ["VDD", "RAMPS"], "CLKCB")),         # XMSS, XMSP
 ]
 
 # Mirror row, each leg's pair placed symmetrically about the reference XMBIAS
@@ -69,10 +74,10 @@ MIRROR = [
 CAPACITORS = [
     ("XCQA", 1.0, 1.0, "RAMPQ", "CAPA"),
     ("XCQB", 1.5, 1.5, "RAMPQ", "CAPB"),
-    ("XCT", 2.5, 2.5, "RAMPT", "VSS"),
-    ("XCS", 1.7, 1.7, "RAMPS", "VSS"),
+    ("XCT", 2.1, 2.1, "RAMPT", "VSS"),
+    ("XCS", 1.4, 1.4, "RAMPS", "VSS"),
 ]
-RAMP_COLUMNS = 9
+RAMP_COLUMNS = 13
 PORTS = ["CLKC", "TM1", "TM0", "IBIAS", "TOUT", "SETTLED"]
 PROBES = ["RAMPT", "RAMPQ", "RAMPS", "LEGT", "TEND", "EXPIRED"]
 RAILS = {"n": {"VSS": 0.205}, "p": {}}
@@ -101,7 +106,7 @@ def place(cell, pmos_y):
     mirror = []
     for drain, flipped in MIRROR:
         nets = ["VSS", drain] if flipped else [drain, "VSS"]
-        device = dv.mosfet(cell, x + 0.1, NMOS_Y, N, 2, 2, 1, nets, "IBIAS", "right", "up")
+        device = dv.mosfet(cell, x + 0.1, NMOS_Y, N, 2, MIRROR_L, 1, nets, "IBIAS", "right", "up")
         mirror.append(device)
         x = device.right + GAP
     return nmos, pmos, mirror, ramp_left, x - GAP
