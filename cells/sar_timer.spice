@@ -112,18 +112,23 @@ XMT3N TOUT EXPIREDB VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.
 XMT3P TOUT EXPIREDB VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
 
 * settle ramp, starved fall on CLKC falling
-* 5 fF here, the devices and the wiring at 10 uA give a 4.5 ns window from TOUT to the next
+* 4 fF here, the devices and the wiring at 10 uA give a 4.5 ns window from TOUT to the next
 * CLKC at ss, 125 C on the extracted timer, about 1.4 ns above the slowest DAC step
 XMSP RAMPS CLKCB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * the ramp stops once SWAIT falls, as the time-out ramp does
 XMSS RAMPS CLKCB MIDS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSE MIDS SWAIT SLEG VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCS RAMPS VSS sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
+XCS RAMPS VSS sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2
 
 * settle detect
 * low-threshold PMOS as in the time-out detector, so the settle delay does not grow at -40 C
 XMS1N SDONE RAMPS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMS1P SDONE RAMPS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* weak pull-down latches the detector once it has fired
+* Without it the stopped ramp and its detector settle at the trip point in a long idle, and the
+* settle leg then sits in triode and kicks the shared gate when CLKC next rises. The 2 um precharge
+* device overpowers this 0.42 by 0.5 um device at once.
+XMSK RAMPS SDONE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMS2N SWAIT SDONE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMS2P SWAIT SDONE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 

@@ -52,6 +52,7 @@ COLUMNS = [
     ((N, 0.42, 0.15, 1, ["QEND", "VSS"], "RAMPQ"), (P, 0.84, 0.15, 1, ["QEND", "VDD"], "RAMPQ")),      # XMQ1
     ((N, 0.42, 0.15, 1, ["TEND", "VSS"], "RAMPT"), (PL, 1, 0.35, 1, ["TEND", "VDD"], "RAMPT")),        # XMT1
     ((N, 0.42, 0.15, 1, ["SDONE", "VSS"], "RAMPS"), (PL, 1, 0.35, 1, ["SDONE", "VDD"], "RAMPS")),      # XMS1
+    ((N, 0.42, 0.5, 1, ["VSS", "RAMPS"], "SDONE"), None),                                              # XMSK
     ((N, 0.84, 0.15, 1, ["VDD", "LEGQ"], "QOFF"), None),                                               # XMQD
     ((N, 0.84, 0.15, 1, ["LEGQ", "RAMPQ"], "QON"), (P, 0.84, 0.15, 1, ["VDD", "RAMPQ"], "QON")),       # XMQS, XMQP
     ((N, 2, 0.15, 1, ["VDD", "LEGT"], "EXPIRED"), None),                                               # XMTX
@@ -75,9 +76,9 @@ CAPACITORS = [
     ("XCQA", 1.0, 1.0, "RAMPQ", "CAPA"),
     ("XCQB", 1.5, 1.5, "RAMPQ", "CAPB"),
     ("XCT", 2.1, 2.1, "RAMPT", "VSS"),
-    ("XCS", 1.4, 1.4, "RAMPS", "VSS"),
+    ("XCS", 1.2, 1.2, "RAMPS", "VSS"),
 ]
-RAMP_COLUMNS = 13
+RAMP_COLUMNS = 14
 PORTS = ["CLKC", "TM1", "TM0", "IBIAS", "TOUT", "SETTLED"]
 PROBES = ["RAMPT", "RAMPQ", "RAMPS", "LEGT", "TEND", "EXPIRED"]
 RAILS = {"n": {"VSS": 0.205}, "p": {}}
