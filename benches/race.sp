@@ -1,14 +1,16 @@
 Race between a decision and the time-out
 .include ../cells/sar_core.spice
 
-* The input is bisected towards the balance point of the whole rig, whose offset the
-* sampler and the drawn comparator set. A comparison that the time-out ends without a
-* capture counts as above the balance point, so the bisection closes on the edge of that
-* window, where RDY comes ever later after TOUT. Every run checks bit 9's capture nodes,
-* outputs and drivers at the end of the settle window, and that the next comparison leaves
-* them alone.
+* A decided comparator is held off by TFORCE, and the time at which TFORCE falls is bisected,
+* so that RDY reaches any point of the race at every corner whatever the comparator's speed.
+* A first run holds TFORCE through the comparison and gives the time-out. Seven runs with the
+* input above the balance point then close on the capture edge, where the cell's capture latch
+* starts from its balance, and six with it below close on RDY rising with TOUT. Every run checks
+* bit 9's capture nodes, outputs and drivers at the end of the settle window, and that the next
+* comparison leaves them alone.
 
-.param dv=1m
+.param dv=20m
+.param release=1
 .param tap=1
 .param ibias=5u
 
@@ -20,7 +22,8 @@ VDD vdd 0 {vdd}
 IBIAS vdd ibias {ibias}
 VTM1 tm1 0 {tap > 1.5 ? vdd : 0}
 VTM0 tm0 0 {(tap == 1 || tap == 3) ? vdd : 0}
-VTF tforce 0 0
+* TFORCE falls in 30 ps at the release time
+VTF tforce 0 pwl(0 {vdd} {release} {vdd} {release+3e-11} 0)
 VLO lo 0 0
 
 * references and the macro's own decoupling
@@ -32,7 +35,7 @@ VCLK clk_src 0 pwl(0 {vdd} 4n {vdd} 4.1n 0)
 RCLK clk_src clk 50
 XCONTROL clk lo smp clr en vdd 0 sar_control
 
-* input through 100 ohm
+* input through 100 ohm, 20 mV so that bit 9 has decided long before the release
 VINP srcp 0 {vcm+dv/2}
 VINN srcn 0 {vcm-dv/2}
 RINP srcp vinp 100
@@ -91,16 +94,47 @@ set errors = 0
 set runs = 0
 set near_ps = 1000
 set late_ps = -1000
-set missed = 0
+set moved_mv = 0
 
-* Bisection from +-1 mV in 14 steps, about 0.1 uV at the end
-set low = -1e-3
-set high = 1e-3
+set refused_p = 0
+set captured_p = 0
+set side = reference
+set sign = 0
+
+* one reference run, then 7 steps on the capture edge and 6 on RDY against TOUT
+set low = 0
+set high = 0
+set edge_low = 0
+set edge_high = 1
 set step = 0
 while $step < 14
-  let middle = ($low + $high) / 2
-  set trial = "$&middle"
-  alterparam dv = $trial
+  if $step = 1
+    set side = above
+    set sign = 1
+    alterparam dv = 0.02
+    let low = $tout_ref - 1e-9
+    let high = $tout_ref + 0.1e-9
+    set low = "$&low"
+    set high = "$&high"
+  end
+  if $step = 8
+    set edge_low = $low
+    set edge_high = $high
+    set side = below
+    set sign = -1
+    alterparam dv = -0.02
+    let low = $tout_ref - 1e-9
+    let high = $tout_ref + 0.1e-9
+    set low = "$&low"
+    set high = "$&high"
+  end
+  if $step = 0
+    set trial = 1
+  else
+    let middle = ($low + $high) / 2
+    set trial = "$&middle"
+  end
+  alterparam release = $trial
   reset
   run
   let runs = $runs + 1
@@ -119,7 +153,7 @@ while $step < 14
   meas tran trdy when v(rdy)=$&half rise=1 td=4n
   meas tran ttout when v(tout)=$&half rise=1 td=4n
   if tstart < 0 or tnext < tstart
-    echo "race: run at $trial V never reached its second comparison"
+    echo "race: run $runs never reached its second comparison"
     let errors = $errors + 1
     set errors = "$&errors"
     break
@@ -143,7 +177,7 @@ while $step < 14
     let tdecide = ttout2
   end
   if tdecide < tnext
-    echo "race: run at $trial V has no decision point in the next comparison"
+    echo "race: run $runs has no decision point in the next comparison"
     let errors = $errors + 1
     set errors = "$&errors"
     break
@@ -190,6 +224,10 @@ while $step < 14
     echo "race: P9 and N9 both set"
     let bad = bad + 1
   end
+  if ($sign > 0 and n9_end > half) or ($sign < 0 and p9_end > half)
+    echo "race: bit 9 captured the side that the input does not call for"
+    let bad = bad + 1
+  end
   let captured = 0
   if p9_end > half or n9_end > half
     let captured = 1
@@ -218,6 +256,16 @@ while $step < 14
   end
 
   * the flag marks a time-out
+  if $step = 0 and has_tout = 0
+    echo "race: the reference run reached no time-out"
+    let errors = $errors + 1
+    set errors = "$&errors"
+    break
+  end
+  if $step = 0 and (has_rdy = 1 or captured = 1)
+    echo "race: TFORCE did not hold off the capture in the reference run"
+    let bad = bad + 1
+  end
   if has_tout = 1 and to9_end < half
     echo "race: the time-out did not set TO9"
     let bad = bad + 1
@@ -225,6 +273,10 @@ while $step < 14
 
   * settled for the last 0.5 ns of the window, within half an LSB
   let moved = abs((topp_end - topn_end) - (topp_early - topn_early))
+  if moved * 1e3 > $moved_mv
+    let shown = moved * 1e3
+    set moved_mv = "$&shown"
+  end
   if moved > 0.78m
     let shown = moved * 1e3
     echo "race: the top plates still moved $&shown mV at the end of the settle window"
@@ -258,10 +310,14 @@ while $step < 14
   if has_rdy = 0
     let decision_ns = -1
   end
-  echo "run $runs: input $trial V, RDY at $&decision_ns ns, $&skew_ps ps after TOUT, P9 $&p9_end, N9 $&n9_end, TO9 $&to9_end, $&bad errors"
+  let release_ns = 1e9 * ($trial - tstart)
+  if $step = 0
+    let release_ns = -1
+  end
+  echo "run $runs, $side: release at $&release_ns ns, RDY at $&decision_ns ns, $&skew_ps ps after TOUT, P9 $&p9_end, N9 $&n9_end, TO9 $&to9_end, $&bad errors"
   let errors = $errors + bad
   set errors = "$&errors"
-  if captured = 1 and has_tout = 1 and abs(skew_ps) < $near_ps
+  if has_rdy = 1 and has_tout = 1 and abs(skew_ps) < $near_ps
     let near = abs(skew_ps)
     set near_ps = "$&near"
   end
@@ -269,33 +325,50 @@ while $step < 14
     set late_ps = "$&skew_ps"
   end
 
-  * next input
-  if captured = 0
-    set missed = 1
+  * time-out of the reference run
+  if $step = 0
+    set tout_ref = "$&ttout"
   end
-  if captured = 0 or p9_end > half
-    set high = $trial
-  else
-    set low = $trial
+
+  * capture edge, later release while bit 9 captures
+  if $step > 0 and $step < 8
+    if captured = 1
+      set low = $trial
+      set captured_p = 1
+    else
+      set high = $trial
+      set refused_p = 1
+    end
+  end
+
+  * RDY on TOUT, later release while RDY comes first
+  if $step > 7
+    if has_rdy = 1 and trdy < ttout
+      set low = $trial
+    else
+      set high = $trial
+    end
   end
   let next = $step + 1
   set step = "$&next"
 end
 
 * every part of the race was reached
-echo "closest capture to TOUT $near_ps ps, latest capture $late_ps ps after TOUT"
+let edge_ps = 1e12 * ($edge_high - $edge_low)
+echo "closest RDY to TOUT $near_ps ps, latest capture $late_ps ps after TOUT, capture edge bracketed to $&edge_ps ps of release"
+echo "largest top-plate movement in the last 0.5 ns of a settle window $moved_mv mV"
 if $near_ps > 50
-  echo "race: no capture came within 50 ps of TOUT"
+  echo "race: no RDY came within 50 ps of TOUT"
   let errors = $errors + 1
   set errors = "$&errors"
 end
-if $late_ps < 0
-  echo "race: no capture came after TOUT"
+if $captured_p = 0 or $refused_p = 0
+  echo "race: the bisection on the capture edge did not reach both a capture and a refusal"
   let errors = $errors + 1
   set errors = "$&errors"
 end
-if $missed = 0
-  echo "race: the bisection never reached a comparison that the time-out ended without a capture"
+if edge_ps > 20
+  echo "race: the bisection on the capture edge did not close within 20 ps"
   let errors = $errors + 1
   set errors = "$&errors"
 end
