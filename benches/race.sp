@@ -15,9 +15,7 @@ Race between a decision and the time-out
 .param ibias=5u
 
 * supply, bias and test controls
-* The test tap TM = tap, with IBIAS up to the production test's 8 uA, ends the comparison
-* within the range of decision times that the simulator resolves, which the normal time-out
-* far exceeds.
+* The test tap TM = tap and IBIAS up to the production test's 8 uA set the time-out.
 VDD vdd 0 {vdd}
 IBIAS vdd ibias {ibias}
 VTM1 tm1 0 {tap > 1.5 ? vdd : 0}
