@@ -79,6 +79,8 @@ CBUS_BN bn 0 30f
 CBUS_RDY rdy 0 40f
 CBUS_CYC cyc 0 40f
 
+* The project's reltol of 1e-4 stays here. At 1e-3 the reference time-out moved by 7 ps at tt,
+* close to the 8.6 ps to which the capture edge is bracketed (A/B run of this deck).
 .options klu
 .tran 50p 16n
 

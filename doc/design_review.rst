@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the converter was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan and reported faults that each came with a failing case. A second reading of the plan and the specification added cases R1 to R5, and a review of the first whole converter added R6 to R15. The table keeps every case, how the design answers it, and the bench or row that covers it now. A case marked *open* has no covering run yet, and the reason is given. The comparator, the ready detector, the loop gate and the timer are drawn, and every run that includes them simulates their extracted netlists. The other blocks are schematics with estimated wire loads.
+The plan of the converter was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan and reported faults that each came with a failing case. A second reading of the plan and the specification added cases R1 to R5, a review of the first whole converter added R6 to R15, and R16 came from a CI run. The table keeps every case, how the design answers it, and the bench or row that covers it now. A case marked *open* has no covering run yet, and the reason is given. The comparator, the ready detector, the loop gate and the timer are drawn, and every run that includes them simulates their extracted netlists. The other blocks are schematics with estimated wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan of the converter was reviewed before design work by reviewers who had n
      - serious
      - Cells capturing raw comparator outputs set both P and N in a close decision, and a weak level frozen by the time-out is read differently by D, the keeper and the driver.
      - RDY enables the capture. High-trip buffers (a half Schmitt trigger tripping near 0.84 VDD) feed an exclusive capture stage whose cross-coupled pair makes both-set unstable, and its buffered output alone drives the driver and D.
-     - Capture bench, core and register cell at ±0.05 LSB (row ``capture_exclusive``), and the register bench (row ``register_sequence``). The planted layout fault ``integrating_track`` leaves the drawn comparator 0.46 mV off balance and fails that row. In place of a sweep of RDY against TOUT in fixed steps, the race bench (row ``race``) bisects the input across the capture edge and checks D against the driver in every run.
+     - Capture bench, core and register cell at ±0.05 LSB (row ``capture_exclusive``), and the register bench (row ``register_sequence``). The planted layout fault ``integrating_track`` leaves the drawn comparator 0.46 mV off balance and fails that row. In place of a sweep of RDY against TOUT in fixed steps, the race bench (rows ``race`` and ``race_short_tap``) bisects the release of TFORCE across the capture edge and checks D against the driver in every run.
    * - DR3
      - serious
      - A starved delay line started by CLKC cuts the next comparison short, and a time-out flags the next bit too.
@@ -100,13 +100,13 @@ The plan of the converter was reviewed before design work by reviewers who had n
    * - R8
      - serious
      - With every comparison timed out, EOC came 121.7 ns after CLK fell at ss_cold against 100.6 ns at ss_hot, because the time-out detector tripped near 0.6 V at cold. The margin was -1.2 ns at ss_cold and 4.5 uA, and -5.0 ns at ss, -40 C and 1.98 V.
-     - The detector's PMOS is a low-threshold device, which trips at 0.83 to 0.89 V from -40 to 125 C. The time-out is sized by hand from the measured regeneration, not the planned 100 ps, and its capacitors count the drawn timer's wiring. The settle ramp has a second mirror leg.
+     - The detector's PMOS is a low-threshold device, which trips at 0.83 to 0.89 V from -40 to 125 C. The time-out is sized by hand from the measured regeneration, not the planned 100 ps, and its capacitors count the drawn timer's wiring. The settle ramp has a second mirror leg. Each ramp stops once its detector has fired and its leg is dumped to VDD, so no leg falls into triode and kicks the shared mirror gate, and the precharge has less to restore. A weak pull-down latches the settle detector. The mirror devices are L = 4 for less spread of the cycle.
      - Row ``bias_conversion_time`` now at ss_hot and ss_cold, at 4.5 and 5.5 uA (budget bench, extracted timer). The timer bench holds the ramp reset (row ``timer_reset``) and, over 30 mismatch samples at ss_hot and ss_cold, the time-out, the settle delay and the cycle (rows ``timer_timeout_mismatch``, ``timer_settle_mismatch`` and ``timer_cycle_mismatch``). The planted fault ``settle_capacitor`` fails the cycle row.
    * - R9
      - serious
      - No bench timed out an undecided comparator. Near balance RDY came 420 to 750 ps after TOUT and the cell still captured, because ACT stays high until CYC rises, so the DAC step started inside a settle window that had already begun.
-     - The loop gate holds the ready detector's FORCE input from TOUT as well as from TFORCE, so no RDY rises once the time-out has reached the ready detector. On the drawn core the block first took 260 ps and let captures through up to 472 ps after TOUT, so its gates are now three times minimum. The latest capture is then 158 ps after TOUT at tt and 185 ps at ss_hot.
-     - Race bench (rows ``race`` at ss_hot with TM = 01, and ``race_short_tap`` at the other corners with TM = 11 and 8 uA, because there the comparator decides within the simulator's resolution before the longer tap expires): core, bit 9 and bit 8 with their drivers on both arrays and the reference interface, the input bisected towards the rig's balance point. Every run checks the capture nodes, P9, N9, D9, TO9, the bottom plates and the top-plate settling at the end of the window, and that the next comparison leaves bit 9 alone. *Open:* at ss_cold a runt RDY left a capture node between levels until the next comparison, because the capture latch regenerates through its weak keepers, and at the fast corners the bisection does not reach every part of the race. ``race_short_tap`` is listed.
+     - The loop gate holds the ready detector's FORCE input from TOUT as well as from TFORCE, so no RDY rises once the time-out has reached the ready detector, and its gates are three times minimum. That still let a capture through 218 ps after TOUT at ss_cold, TM = 11 and 8 uA, so the register cell now refuses a capture itself once its own time-out flag has set. Its capture nodes regenerate through short devices beside the weak keepers, which left a node between levels at ss_cold before.
+     - Race bench (rows ``race`` at ss_hot with TM = 01, and ``race_short_tap`` at all five corners with TM = 11 and 8 uA): core, bit 9 and bit 8 with their drivers on both arrays and the reference interface. A decided comparator is held off by TFORCE and the release of TFORCE is bisected, so RDY reaches every part of the race whatever the comparator's speed. Every run checks the capture nodes, P9, N9, D9, TO9, the bottom plates and the top-plate settling at the end of the window, and that the next comparison leaves bit 9 alone.
    * - R10
      - serious
      - Every DAC bench fed the references through 1 Ω from 1 nF, so the droop of a real reference path was never simulated.
@@ -137,3 +137,8 @@ The plan of the converter was reviewed before design work by reviewers who had n
      - Tests could not catch the faults they guard: the conversion-time term of the budget never won over the forced-cycle term, the step-size check passed a half-size or wrong-sign step, and the spot density, the simulator log check and the deck measurements had no test.
      - Known-answer tests for each, with both orders wherever a worst is picked.
      - Unit tests of the budget, noise and convert scripts, and the regen deck test above.
+   * - R16
+     - serious
+     - The convert bench took its operating point with CLK low, which left every register cell balanced with P and N both set at ff_cold and ss_hot. The drivers then joined VREFP to VREFN, the references recovered over about 400 ns, and the first conversion missed the row ``conversion`` at ff_cold with 1.55 LSB (CI run of commit bb0484f).
+     - No real cell holds this state, so the circuit was not changed. The convert bench starts in a sampling phase, as every conversion does, so its operating point has the cells cleared.
+     - Row ``conversion`` at all five corners, and ``hold_droop_mv`` of the convert bench, which showed the recovery as a 3.44 mV droop.
