@@ -1,0 +1,351 @@
+"""Error model tests"""
+
+import json
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+sys.path.insert(0, str(ROOT))
+
+from model import sar_errors  # noqa: E402
+
+
+def raw(name):
+    return json.loads((CASES / f"{name}.json").read_text())
+
+
+def case(name, **changes):
+    data = raw(name)
+    data.update(changes)
+    return sar_errors.check_parameters(data)
+
+
+def row(rows, comparison, name):
+    found = [r for r in rows if r["comparison"] == comparison and r["case"] == name]
+    assert len(found) == 1
+    return found[0]
+
+
+def run_model(path):
+    return subprocess.run([sys.executable, "-m", "model.sar_errors", str(path)], cwd=ROOT,
+                          capture_output=True, text=True)
+
+
+# Half-scale error by hand
+def test_half_scale_error_by_hand():
+    p = case("near_design")
+    # D9 skipped: V_ref / 2 = 0.8 V / 2 = 0.4 V, and 0.4 V / (1.6 V / 1024) = 256 LSB.
+    # Latest runt = 3.6 ns - 94 ps + 10 ps / 2 = 3.511 ns.
+    # T_g = 3.511 ns - 1.2 ns = 2.311 ns = 46.22 tau_reg at 50 ps.
+    # Window on one side = v_ready / a_total exp(-46.22) = 1.2 / 4 x 8.451e-21 = 2.535e-21 V.
+    # One threshold, both sides, over 1.6 V: 2 x 2.535e-21 / 1.6 = 3.169e-21 per conversion.
+    expected_error = 256
+    expected_probability = 3.169e-21
+    d9 = row(sar_errors.bit_cases(p), 1, "fully_off")
+    print(f"D9 fully off: {d9['error_lsb']:g} LSB with P {d9['probability']:.4g}, by hand 256 LSB with P 3.169e-21")
+    assert d9["error_lsb"] == expected_error
+    assert d9["probability"] == pytest.approx(expected_probability, rel=1e-3, abs=0)
+
+
+def test_paper_prototype_reproduces_equation_12():
+    p = case("paper_prototype")
+    # (12) with the prototype values of Section VII, capture edge and runt window at zero.
+    # V_off / A_tot = 0.36 / 3.8 = 0.09474 V, exp(-200 ps / 13 ps) = exp(-15.385) = 2.082e-7.
+    # Comparison 1: 0.09474 x 2.082e-7 x 2^1 / 1.2 V = 3.288e-8. Comparison 3: 4 times that.
+    rows = sar_errors.bit_cases(p)
+    first = row(rows, 1, "fully_off")["probability"]
+    third = row(rows, 3, "fully_off")["probability"]
+    print(f"prototype case 1: comparison 1 {first:.4g}, by hand 3.288e-8, comparison 3 {third:.4g}, by hand 1.315e-7")
+    assert first == pytest.approx(3.288e-8, rel=1e-3, abs=0)
+    assert third == pytest.approx(1.315e-7, rel=1e-3, abs=0)
+    assert row(rows, 1, "fully_off")["error_lsb"] == 64
+
+
+# Weakly-on window
+def test_weakly_on_window_by_hand():
+    p = case("near_design")
+    # The window runs from the latest full capture, 3.501 ns, to the latest runt, 3.511 ns.
+    # Its one side is u(3.501 ns) - u(3.511 ns) = 2.535e-21 V x (exp(10 ps / 50 ps) - 1) = 5.613e-22 V.
+    # D9: 2 x 5.613e-22 / 1.6 = 7.017e-22. Error 256 x exp(-4.5 ns / 1.5 ns) = 256 x 0.04979 = 12.75 LSB.
+    d9 = row(sar_errors.bit_cases(p), 1, "weakly_on")
+    print(f"D9 weakly on: {d9['error_lsb']:.4g} LSB with P {d9['probability']:.4g}, by hand 12.75 LSB with P 7.017e-22")
+    assert d9["probability"] == pytest.approx(7.017e-22, rel=1e-3, abs=0)
+    assert d9["error_lsb"] == pytest.approx(12.75, rel=1e-3, abs=0)
+
+
+def test_weakly_on_window_follows_its_width():
+    base = row(sar_errors.bit_cases(case("near_design")), 1, "weakly_on")["probability"]
+    wider = row(sar_errors.bit_cases(case("near_design", t_weak_window=20e-12)), 1, "weakly_on")["probability"]
+    closed = sar_errors.bit_cases(case("near_design", t_weak_window=0.0))
+    # 20 ps against 10 ps: exp(-5 ps / 50 ps) (exp(0.4) - 1) / (exp(0.2) - 1) = 0.9048 x 0.4918 / 0.2214 = 2.010
+    print(f"weakly on at 20 ps over 10 ps: {wider / base:.4f}, by hand 2.010, and {row(closed, 1, 'weakly_on')['probability']:g} with no window")
+    assert wider / base == pytest.approx(2.010, rel=1e-3, abs=0)
+    assert row(closed, 1, "weakly_on")["probability"] == 0
+
+
+# Strongly-on case
+def test_strongly_on_capture_after_the_time_out_by_hand():
+    p = case("near_design", t_capture_edge=300e-12, t_weak_window=0.0, tau_dac_strong=0.7e-9)
+    # The step leaves more than 0.5 LSB of 256 while the DAC time is below 0.7 ns x ln 512 = 4.367 ns,
+    # so for captures after 3.6 + 4.5 - 4.367 = 3.733 ns, up to the latest full capture at 3.9 ns.
+    # u(3.733 ns) = 0.3 x exp(-50.66) = 2.980e-23 V, u(3.9 ns) = 0.3 x exp(-54) = 1.060e-24 V.
+    # D9: 2 x (2.980e-23 - 0.106e-23) / 1.6 = 3.593e-23. Largest error 256 x exp(-4.2 / 0.7) = 0.6346 LSB.
+    rows = sar_errors.bit_cases(p)
+    d9 = row(rows, 1, "strongly_on")
+    d8 = row(rows, 2, "strongly_on")
+    print(f"D9 strongly on: {d9['error_lsb']:.4g} LSB with P {d9['probability']:.4g}, by hand 0.6346 LSB with P 3.593e-23;"
+          f" D8 {d8['probability']:g}")
+    assert d9["probability"] == pytest.approx(3.593e-23, rel=1e-3, abs=0)
+    assert d9["error_lsb"] == pytest.approx(0.6346, rel=1e-3, abs=0)
+    assert d8["probability"] == 0
+
+
+def test_capture_before_the_time_out_keeps_the_whole_window():
+    p = case("near_design")
+    # 256 x exp(-4.5 ns / 0.45 ns) = 256 x 4.540e-5 = 0.01162 LSB
+    d9 = row(sar_errors.bit_cases(p), 1, "strongly_on")
+    print(f"D9 strongly on before TOUT: {d9['error_lsb']:.4g} LSB, by hand 0.01162, P {d9['probability']:g}")
+    assert d9["error_lsb"] == pytest.approx(0.01162, rel=1e-3, abs=0)
+    assert d9["probability"] == 0
+
+
+# Sum over bits and cases
+def test_error_probability_sums_the_cases_above_the_limit():
+    p = case("near_design")
+    rows = sar_errors.bit_cases(p)
+    # Fully off above 4 LSB at comparisons 1 to 6, 256 down to 8 LSB. Weakly on at 1 and 2, 12.75 and 6.37 LSB.
+    terms = [row(rows, i, "fully_off")["probability"] for i in range(1, 7)]
+    terms += [row(rows, i, "weakly_on")["probability"] for i in (1, 2)]
+    total = sar_errors.error_probability(p, 4)
+    print(f"p_error {total:.4g} against the sum of eight terms {sum(terms):.4g} and the largest {max(terms):.4g}")
+    assert total == pytest.approx(sum(terms), rel=1e-9, abs=0)
+    assert total > 1.9 * max(terms)
+    assert row(rows, 7, "fully_off")["error_lsb"] == 4
+
+
+def test_paper_largest_term_in_both_orders():
+    # Short weak time constant, fully off is the largest. Long one, weakly on is.
+    fast = sar_errors.paper_probability(case("near_design", tau_dac_weak=0.45e-9), 4)
+    slow = sar_errors.paper_probability(case("near_design", tau_dac_weak=1.5e-9), 4)
+    print(f"paper unchanged, fast weak DAC: fully off {fast['fully_off']:.3g}, weakly on {fast['weakly_on']:.3g};"
+          f" slow: fully off {slow['fully_off']:.3g}, weakly on {slow['weakly_on']:.3g}")
+    assert fast["fully_off"] > fast["weakly_on"]
+    assert fast["largest"] == fast["fully_off"]
+    assert slow["weakly_on"] > slow["fully_off"]
+    assert slow["largest"] == slow["weakly_on"]
+
+
+# Decision-time line
+def test_decision_line_fit_known_answer():
+    differences = [1e-6, 3e-6, 1e-5, 1e-4, 1e-3]
+    # t = 1.1 ns - 40 ps ln|dv|, and the same with twice the slope
+    times = [1.1e-9 - 40e-12 * math.log(dv) for dv in differences]
+    doubled = [1.1e-9 - 80e-12 * math.log(dv) for dv in differences]
+    tau, intercept = sar_errors.fit_decision_line(differences, times)
+    tau_back, _ = sar_errors.fit_decision_line(differences[::-1], times[::-1])
+    tau_doubled, _ = sar_errors.fit_decision_line(differences, doubled)
+    print(f"decision line: {tau * 1e12:.3f} ps at 1 V {intercept * 1e9:.4f} ns, reversed {tau_back * 1e12:.3f} ps,"
+          f" doubled {tau_doubled * 1e12:.3f} ps")
+    assert tau == pytest.approx(40e-12, rel=1e-9, abs=0)
+    assert intercept == pytest.approx(1.1e-9, rel=1e-9, abs=0)
+    assert tau_back == pytest.approx(40e-12, rel=1e-9, abs=0)
+    assert tau_doubled == pytest.approx(80e-12, rel=1e-9, abs=0)
+    with pytest.raises(sar_errors.ProcedureError):
+        sar_errors.fit_decision_line(differences, times[::-1])
+
+
+def test_decision_time_and_its_agreement():
+    p = case("near_design")
+    # 1.2 ns + 50 ps ln(1.2 / (4 x 1e-6)) = 1.2 ns + 50 ps x 12.61 = 1.8306 ns
+    model = sar_errors.decision_time(p, 1e-6)
+    negative = sar_errors.decision_time(p, -1e-6)
+    differences = [1e-6, 1e-5, 1e-4]
+    measured = [sar_errors.decision_time(p, dv) for dv in differences]
+    measured[1] *= 1.1
+    worst = sar_errors.decision_error_pct(p, differences, measured)
+    print(f"decision at 1 uV {model * 1e9:.4f} ns, by hand 1.8306 ns; one point 10% late reads {worst:.3f}%")
+    assert model == pytest.approx(1.8306e-9, rel=1e-4, abs=0)
+    assert negative == model
+    assert worst == pytest.approx(100 / 11, rel=1e-6, abs=0)
+    assert sar_errors.decision_time(p, 0) == math.inf
+
+
+# Tap counts and their window
+def test_tap_count_by_hand():
+    p = case("paper_prototype")
+    # TM = 01 at 300 ps: u = 0.36 / 3.8 x exp(-(300 - 120) / 13) = 0.09474 x 9.698e-7 = 9.188e-8 V.
+    # P(|x| < u) for 0.5 mV rms = erf(9.188e-8 / (0.5e-3 x 1.4142)) = 1.4662e-4, so 9.609 of 65536.
+    counts = sar_errors.tap_counts(p)
+    quieter = sar_errors.tap_counts(case("paper_prototype", noise_rms=1e-3))
+    faster = sar_errors.tap_counts(p, ibias=10e-6)
+    print(f"TM = 01: {counts['01']:.4f} counts, by hand 9.609; twice the noise {quieter['01']:.4f};"
+          f" at 10 uA {faster['01']:.4g}")
+    assert counts["01"] == pytest.approx(9.609, rel=1e-3, abs=0)
+    assert quieter["01"] == pytest.approx(counts["01"] / 2, rel=1e-6, abs=0)
+    # At 10 uA the tap is 150 ps, u = 0.09474 x exp(-30 / 13) = 9.42 mV, far beyond the noise, so every conversion counts.
+    assert faster["01"] == pytest.approx(65536, rel=1e-9, abs=0)
+
+
+def test_tap_window_in_both_orders():
+    p = case("near_design")
+    window = sar_errors.tap_window(p)
+    swapped = case("near_design", taps={"01": 1.526e-9, "10": 1.546e-9, "11": 1.653e-9})
+    other = sar_errors.tap_window(swapped)
+    low, high = window["range"]
+    print(f"window from {low * 1e6:.4f} to {high * 1e6:.4f} uA, taps swapped {other['range'][0] * 1e6:.4f}"
+          f" to {other['range'][1] * 1e6:.4f} uA")
+    assert other["range"][0] == pytest.approx(low, rel=1e-12, abs=0)
+    assert other["range"][1] == pytest.approx(high, rel=1e-12, abs=0)
+
+    # At the ends the longest tap counts 10 and the shortest 10% of 65536
+    at_low = sar_errors.tap_counts(p, ibias=low)
+    at_high = sar_errors.tap_counts(p, ibias=high)
+    print(f"at the low end TM = 01 counts {at_low['01']:.4f}, at the high end TM = 11 counts {at_high['11']:.2f}")
+    assert at_low["01"] == pytest.approx(10, rel=1e-6, abs=0)
+    assert at_high["11"] == pytest.approx(6553.6, rel=1e-6, abs=0)
+    assert all(10 * (1 - 1e-9) <= count <= 6553.6 * (1 + 1e-9) for count in at_low.values())
+
+
+def test_taps_spread_too_wide_have_no_window():
+    # TM = 01 at three times TM = 11 counts nothing wherever TM = 11 stays below 10%
+    p = case("near_design", taps={"01": 3.0e-9, "10": 1.546e-9, "11": 1.0e-9})
+    window = sar_errors.tap_window(p)
+    print(f"taps at 3.0, 1.546 and 1.0 ns: range {window['range']}")
+    assert window["range"] is None
+
+
+# Production procedure
+def test_production_fit_on_expected_counts():
+    p = case("near_design")
+    # Expected counts carry no counting error, so the fit misses only by the curvature of erf,
+    # about x^2 / 3 at x = 0.09 for 10% of the conversions, a quarter of a percent in ln(count).
+    result = sar_errors.production_test(p, seed=None)
+    print(f"expected counts {result['counts']} at {result['ibias'] * 1e6:.3g} uA fit {result['tau_fit'] * 1e12:.3f} ps")
+    assert result["tau_fit"] == pytest.approx(50e-12, rel=0.01, abs=0)
+
+
+@pytest.mark.parametrize("name, tau", [("near_design", 50e-12), ("paper_prototype", 13e-12)])
+def test_production_fit_recovers_tau_reg(name, tau):
+    p = case(name)
+    result = sar_errors.production_test(p, seed=1)
+    print(f"{name}: counts {result['counts']} at {result['ibias'] * 1e6:.3g} uA, fit {result['tau_fit'] * 1e12:.3f} ps,"
+          f" {100 * result['tau_error']:+.2f}%, counting error {100 * result['standard_error']:.2f}%")
+    assert abs(result["tau_error"]) < 3 * result["standard_error"]
+    assert abs(result["tau_error"]) < 0.12
+
+
+def test_taps_at_another_ibias_scale_the_fit():
+    p = case("near_design")
+    right = sar_errors.production_test(p, seed=1)
+    wrong = sar_errors.production_test(p, seed=1, tap_ibias=5e-6)
+    # Counts at the chosen IBIAS, taps at 5 uA: the fitted tau scales by the chosen IBIAS over 5 uA.
+    ratio = right["ibias"] / 5e-6
+    print(f"counts at {right['ibias'] * 1e6:.3g} uA: taps there fit {right['tau_fit'] * 1e12:.2f} ps,"
+          f" taps at 5 uA fit {wrong['tau_fit'] * 1e12:.2f} ps, {100 * (wrong['tau_fit'] / right['tau_fit'] - 1):+.1f}%")
+    assert right["ibias"] != 5e-6
+    assert wrong["tau_fit"] / right["tau_fit"] == pytest.approx(ratio, rel=1e-9, abs=0)
+
+
+def test_procedure_without_a_window_fails():
+    p = case("near_design", taps={"01": 3.0e-9, "10": 1.546e-9, "11": 1.0e-9})
+    with pytest.raises(sar_errors.ProcedureError):
+        sar_errors.production_test(p, seed=1)
+
+
+# Parameters that must move the answer
+def test_factor_of_two_and_sign_move_the_answer():
+    base = sar_errors.error_probability(case("near_design"))
+    gain = sar_errors.error_probability(case("near_design", a_total=8.0))
+    slower = sar_errors.error_probability(case("near_design", tau_reg=100e-12))
+    sign = sar_errors.error_probability(case("near_design", t_capture_edge=94e-12))
+    scale = sar_errors.error_probability(case("near_design", v_full_scale=3.2))
+    print(f"p_error {base:.3g}; twice a_total {gain:.3g}; twice tau_reg {slower:.3g}; capture edge after TOUT"
+          f" {sign:.3g}; twice the full scale {scale:.3g}")
+    assert gain == pytest.approx(base / 2, rel=1e-9, abs=0)
+    assert slower > 1e6 * base
+    # An edge 188 ps later shrinks every band by exp(188 / 50) = 42.9.
+    assert sign == pytest.approx(base * math.exp(-188 / 50), rel=1e-6, abs=0)
+    assert scale == pytest.approx(base / 2, rel=1e-9, abs=0)
+
+
+def test_ibias_scaling():
+    p = case("near_design")
+    faster = sar_errors.scaled(p, 10e-6)
+    print(f"at 10 uA: time-out {faster['t_timeout'] * 1e9:.3g} ns, settle {faster['t_settle'] * 1e9:.3g} ns,"
+          f" TM = 11 {faster['taps']['11'] * 1e9:.4g} ns, capture edge {faster['t_capture_edge'] * 1e12:.3g} ps")
+    assert faster["t_timeout"] == pytest.approx(1.8e-9, rel=1e-9, abs=0)
+    assert faster["t_settle"] == pytest.approx(2.25e-9, rel=1e-9, abs=0)
+    assert faster["taps"]["11"] == pytest.approx(0.763e-9, rel=1e-9, abs=0)
+    assert faster["t_capture_edge"] == p["t_capture_edge"]
+
+
+# Script and its inputs
+def test_script_prints_every_figure():
+    result = run_model(CASES / "near_design.json")
+    print(result.stdout)
+    assert result.returncode == 0
+    lines = result.stdout.splitlines()
+    table = [line for line in lines if line.split()[:1] and line.split()[0].isdigit()]
+    assert len(table) == 30
+    assert any(line.startswith("p_error = ") for line in lines)
+    assert "noise_uv = 270" in lines
+    assert "tap_window_errors = 0" in lines
+    assert "estimate from .noise" in result.stdout
+
+
+def test_script_reports_a_missing_window(tmp_path):
+    data = raw("near_design")
+    data["taps"] = {"01": 3.0e-9, "10": 1.546e-9, "11": 1.0e-9}
+    path = tmp_path / "wide.json"
+    path.write_text(json.dumps(data))
+    result = run_model(path)
+    print(result.stdout.splitlines()[-2:])
+    assert result.returncode == 0
+    assert "tap_window_errors = 1" in result.stdout.splitlines()
+
+
+BAD_FILES = [
+    ("missing key", lambda d: d.pop("tau_reg"), "tau_reg"),
+    ("text value", lambda d: d.update(a_total="four"), "a_total"),
+    ("not finite", lambda d: d.update(t_settle=float("nan")), "t_settle"),
+    ("negative", lambda d: d.update(tau_reg=-50e-12), "tau_reg"),
+    ("zero noise", lambda d: d.update(noise_rms=0), "noise_rms"),
+    ("levels swapped", lambda d: d.update(v_off=1.25, v_on=0.45), "v_off"),
+    ("time constants swapped", lambda d: d.update(tau_dac_weak=0.45e-9, tau_dac_strong=1.5e-9), "tau_dac_weak"),
+    ("tap missing", lambda d: d["taps"].pop("10"), "taps.10"),
+    ("tap beyond the time-out", lambda d: d["taps"].update({"11": 4e-9}), "taps.11"),
+    ("bits not whole", lambda d: d.update(bits=10.5), "bits"),
+    ("flag for a number", lambda d: d.update(vdd=True), "vdd"),
+]
+
+
+@pytest.mark.parametrize("label, change, key", BAD_FILES, ids=[entry[0] for entry in BAD_FILES])
+def test_bad_parameter_fails(tmp_path, label, change, key):
+    data = raw("near_design")
+    change(data)
+    path = tmp_path / "bad.json"
+    path.write_text(json.dumps(data))
+    result = run_model(path)
+    print(f"{label}: exit {result.returncode}, {result.stderr.strip()}")
+    assert result.returncode != 0
+    assert key in result.stderr
+    assert "p_error" not in result.stdout
+
+
+def test_missing_and_garbled_files_fail(tmp_path):
+    missing = run_model(tmp_path / "absent.json")
+    garbled_path = tmp_path / "garbled.json"
+    garbled_path.write_text('{"corner": "tt", "vdd": 1.8, "tau_reg": ')
+    garbled = run_model(garbled_path)
+    listed = tmp_path / "list.json"
+    listed.write_text("[1, 2, 3]")
+    not_object = run_model(listed)
+    for name, result in (("missing", missing), ("garbled", garbled), ("not an object", not_object)):
+        print(f"{name} file: exit {result.returncode}, {result.stderr.strip()}")
+        assert result.returncode != 0
+        assert "p_error" not in result.stdout
