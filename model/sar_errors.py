@@ -20,8 +20,7 @@ CONVERSIONS = 65536
 COUNT_LOW = 10
 COUNT_HIGH_FRACTION = 0.1
 TEST_IBIAS = (3e-6, 8e-6)
-IBIAS_STEP = 0.25e-6
-TENTH = 10
+IBIAS_STEP = 0.05e-6
 
 # key: lowest, highest, whether the lowest itself is allowed
 RANGES = {
@@ -336,6 +335,7 @@ def bit_cases(parameters):
         if comparison < p["bits"]:
             weak_error = settling_error_lsb(p, comparison, dac_time(p, latest_runt(p)), p["tau_dac_weak"])
         else:
+            # D0 switches no capacitor, and a runt P0 may read either way
             weak_error = 1.0
         rows.append({"comparison": comparison, "bit": bit, "case": "weakly_on", "error_lsb": weak_error,
                      "probability": share * band_probability(p, comparison, latest_full_capture(p), latest_runt(p))})
@@ -470,12 +470,13 @@ def production_test(parameters, seed=1, conversions=CONVERSIONS, tap_ibias=None,
     if chosen is None:
         raise ProcedureError("no IBIAS from 3 to 8 uA puts all three taps within the count window")
 
-    # step 2, time-outs from EOC with TFORCE, a tenth of each difference from TM = 00
+    # step 2, time-outs from EOC with TFORCE, where every one of the bit cycles times out
     measured = scaled(p, chosen if tap_ibias is None else tap_ibias)
-    eoc = {"00": TENTH * (measured["t_timeout"] + measured["t_settle"])}
+    cycles = p["bits"]
+    eoc = {"00": cycles * (measured["t_timeout"] + measured["t_settle"])}
     for tap in TAPS:
-        eoc[tap] = TENTH * (measured["taps"][tap] + measured["t_settle"])
-    timeouts = {tap: (eoc[tap] - eoc["00"]) / TENTH for tap in TAPS}
+        eoc[tap] = cycles * (measured["taps"][tap] + measured["t_settle"])
+    timeouts = {tap: (eoc[tap] - eoc["00"]) / cycles for tap in TAPS}
 
     # step 3, counts at the IBIAS of step 1
     counts = draw(chosen)

@@ -236,7 +236,7 @@ def test_production_fit_recovers_tau_reg(name, tau):
     print(f"{name}: counts {result['counts']} at {result['ibias'] * 1e6:.3g} uA, fit {result['tau_fit'] * 1e12:.3f} ps,"
           f" {100 * result['tau_error']:+.2f}%, counting error {100 * result['standard_error']:.2f}%")
     assert abs(result["tau_error"]) < 3 * result["standard_error"]
-    assert abs(result["tau_error"]) < 0.12
+    assert abs(result["tau_error"]) < 0.10
 
 
 def test_taps_at_another_ibias_scale_the_fit():
