@@ -4,6 +4,7 @@
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -14,12 +15,9 @@ SDC = ROOT / "flow" / "sar_test.sdc"
 DESIGN = "sar_test"
 PLATFORM = "sky130hd"
 THREADS = 2
-LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/lib"
-# The same Liberty files as SLOW_LIB_FILES and FAST_LIB_FILES in flow/config.mk
-CORNERS = {
-    "slow": "sky130_fd_sc_hd__ss_100C_1v60.lib",
-    "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib",
-}
+CORNERS = ["slow", "fast"]
+# Tools that the flow calls by name
+TOOLS = ["make", "yosys", "openroad", "klayout"]
 # A slack beyond this is the timer's answer for a path that it did not find
 LARGEST_SLACK_NS = 1e4
 
@@ -50,6 +48,13 @@ def run_flow(work):
     home = os.environ.get("FLOW_HOME")
     if not home or not (Path(home) / "Makefile").is_file():
         raise FlowError("FLOW_HOME is not set or has no Makefile")
+    missing = [name for name in TOOLS if not shutil.which(name)]
+    if missing:
+        raise FlowError(f"the flow needs {', '.join(missing)}, which is not on PATH")
+    # The flow reads its defaults through PYTHON_EXE in a make $(shell), so a Python without PyYAML leaves them unset unnoticed.
+    python = os.environ.get("PYTHON_EXE") or "python3"
+    if subprocess.run([python, "-c", "import yaml"], capture_output=True).returncode != 0:
+        raise FlowError(f"{python}, the flow's Python, cannot import yaml")
     command = ["make", "-f", str(Path(home) / "Makefile"), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
                f"NUM_CORES={THREADS}"]
     print(f"flow: {' '.join(command)}", flush=True)
@@ -109,6 +114,17 @@ def worst(slacks):
     return min(setup for setup, _ in slacks.values()), min(hold for _, hold in slacks.values())
 
 
+def corner_libraries(config, pdk):
+    """Each corner's Liberty file as the flow's configuration names it in SLOW_LIB_FILES and FAST_LIB_FILES."""
+    libraries = {}
+    for corner in CORNERS:
+        found = re.findall(rf"^\s*(?:export\s+)?{corner.upper()}_LIB_FILES\s*:?=\s*(\S+)\s*$", config, re.M)
+        if len(found) != 1:
+            raise FlowError(f"the flow's configuration names {len(found)} single Liberty files for the {corner} corner")
+        libraries[corner] = Path(found[0].replace("$(PDK_ROOT)", pdk))
+    return libraries
+
+
 def time_corner(work, results, corner, liberty):
     """OpenSTA in OpenROAD on the routed database at one corner."""
     odb = results / "6_final.odb"
@@ -148,8 +164,8 @@ def main():
         violations = count_route_violations((reports / "5_route_drc.rpt").read_text(),
                                             (logs / "5_2_route.log").read_text())
         print(f"flow: {violations} violations left after detailed routing", flush=True)
-        slacks = {corner: time_corner(work, results, corner, Path(pdk) / LIBRARY / name)
-                  for corner, name in CORNERS.items()}
+        libraries = corner_libraries(CONFIG.read_text(), pdk)
+        slacks = {corner: time_corner(work, results, corner, liberty) for corner, liberty in libraries.items()}
         setup, hold = worst(slacks)
     except (FlowError, OSError) as error:
         print(f"flow: {error}", file=sys.stderr)

@@ -133,3 +133,33 @@ def test_a_missing_flow_fails(tmp_path, monkeypatch):
 def test_no_work_folder_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert flow.main() == 1
+
+
+def test_a_flow_python_without_yaml_fails(tmp_path, monkeypatch):
+    (tmp_path / "Makefile").write_text("all:\n")
+    python = tmp_path / "python"
+    python.write_text("#!/bin/sh\nexit 1\n")
+    python.chmod(0o755)
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    monkeypatch.setenv("PYTHON_EXE", str(python))
+    with pytest.raises(FlowError, match="cannot import yaml"):
+        flow.run_flow(tmp_path)
+
+
+def test_the_corner_libraries_come_from_the_configuration():
+    config = ("export CORNERS = slow fast\n"
+              "export SLOW_LIB_FILES = $(PDK_ROOT)/lib/ss.lib\n"
+              "export FAST_LIB_FILES = $(PDK_ROOT)/lib/ff.lib\n")
+    libraries = flow.corner_libraries(config, "/pdk")
+    assert {corner: str(path) for corner, path in libraries.items()} == {"slow": "/pdk/lib/ss.lib",
+                                                                         "fast": "/pdk/lib/ff.lib"}
+
+
+def test_a_configuration_without_a_fast_library_fails():
+    with pytest.raises(FlowError, match="fast"):
+        flow.corner_libraries("export SLOW_LIB_FILES = $(PDK_ROOT)/lib/ss.lib\n", "/pdk")
+
+
+def test_the_committed_configuration_names_both_corners():
+    libraries = flow.corner_libraries(flow.CONFIG.read_text(), "/pdk")
+    assert "ss_" in libraries["slow"].name and "ff_" in libraries["fast"].name
