@@ -42,7 +42,10 @@ module sar_test_bench;
   logic [9:0] model_dout;
   logic model_valid;
 
+  // Every part of the bench starts as a failure, which it clears once it has run to its end.
+  localparam int PARTS = 11;
   int failures;
+  int unfinished;
   int seed;
   int rates[BITS];
 
@@ -147,6 +150,7 @@ module sar_test_bench;
     step('0, 1'b1, 1'b0);
     $display("bench: '%s' read D9 %0d, D8 %0d, D0 %0d, %0d failures", name, counts_read[9], counts_read[8],
              counts_read[0], failures - earlier);
+    unfinished--;
   endtask
 
   // A count stopped part way, then a read-out cut short
@@ -158,10 +162,12 @@ module sar_test_bench;
     for (int index = 0; index < CONVERSIONS + 1; index++) step(flags_for(D9_FIRST, index, 300), 1'b1, 1'b0);
     for (int position = 0; position < WIDTH; position++) step('0, 1'b1, 1'b1);
     repeat (2) step('1, 1'b0, 1'b1);
+    unfinished--;
   endtask
 
   initial begin
     failures = 0;
+    unfinished = PARTS;
     model_valid = 1'b0;
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
     $display("bench: seed %0d", seed);
@@ -203,7 +209,8 @@ module sar_test_bench;
       count_block($sformatf("random %0d", block), RANDOM, 0, block == 2);
     end
 
-    $display("failures = %0d", failures);
+    if (unfinished != 0) $display("bench: %0d of %0d parts did not run to their end", unfinished, PARTS);
+    $display("failures = %0d", failures + unfinished);
     $finish;
   end
 

@@ -15,9 +15,13 @@ module sar_test_reset;
 
   `include "stimulus.svh"
 
+  // The count starts with every output of every planned check unknown, and each check made
+  // replaces its share with what it found.
+  localparam int PLANNED = 1251;
   int unknown_outputs;
   int checks;
   int seed;
+  logic shown;
 
   // Every output bit that is X or Z counts once at each check
   task automatic check(input string where);
@@ -27,8 +31,10 @@ module sar_test_reset;
     unknown = 0;
     for (int k = 0; k < OUTPUTS; k++)
       if (outputs[k] === 1'bx || outputs[k] === 1'bz) unknown++;
-    if (unknown > 0 && unknown_outputs == 0)
+    if (unknown > 0 && !shown)
       $display("reset: first unknown output %s: DOUT %b SDO %b BUSY %b", where, DOUT, SDO, BUSY);
+    shown |= unknown > 0;
+    if (checks < PLANNED) unknown_outputs -= OUTPUTS;
     unknown_outputs += unknown;
     checks++;
   endtask
@@ -51,8 +57,9 @@ module sar_test_reset;
   endtask
 
   initial begin
-    unknown_outputs = 0;
+    unknown_outputs = OUTPUTS * PLANNED;
     checks = 0;
+    shown = 1'b0;
     watching = 1'b0;
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
     $display("reset: seed %0d", seed);
@@ -105,7 +112,7 @@ module sar_test_reset;
     $display("reset: released with TEST_EN high, 300 periods");
     run(300, 1'b1, 100);
 
-    $display("reset: %0d checks of %0d outputs", checks, OUTPUTS);
+    $display("reset: %0d checks of %0d outputs, %0d planned", checks, OUTPUTS, PLANNED);
     $display("unknown_outputs = %0d", unknown_outputs);
     $finish;
   end
