@@ -81,7 +81,9 @@ CBUS_CYC cyc 0 40f
 
 * The project's reltol of 1e-4 stays here. At 1e-3 the reference time-out moved by 7 ps at tt,
 * close to the 8.6 ps to which the capture edge is bracketed (A/B run of this deck).
-.options klu
+* KLU is not used. With it the reference run at ff_cold, TM = 11 and 8 uA had not ended after
+* 20 minutes, against 33 s with the default solver, and the default solver took 330 s for the
+* whole bench at tt.
 .tran 50p 16n
 
 .control
