@@ -29,6 +29,8 @@ pinpoint-sar is a 10-bit, 5 MS/s differential SAR ADC hard macro for SKY130 at 1
 | Start control and clear | `cells/sar_control.spice` |
 | Reference decoupling | `cells/sar_decoupling.spice` |
 | Top level | `cells/sar_adc.spice` |
+| Production-test logic | `rtl/sar_test.sv` |
+| Error model | `model/sar_errors.py` |
 
 The four blocks of the core are drawn by the scripts in `layout/`, one a cell, which write `build/gds/CELL.gds` with the KLayout Python module. `signoff/core.toml` holds them to zero DRC errors and an LVS match, and every bench that includes them simulates their capacitance-only extracted netlists. The other blocks are simulated from their schematics with estimated wire loads.
 
@@ -59,7 +61,7 @@ Two benches failed in that run for reasons of the bench, and were mended after i
 
 ## Running it
 
-You need ngspice, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`), Python 3, the SKY130 PDK under `$PDK_ROOT`, and the `signoff` command. The make targets install the Python packages of `requirements.txt` themselves. `signoff` is the project's sign-off tool and the project cannot be signed off without it. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of open items that CI prints.
+You need ngspice, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`), Python 3, the SKY130 PDK under `$PDK_ROOT`, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` (its `PYTHON_EXE` must import PyYAML), and the `signoff` command. The make targets install the Python packages of `requirements.txt` themselves. `signoff` is the project's sign-off tool and the project cannot be signed off without it. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of open items that CI prints.
 
 One conversion run at the typical corner, which prints each input, its code and the figures:
 

@@ -56,6 +56,43 @@ The performance table is in the README, from the CI run of commit bb0484f (extra
 
 The linearity bench measures the nine weights of both arrays on transistors for 30 fixed-seed mismatch samples, and a model of the code transitions gives DNL and INL from them. With the kit's combined models, which sign-off loads, the most negative DNL and the largest INL are in the performance table (rows missing_codes and integral_linearity). The kit's other model set gives the MIM capacitor six times the mismatch (2.8 %·um). The same deck with that model set gave a worst DNL of -0.77 LSB and a worst INL of 0.92 LSB over 30 seeds, with no missing code, and a DNL sigma of 0.38 LSB at code 511 (a run outside CI). If that figure holds on silicon, about 0.5% of dies would miss a code at 511. A 2 um unit would remove that risk at 1.78 times the array capacitance.
 
+## Production-test logic
+
+The test logic `sar_test` (`rtl/sar_test.sv`) sits beside the macro on the same chip. It registers the code on every rising edge of CLK. In test mode it counts each comparison's time-outs over 65,536 conversions and shifts the ten counts out on SDO. It is synthesisable SystemVerilog and is routed with the kit's OpenROAD flow on sky130hd.
+
+| Port | Direction | Description |
+| --- | --- | --- |
+| CLK | input | The converter's CLK. Every register takes its input on the rising edge |
+| RST_N | input | Active-low reset. It clears every register at once, and its release takes effect on the second rising edge of CLK |
+| D[9:0] | input | Code from the macro, D9 the MSB |
+| TO[9:0] | input | Time-out flags from the macro |
+| TEST_EN | input | High selects test mode. Low clears the counts |
+| SHIFT | input | High shifts the counts by one bit on each rising edge of CLK once the count is done |
+| DOUT[9:0] | output | Code that the last rising edge of CLK took |
+| SDO | output | Serial count data |
+| BUSY | output | High while a count runs |
+
+| Register | Width | After reset | Content |
+| --- | --- | --- | --- |
+| DOUT | 10 | 0 | Code taken from D on each rising edge of CLK |
+| Count 9 to count 0 | 16 each | 0 | Time-outs of TO9 to TO0 in the current count, held at 65,535 once full |
+| Conversion count | 16 | 0 | Conversions counted so far, not readable |
+| State | 2 | idle | Idle, counting (BUSY high) or done |
+| Reset synchroniser | 2 | 0 | Releases the reset on the second rising edge after RST_N rises |
+
+| Step | TEST_EN | SHIFT | Rising edges | BUSY | What happens |
+| --- | --- | --- | --- | --- | --- |
+| 1. Clear | low | any | 1 or more | low | The counts are cleared. You set TM and IBIAS here |
+| 2. Start | high | any | 1 | goes high | The first edge with TEST_EN high starts the count, and the conversion that it takes is not counted |
+| 3. Count | high | ignored | 65,536 | high | Each edge adds TOk to count k, up to 65,535 |
+| 4. Done | high | low | any | low | The counts are held, and SDO shows bit 15 of count 9 |
+| 5. Read | high | high | up to 160 | low | You read SDO before each edge, and that edge shifts one bit. Count 9 comes out first, MSB first, then count 8 down to count 0. After 160 shifts the counts are back in place |
+| 6. Next block | low | any | 1 or more | low | Back to step 1 |
+
+A count takes 65,537 periods, which is 13.1 ms at 5 MHz, and a whole read-out takes 160 periods. The production test needs only count 9, which is the first 16 bits, so you can lower TEST_EN after 16 shifts. You may change TM in the same period in which you raise TEST_EN, because the conversion taken at the start edge is not counted. Keep TEST_EN, SHIFT and RST_N steady from 20 ns before each rising edge of CLK until 2 ns after it, as D and TO are.
+
+The routed block has 15.4 ns of setup slack and 0.22 ns of hold slack, the worse of the ss_100C_1v60 and ff_n40C_1v95 Liberty corners with a 5% derate and 20 fF on each output, and no routing violation (flow bench, `signoff sim` on the working tree of this commit). The kit has no 125 C Liberty for these cells, so 125 C itself was not timed. Both corners use the flow's one extraction of the routed wires. The logic bench checks the counts, the saturation, the read-out order and DOUT against a reference model on every edge, and the reset test finds no unknown output.
+
 ## Layout
 
 ![Drawn core](core_layout.png)
