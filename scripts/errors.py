@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Error model parameters and checks"""
 
+import json
 import math
 import os
 import re
@@ -13,20 +14,53 @@ import numpy as np
 from waveform import BenchError, crossings, first_after, read_wrdata, sample
 
 ROOT = Path(__file__).resolve().parent.parent
-DEFAULT_IBIAS = 5e-6
+sys.path.insert(0, str(ROOT))
+from model import sar_errors  # noqa: E402
+import noise  # noqa: E402
 
-# Input differences from the balance point for the model's decision time, three decades
-# above the simulator's floor, which lay near 1 nV at tt (bisection of the core to 0.1 nV).
+DEFAULT_IBIAS = 5e-6
+BITS = 10
+FULL_SCALE = 1.6
+HALF_LSB = FULL_SCALE / 2 ** BITS / 2
+
+# The balance point must time out at the production test's shortest tap and largest IBIAS.
+# Its time-out, about 1.7 ns at tt, lies inside the decision times that the simulator resolves
+# at the balance point (up to about 2 ns), which the normal time-out of 3.6 ns does not.
+CHECK_TAP = 3
+CHECK_IBIAS = 8e-6
+
+# Input differences from the balance point for the model's decision time, over three decades
 AGREEMENT_OFFSETS = [1e-5, 5.62e-5, 3.16e-4, 1.78e-3, 1e-2]
 # The latch-node fit takes a smaller difference than any agreement point, so that none of them is fitted.
 FIT_OFFSET = 3e-6
 # Window of the latch-node difference in which the regeneration is a clean exponential
 FIT_LOW = 3e-3
 FIT_HIGH = 30e-3
+
 # Balance search from +-1 mV, six digits of dv and then 14 halvings of fine
 SPAN = 1e-3
 COARSE_STEPS = 20
 BISECTION_STEPS = 34
+
+# Driver conduction, share of the fully-on reference current
+CONDUCTION_LOW = 0.01
+CONDUCTION_HIGH = 0.99
+SWEEP_STEP = 1e-3
+
+# DAC steps, 12 ns runs with the step at 3 ns, fitted on a 10 ps grid from half the step down to half an LSB
+DAC_START = 3.05e-9
+DAC_STOP = 12e-9
+SETTLED_SPAN = 0.5e-9
+FIT_GRID = 10e-12
+
+# Race, one clean capture 1 ns before TOUT and then a bisection of the release around the edge
+RACE_LEAD = 1e-9
+RACE_BELOW = 0.2e-9
+RACE_ABOVE = 0.05e-9
+RACE_STEPS = 5
+# A capture whose P comes more than twice the clean capture's delay after RDY counts as a runt.
+LATE_FACTOR = 2.0
+
 
 CORE_DECK = """Core decision times, latch nodes and timer
 .include "{header}"
@@ -58,13 +92,16 @@ foreach tap 0 1 2 3
   meas tran tap_tout when v(tout)=$&half rise=1
 end
 
-* balance point at the shortest tap
-* Every trial runs to just past TM = 11's time-out. A positive difference must set BP, a
-* negative one BN, and a trial that reaches the time-out undecided is the balance point.
-* The first stage bisects dv, and the second bisects fine above the last low end of dv.
+* balance point at TM = 11 and the test's largest IBIAS
+* Every trial runs to 0.5 ns past TM = 11's time-out at the row's IBIAS. A positive difference
+* must set BP, a negative one BN, and a trial that reaches the time-out undecided is the balance
+* point. The first stage bisects dv, and the second bisects fine above the last low end of dv.
+* The timer's kick moves the balance by nanovolts with IBIAS, so the search runs at the check's IBIAS.
 let stop = tap_tout + 0.5n
 set bisect_stop = "$&stop"
 alterparam force = 0
+alterparam tap = {check_tap}
+alterparam ibias = {check_ibias}
 set low = -{span}
 set high = {span}
 set balance = 0
@@ -158,15 +195,17 @@ echo "bisection_failed = $failed"
 alterparam dv = $base
 alterparam fine = $trial
 
-* the balance point itself, which must reach the time-out undecided
-alterparam tap = 3
+* the balance point itself, which must time out undecided
 reset
 tran 10p $bisect_stop 0 10p
 wrdata balance.txt v(xdut.clkc) v(rdy) v(tout)
+alterparam tap = 0
+alterparam ibias = {ibias}
 
 * latch nodes just above the balance point, normal time-out
-alterparam tap = 0
-alterparam fine = {fit_offset}
+set balance_fine = $trial
+let shifted = $balance_fine + {fit_offset}
+alterparam fine = $&shifted
 reset
 tran 5p $bisect_stop 0 5p
 wrdata fit.txt v(xdut.clkc) v(rdy) v(xdut.outp) v(xdut.outn) v(xdut.xcmp.fp) v(xdut.xcmp.fn)
@@ -174,7 +213,8 @@ wrdata fit.txt v(xdut.clkc) v(rdy) v(xdut.outp) v(xdut.outn) v(xdut.xcmp.fp) v(x
 * decision times above the balance point
 set index = 0
 foreach offset {offsets}
-  alterparam fine = $offset
+  let shifted = $balance_fine + $offset
+  alterparam fine = $&shifted
   reset
   tran 10p $bisect_stop 0 10p
   wrdata decision_{{$index}}.txt v(xdut.clkc) v(rdy) v(bp) v(bn) v(tout)
@@ -185,6 +225,71 @@ quit
 .endc
 .end
 """
+
+DRIVER_DECK = """Driver transfer
+.include "{header}"
+.include "{netlist}"
+.include "{root}/benches/errors_driver.inc"
+
+.control
+* each side swept up with the other input low
+dc vdown 0 {vdd} {step}
+wrdata driver_down.txt i(vrefn)
+dc vup 0 {vdd} {step}
+wrdata driver_up.txt i(vrefp)
+quit
+.endc
+.end
+"""
+
+DAC_DECK = """DAC steps through the 256-unit driver
+.include "{header}"
+.include "{netlist}"
+
+.param level={vdd}
+.include "{root}/benches/errors_dac.inc"
+
+* reltol 1e-3 as in the dacstep bench, whose slowest step it moved by under 0.1%
+.options reltol=1e-3
+
+.control
+save v(topp) v(topn) v(p256)
+
+* input fully on, then midway between the driver's levels
+set index = 0
+foreach level {vdd} {weak_level}
+  alterparam level = $level
+  reset
+  tran 10p {stop} 0 50p
+  wrdata dac_{{$index}}.txt v(topp) v(topn) v(p256)
+  let next = $index + 1
+  set index = "$&next"
+end
+quit
+.endc
+.end
+"""
+
+RACE_DECK = """Capture against the time-out, release at {release:.6g} s
+.include "{header}"
+.include "{netlist}"
+.include "{root}/cells/sar_core.spice"
+
+.param release={release:.6g}
+.param tap=0
+.param ibias={ibias}
+.include "{root}/benches/errors_race.inc"
+
+.control
+save v(rdy) v(tout) v(xcore.clkc) v(p9) v(n9) v(xcell9.px) v(xcell9.nx)
+tran 20p {stop:.6g} 0 20p
+wrdata {name}.txt v(xcore.clkc) v(rdy) v(tout) v(p9) v(n9) v(xcell9.px) v(xcell9.nx)
+quit
+.endc
+.end
+"""
+
+RACE_NAMES = ["clkc", "rdy", "tout", "p", "n", "px", "nx"]
 
 # Simulation
 def run_ngspice(deck, folder, name):
@@ -292,23 +397,154 @@ def latch_fit(time, signals, half, difference, low=FIT_LOW, high=FIT_HIGH):
             "t_integration": integrated - start}
 
 
-def model_errors(measured, predicted, t_pre):
-    """Worst error of the model's decision times in % of t_d and of t_d - t_pre."""
-    if len(measured) == 0 or len(measured) != len(predicted):
+def regeneration_error_pct(parameters, differences, measured):
+    """Worst error of the model's decision times in % of t_d - t_pre, the regeneration alone."""
+    if len(measured) == 0 or len(measured) != len(differences):
         raise BenchError("no decision times to compare")
-    worst, worst_regeneration = 0.0, 0.0
-    for t_sim, t_model in zip(measured, predicted):
-        if not (t_sim > t_pre and math.isfinite(t_model)):
-            raise BenchError(f"decision time {t_sim} is not beyond t_pre {t_pre}")
-        worst = max(worst, 100 * abs(t_model - t_sim) / t_sim)
-        worst_regeneration = max(worst_regeneration, 100 * abs(t_model - t_sim) / (t_sim - t_pre))
-    return worst, worst_regeneration
+    worst = 0.0
+    for dv, t_sim in zip(differences, measured):
+        if not t_sim > parameters["t_pre"]:
+            raise BenchError(f"decision time {t_sim} is not beyond t_pre {parameters['t_pre']}")
+        t_model = sar_errors.decision_time(parameters, dv)
+        worst = max(worst, 100 * abs(t_model - t_sim) / (t_sim - parameters["t_pre"]))
+    return worst
+
+
+# Driver
+def conduction_levels(level, current, low=CONDUCTION_LOW, high=CONDUCTION_HIGH):
+    """Input levels at which a reference device starts to conduct and is fully on.
+
+    The current is taken as a share of its value at the top of the sweep, and both levels are
+    the first crossings of low and high shares, interpolated.
+    """
+    level = np.asarray(level, dtype=float)
+    current = np.abs(np.asarray(current, dtype=float))
+    if level.size < 10 or level.shape != current.shape or np.any(np.diff(level) <= 0):
+        raise BenchError("the driver sweep is too short or its input does not rise")
+    full = current[-1]
+    if not (math.isfinite(full) and full > 0):
+        raise BenchError("the driver's reference device carries no current when its input is fully on")
+    share = current / full
+    if share[0] >= low:
+        raise BenchError("the driver conducts with its input low")
+    start = float(crossings(level, share, low, rising=True)[0])
+    on = crossings(level, share, high, rising=True)
+    if len(on) == 0:
+        raise BenchError("the driver never reaches its fully-on current")
+    return start, float(on[0])
+
+
+def worse_levels(sides):
+    """The widest window of both sides, the lowest start of conduction and the highest fully-on level."""
+    if not sides:
+        raise BenchError("no driver side was measured")
+    v_off = min(side[0] for side in sides)
+    v_on = max(side[1] for side in sides)
+    if not v_off < v_on:
+        raise BenchError(f"the driver turns fully on at {v_on:.4g} V, not above its start at {v_off:.4g} V")
+    return v_off, v_on
+
+
+# DAC
+def dac_time_constant(time, difference, start, settled_span=SETTLED_SPAN, floor=HALF_LSB):
+    """Time constant of a top-plate step, fitted as exp(-(t - start) / tau) from the step's start.
+
+    The error against the settled value (the mean of the last settled_span) is fitted from half
+    the step down to floor, on an even grid, by least squares through the start. A delay before
+    the step therefore counts in tau, as the model takes the DAC time from RDY.
+    """
+    time = np.asarray(time, dtype=float)
+    difference = np.asarray(difference, dtype=float)
+    if time.size < 10 or time[-1] - settled_span <= start:
+        raise BenchError("the DAC run ends before its step has settled")
+    tail = time >= time[-1] - settled_span
+    settled = float(np.mean(difference[tail]))
+    if np.ptp(difference[tail]) > floor:
+        raise BenchError("the top plates still move at the end of the DAC run")
+    initial = sample(time, difference, start)
+    step = abs(settled - initial)
+    if step < 100 * floor:
+        raise BenchError(f"the top-plate step of {step * 1e3:.3g} mV is too small to fit")
+    grid = np.arange(start + FIT_GRID, time[-1], FIT_GRID)
+    error = np.abs(np.interp(grid, time, difference) - settled)
+    window = (error <= step / 2) & (error >= floor)
+    if np.count_nonzero(window) < 5:
+        raise BenchError("too few points of the DAC step between half the step and half an LSB")
+    elapsed = grid[window] - start
+    decay = np.log(step / error[window])
+    return float(np.sum(elapsed ** 2) / np.sum(elapsed * decay)), step
+
+
+# Race
+def race_outcome(time, signals, vdd, capture_delay=None):
+    """Class of one race run at the end of its settle window: full, runt or refused.
+
+    The end of the window is 20 ps before CLKC rises again. A capture node or P between 10% and
+    90% of VDD there is a runt, and so is a P that reached 90% more than LATE_FACTOR times the
+    clean capture's delay after RDY. N set means the cell took the side the input does not call for.
+    """
+    half, low, high = vdd / 2, 0.1 * vdd, 0.9 * vdd
+    rises = crossings(time, signals["clkc"], half, rising=True)
+    if len(rises) < 2:
+        raise BenchError("the race run did not reach its next comparison")
+    check = rises[1] - 20e-12
+    level = {name: sample(time, signals[name], check) for name in ["p", "n", "px", "nx"]}
+    ready = crossings(time, signals["rdy"], half, rising=True)
+    ready = ready[(ready > rises[0]) & (ready < rises[1])]
+    expired = crossings(time, signals["tout"], half, rising=True)
+    expired = expired[(expired > rises[0]) & (expired < rises[1])]
+    result = {"rdy": float(ready[0]) if len(ready) else None,
+              "tout": float(expired[0]) if len(expired) else None,
+              "start": float(rises[0]), "next": float(rises[1]), "levels": level}
+    if level["n"] > half:
+        raise BenchError("bit 9 captured the side that the input does not call for")
+    if any(low < value < high for value in level.values()):
+        result["kind"] = "runt"
+        return result
+    if level["p"] < low:
+        result["kind"] = "refused"
+        return result
+    if result["rdy"] is None:
+        raise BenchError("bit 9 was captured without RDY")
+    setting = crossings(time, signals["p"], high, rising=True)
+    setting = setting[setting > result["rdy"]]
+    if len(setting) == 0:
+        raise BenchError("P9 is set but never crossed 90% after RDY")
+    result["capture_delay"] = float(setting[0]) - result["rdy"]
+    late = capture_delay is not None and result["capture_delay"] > LATE_FACTOR * capture_delay
+    result["kind"] = "runt" if late else "full"
+    return result
+
+
+def next_release(low, high, runts):
+    """Next release of the bisection, the middle of the wider gap beside the runts seen so far."""
+    if not runts:
+        return (low + high) / 2
+    below = (low, min(runts))
+    above = (max(runts), high)
+    gap = below if below[1] - below[0] >= above[1] - above[0] else above
+    return (gap[0] + gap[1]) / 2
+
+
+def capture_edge(low, high, ready_low, tout):
+    """t_capture_edge and t_weak_window from the bracket of release times.
+
+    low is the latest release that captured at full level and high the earliest that was refused.
+    Every runt lies between them, so the window is the whole bracket, never narrower than the
+    bisection reached. RDY follows the release by the delay of the run at low, so the latest full
+    capture lies at ready_low and the edge at the middle of the window.
+    """
+    if not high > low:
+        raise BenchError("the race bracket is empty")
+    window = high - low
+    return ready_low + window / 2 - tout, window
 
 
 # Parts of the bench
 def measure_core(folder, header, netlist, ibias, half):
     deck = CORE_DECK.format(header=header, netlist=netlist, root=ROOT, ibias=f"{ibias:.6g}", span=f"{SPAN:g}",
-                            steps=BISECTION_STEPS, coarse_steps=COARSE_STEPS, fit_offset=f"{FIT_OFFSET:g}",
+                            steps=BISECTION_STEPS, coarse_steps=COARSE_STEPS, fit_offset=f"{FIT_OFFSET:g}", check_tap=CHECK_TAP,
+                            check_ibias=f"{CHECK_IBIAS:g}",
                             offsets=" ".join(f"{offset:g}" for offset in AGREEMENT_OFFSETS))
     log = run_ngspice(deck, folder, "core")
     if read_value(log, "bisection_failed") != 0:
@@ -328,6 +564,8 @@ def measure_core(folder, header, netlist, ibias, half):
                 raise BenchError("no second comparison after the forced time-out")
             parameters["t_timeout"] = timeout
             parameters["t_settle"] = settle
+            start = first_after(crossings(time, signals["clkc"], half, rising=True), 0.0)
+            parameters["t_clkc"] = start
         else:
             taps[code] = timeout
     parameters["taps"] = taps
@@ -335,8 +573,11 @@ def measure_core(folder, header, netlist, ibias, half):
     # balance run
     time, signals = read_wrdata(Path(folder) / "balance.txt", ["clkc", "rdy", "tout"])
     if not balance_timed_out(time, signals, half):
-        raise BenchError("the run at the balance point decided before the time-out of TM = 11")
-    print("errors: the balance point reached the time-out of TM = 11 without RDY", flush=True)
+        raise BenchError(f"the run at the balance point decided before the time-out of TM = 11"
+                         f" at {1e6 * CHECK_IBIAS:g} uA")
+    timeout, _ = timer_times(time, signals, half)
+    print(f"errors: the balance point reached the time-out of TM = 11 at {1e6 * CHECK_IBIAS:g} uA,"
+          f" {1e9 * timeout:.4f} ns, without RDY", flush=True)
 
     # regeneration from the latch nodes
     time, signals = read_wrdata(Path(folder) / "fit.txt", ["clkc", "rdy", "outp", "outn", "fp", "fn"])
@@ -353,11 +594,128 @@ def measure_core(folder, header, netlist, ibias, half):
     return parameters, balance, decisions
 
 
+def measure_driver(folder, header, netlist, vdd):
+    deck = DRIVER_DECK.format(header=header, netlist=netlist, root=ROOT, vdd=f"{vdd:.6g}", step=f"{SWEEP_STEP:g}")
+    run_ngspice(deck, folder, "driver")
+    sides = []
+    for side in ["down", "up"]:
+        level, signals = read_wrdata(Path(folder) / f"driver_{side}.txt", ["current"])
+        sides.append(conduction_levels(level, signals["current"]))
+        print(f"errors: driver {side}, conducts from {sides[-1][0]:.4f} V, fully on at {sides[-1][1]:.4f} V", flush=True)
+    return worse_levels(sides)
+
+
+def measure_dac(folder, header, netlist, vdd, v_off, v_on):
+    weak_level = (v_off + v_on) / 2
+    deck = DAC_DECK.format(header=header, netlist=netlist, root=ROOT, vdd=f"{vdd:.6g}",
+                           weak_level=f"{weak_level:.6g}", stop=f"{DAC_STOP:g}")
+    run_ngspice(deck, folder, "dac")
+    constants = {}
+    for index, case in enumerate(["strong", "weak"]):
+        time, signals = read_wrdata(Path(folder) / f"dac_{index}.txt", ["topp", "topn", "input"])
+        if case == "weak" and abs(signals["input"][-1] - weak_level) > 0.01 * vdd:
+            raise BenchError(f"the weak DAC run ended with its input at {signals['input'][-1]:.4g} V")
+        tau, step = dac_time_constant(time, signals["topp"] - signals["topn"], DAC_START)
+        constants[case] = tau
+        print(f"errors: DAC step of {1e3 * step:.4g} mV, input {'fully on' if case == 'strong' else f'at {weak_level:.4g} V'},"
+              f" time constant {1e9 * tau:.4f} ns", flush=True)
+    return constants["strong"], constants["weak"]
+
+
+def measure_race(folder, header, netlist, ibias, vdd, core):
+    """Bisection of the release of TFORCE around the capture edge."""
+    tout_estimate = core["t_clkc"] + core["t_timeout"]
+    stop = tout_estimate + core["t_settle"] + 0.5e-9
+    count = [0]
+
+    def run(release):
+        count[0] += 1
+        name = f"race_{count[0]}"
+        deck = RACE_DECK.format(header=header, netlist=netlist, root=ROOT, release=release, ibias=f"{ibias:.6g}",
+                                stop=stop, name=name)
+        run_ngspice(deck, folder, name)
+        time, signals = read_wrdata(Path(folder) / f"{name}.txt", RACE_NAMES)
+        return time, signals
+
+    # clean capture well before the time-out
+    release = tout_estimate - RACE_LEAD
+    time, signals = run(release)
+    clean = race_outcome(time, signals, vdd)
+    if clean["kind"] != "full":
+        raise BenchError(f"the release {1e9 * RACE_LEAD:g} ns before the time-out gave a {clean['kind']} capture")
+    delay = clean["rdy"] - release
+    print(f"errors: race release to RDY {1e12 * delay:.1f} ps, RDY to P9 at 90% {1e12 * clean['capture_delay']:.1f} ps",
+          flush=True)
+
+    # bisection around the edge
+    low, high = tout_estimate - delay - RACE_BELOW, tout_estimate - delay + RACE_ABOVE
+    runts, ready_low, tout, seen = [], None, None, set()
+    for step in range(RACE_STEPS):
+        release = next_release(low, high, runts)
+        time, signals = run(release)
+        outcome = race_outcome(time, signals, vdd, clean["capture_delay"])
+        seen.add(outcome["kind"])
+        if outcome["tout"] is not None:
+            tout = outcome["tout"]
+        if outcome["kind"] == "full":
+            low, ready_low = release, outcome["rdy"]
+        elif outcome["kind"] == "refused":
+            high = release
+        else:
+            runts.append(release)
+        rdy_text = "no RDY" if outcome["rdy"] is None else f"RDY {1e12 * (outcome['rdy'] - tout_estimate):+.1f} ps"
+        print(f"errors: race release {1e12 * (release - tout_estimate):+.1f} ps from the time-out, {rdy_text},"
+              f" {outcome['kind']}", flush=True)
+    if "full" not in seen or "refused" not in seen or tout is None:
+        raise BenchError("the race bisection did not reach both a full capture and a refusal")
+    edge, window = capture_edge(low, high, ready_low, tout)
+    print(f"errors: capture edge {1e12 * edge:+.1f} ps from TOUT, runt window {1e12 * window:.1f} ps,"
+          f" {len(runts)} runts seen", flush=True)
+    return edge, window
+
+
+def measure_noise(folder, header, netlist):
+    """Comparator noise by the noise bench's method, an estimate from .noise."""
+    try:
+        deck = noise.TRANSIENT_DECK.format(header=header, netlist=netlist)
+        timing = noise.read_figures(noise.run_ngspice(deck, folder, "integration"), ["tint_s", "vmid_v"])
+        spectrum = Path(folder) / "inoise.txt"
+        deck = noise.NOISE_DECK.format(header=header, netlist=netlist, vmid=f"{timing['vmid_v']:.6g}",
+                                       hold=f"{noise.HOLD_HENRY:g}", lowest=f"{noise.LOWEST_HZ:g}",
+                                       highest=f"{noise.BAND_MULTIPLE / timing['tint_s']:.4g}", spectrum=spectrum)
+        noise.run_ngspice(deck, folder, "density")
+        frequency, density = noise.read_spectrum(spectrum)
+        return noise.integrator_rms(frequency, density, timing["tint_s"])
+    except noise.NoiseError as error:
+        raise BenchError(f"noise estimate: {error}")
+
+
+def call_model(folder, parameters, balance, decisions):
+    """Writes the parameters, runs the model on them and prints its figures."""
+    path = Path(folder) / "parameters.json"
+    path.write_text(json.dumps(parameters, indent=2) + "\n")
+    status = sar_errors.main(["sar_errors", str(path)])
+    if status != 0:
+        raise BenchError(f"the error model failed on {path.name} (exit {status})")
+    checked = sar_errors.read_parameters(path)
+    try:
+        agreement = sar_errors.decision_error_pct(checked, AGREEMENT_OFFSETS, decisions)
+    except sar_errors.ProcedureError as error:
+        raise BenchError(f"model agreement: {error}")
+    for offset, measured in zip(AGREEMENT_OFFSETS, decisions):
+        model = sar_errors.decision_time(checked, offset)
+        print(f"errors: {1e6 * offset:g} uV, transistors {1e9 * measured:.4f} ns, model {1e9 * model:.4f} ns", flush=True)
+    print(f"decision_error_pct = {agreement:.4g}")
+    print(f"regeneration_error_pct = {regeneration_error_pct(checked, AGREEMENT_OFFSETS, decisions):.4g}")
+    print(f"balance_uv = {1e6 * balance:.6g}")
+
+
 def main():
     try:
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
         folder = os.environ["SIGNOFF_DIR"]
+        corner = os.environ["SIGNOFF_CORNER"]
         vdd = float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError) as missing:
         print(f"errors: the signoff environment is incomplete ({missing})", file=sys.stderr)
@@ -365,18 +723,46 @@ def main():
     ibias = float(os.environ.get("SIGNOFF_IBIAS", DEFAULT_IBIAS))
     half = vdd / 2
 
+    # one thread for every ngspice run of this folder
+    startup = Path(folder) / ".spiceinit"
+    if not startup.exists():
+        startup.write_text("set num_threads=1\nset norefvalue\n")
+    print(f"errors: corner {corner}, VDD {vdd:g} V, IBIAS {1e6 * ibias:g} uA", flush=True)
+
     try:
         # core decision times, latch nodes, time-outs and taps
-        parameters, balance, decisions = measure_core(folder, header, netlist, ibias, half)
-        for name in ["tau_reg", "a_total", "t_pre", "v_ready", "t_timeout", "t_settle"]:
-            print(f"errors: {name} {parameters[name]:.6g}", flush=True)
+        core, balance, decisions = measure_core(folder, header, netlist, ibias, half)
 
-        # The driver transfer, the DAC steps, the race and the model are not built into the bench yet.
-        raise BenchError("v_off, v_on, tau_dac_weak, tau_dac_strong, t_capture_edge, t_weak_window and "
-                         "noise_rms are not measured yet, so the model is not called")
-    except BenchError as error:
+        # driver levels and DAC time constants
+        v_off, v_on = measure_driver(folder, header, netlist, vdd)
+        tau_dac_strong, tau_dac_weak = measure_dac(folder, header, netlist, vdd, v_off, v_on)
+
+        # capture edge against the time-out
+        t_capture_edge, t_weak_window = measure_race(folder, header, netlist, ibias, vdd, core)
+
+        # comparator noise
+        noise_rms = measure_noise(folder, header, netlist)
+
+        parameters = {"corner": corner, "vdd": vdd, "ibias": ibias, "bits": BITS, "v_full_scale": FULL_SCALE,
+                      "tau_reg": core["tau_reg"], "a_total": core["a_total"], "t_pre": core["t_pre"],
+                      "v_ready": core["v_ready"], "v_off": v_off, "v_on": v_on,
+                      "tau_dac_weak": tau_dac_weak, "tau_dac_strong": tau_dac_strong,
+                      "t_timeout": core["t_timeout"], "t_settle": core["t_settle"],
+                      "t_capture_edge": t_capture_edge, "t_weak_window": t_weak_window,
+                      "noise_rms": noise_rms, "taps": core["taps"]}
+        call_model(folder, parameters, balance, decisions)
+    except (BenchError, sar_errors.ParameterError) as error:
         print(f"errors: failed, {error}", file=sys.stderr)
         return 1
+
+    # parameters as figures
+    for name, value in parameters.items():
+        if name == "taps":
+            for code, tap in value.items():
+                print(f"tap_{code} = {tap:.6g}")
+        elif name != "corner":
+            print(f"{name} = {value:.6g}")
+    return 0
 
 
 if __name__ == "__main__":
