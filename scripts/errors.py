@@ -292,6 +292,17 @@ quit
 RACE_NAMES = ["clkc", "rdy", "tout", "p", "n", "px", "nx"]
 
 # Simulation
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text):
+    """A number with an optional SPICE scale suffix, 4.5u for 4.5e-6."""
+    match = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?\s*", text, re.I)
+    if not match:
+        raise BenchError(f"{text!r} is not a number")
+    return float(match.group(1)) * SCALES[match.group(2).lower()] if match.group(2) else float(match.group(1))
+
+
 def run_ngspice(deck, folder, name):
     path = Path(folder) / f"{name}.sp"
     path.write_text(deck)
@@ -720,7 +731,11 @@ def main():
     except (KeyError, ValueError) as missing:
         print(f"errors: the signoff environment is incomplete ({missing})", file=sys.stderr)
         return 2
-    ibias = float(os.environ.get("SIGNOFF_IBIAS", DEFAULT_IBIAS))
+    try:
+        ibias = spice_number(os.environ.get("SIGNOFF_IBIAS", f"{DEFAULT_IBIAS:g}"))
+    except BenchError as error:
+        print(f"errors: SIGNOFF_IBIAS, {error}", file=sys.stderr)
+        return 2
     half = vdd / 2
 
     # one thread for every ngspice run of this folder

@@ -292,3 +292,15 @@ def test_incomplete_environment_fails(monkeypatch):
     for name in ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"]:
         monkeypatch.delenv(name, raising=False)
     assert errors.main() == 2
+
+
+def test_spice_numbers_with_and_without_suffix():
+    print("4.5u, 5e-06, 8u, 1meg and a garbled value")
+    assert errors.spice_number("4.5u") == pytest.approx(4.5e-6)
+    assert errors.spice_number("5e-06") == pytest.approx(5e-6)
+    assert errors.spice_number("8U") == pytest.approx(8e-6)
+    assert errors.spice_number("1meg") == pytest.approx(1e6)
+    with pytest.raises(BenchError):
+        errors.spice_number("4.5uA")
+    with pytest.raises(BenchError):
+        errors.spice_number("")
