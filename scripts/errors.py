@@ -90,6 +90,10 @@ foreach tap 0 1 2 3
   let half = v(vdd)[0] / 2
   let tap_tout = 8n
   meas tran tap_tout when v(tout)=$&half rise=1
+  if $tap = 0
+    let normal_stop = tap_tout + 0.3n
+    set decide_stop = "$&normal_stop"
+  end
 end
 
 * balance point at TM = 11 and the test's largest IBIAS
@@ -202,21 +206,21 @@ wrdata balance.txt v(xdut.clkc) v(rdy) v(tout)
 alterparam tap = 0
 alterparam ibias = {ibias}
 
-* latch nodes just above the balance point, normal time-out
+* latch nodes just above the balance point, to just past the normal time-out
 set balance_fine = $trial
 let shifted = $balance_fine + {fit_offset}
 alterparam fine = $&shifted
 reset
-tran 5p $bisect_stop 0 5p
+tran 5p $decide_stop 0 5p
 wrdata fit.txt v(xdut.clkc) v(rdy) v(xdut.outp) v(xdut.outn) v(xdut.xcmp.fp) v(xdut.xcmp.fn)
 
-* decision times above the balance point
+* decision times above the balance point, to just past the normal time-out
 set index = 0
 foreach offset {offsets}
   let shifted = $balance_fine + $offset
   alterparam fine = $&shifted
   reset
-  tran 10p $bisect_stop 0 10p
+  tran 10p $decide_stop 0 10p
   wrdata decision_{{$index}}.txt v(xdut.clkc) v(rdy) v(bp) v(bn) v(tout)
   let next = $index + 1
   set index = "$&next"
