@@ -41,6 +41,9 @@ FIT_HIGH = 30e-3
 SPAN = 1e-3
 COARSE_STEPS = 20
 BISECTION_STEPS = 34
+# Search again at the check's tap and IBIAS, within 1 uV of the balance point and down to 0.1 nV
+CHECK_SHIFT = 1e-6
+CHECK_STEPS = 15
 
 # Driver conduction, share of the fully-on reference current
 CONDUCTION_LOW = 0.01
@@ -95,20 +98,17 @@ foreach tap 0 1 2 3
     set decide_stop = "$&normal_stop"
   end
 end
-
-* balance point at TM = 11 and the test's largest IBIAS
-* Every trial runs to 0.5 ns past TM = 11's time-out at the row's IBIAS. A positive difference
-* must set BP, a negative one BN, and a trial that reaches the time-out undecided is the balance
-* point. The first stage bisects dv, and the second bisects fine above the last low end of dv.
-* The timer's kick moves the balance by nanovolts with IBIAS, so the search runs at the check's IBIAS.
 let stop = tap_tout + 0.5n
 set bisect_stop = "$&stop"
+
+* balance point at the normal time-out
+* Every trial runs to just past the normal time-out. A positive difference must set BP, a
+* negative one BN, and a trial that reaches the time-out undecided is the balance point.
+* The first stage bisects dv, and the second bisects fine above the last low end of dv.
 alterparam force = 0
-alterparam tap = {check_tap}
-alterparam ibias = {check_ibias}
+alterparam tap = 0
 set low = -{span}
 set high = {span}
-set balance = 0
 set found = 0
 set failed = 0
 set fine_stage = 0
@@ -140,7 +140,7 @@ while $step < {steps}
     alterparam fine = $trial
   end
   reset
-  tran 10p $bisect_stop 0 10p
+  tran 10p $decide_stop 0 10p
   let half = v(vdd)[0] / 2
   let rdy_peak = 0
   meas tran rdy_peak max v(rdy)
@@ -193,13 +193,70 @@ if $fine_stage = 0
   set base = $trial
   set trial = 0
 end
+set balance_fine = $trial
 echo "balance_base_v = $base"
-echo "balance_fine_v = $trial"
+echo "balance_fine_v = $balance_fine"
 echo "bisection_failed = $failed"
 alterparam dv = $base
-alterparam fine = $trial
 
-* the balance point itself, which must time out undecided
+* balance point at TM = 11 and the test's largest IBIAS
+* The timer's kick moves the balance by tens of nanovolts with IBIAS, so a third stage bisects
+* fine within {shift} V of the balance point again, at the check's tap and IBIAS. Every trial runs
+* to 0.5 ns past TM = 11's time-out at the row's IBIAS, and the search stops at the first trial
+* that reaches TOUT before RDY. TOUT takes about 0.13 ns to hold RDY low, so a decision at the
+* simulator's floor can still raise RDY just after TOUT, which the register cell then refuses.
+alterparam tap = {check_tap}
+alterparam ibias = {check_ibias}
+set low = -{shift}
+set high = {shift}
+set check_found = 0
+set step = 0
+while $step < {check_steps}
+  let middle = ($low + $high) / 2
+  set offset = "$&middle"
+  let shifted = $balance_fine + $offset
+  alterparam fine = $&shifted
+  reset
+  tran 10p $bisect_stop 0 10p
+  let half = v(vdd)[0] / 2
+  let rdy_peak = 0
+  meas tran rdy_peak max v(rdy)
+  let ttout = 1
+  meas tran ttout when v(tout)=$&half rise=1
+  set decision = 0
+  if rdy_peak > half
+    let trdy = 0
+    let bp_ready = 0
+    let bn_ready = 0
+    meas tran trdy when v(rdy)=$&half rise=1
+    meas tran bp_ready find v(bp) at=$&trdy
+    meas tran bn_ready find v(bn) at=$&trdy
+    if bp_ready > half and bn_ready < half and trdy < ttout
+      set decision = 1
+    end
+    if bn_ready > half and bp_ready < half and trdy < ttout
+      set decision = -1
+    end
+    if trdy > ttout
+      set decision = 0
+    end
+  end
+  echo "bisection: check stage offset $offset V, decision $decision"
+  if $decision = 0
+    set check_found = 1
+    break
+  end
+  if $decision > 0
+    set high = $offset
+  else
+    set low = $offset
+  end
+  let next = $step + 1
+  set step = "$&next"
+end
+echo "check_offset_v = $offset"
+
+* the balance point at the check's tap and IBIAS, which must time out undecided
 reset
 tran 10p $bisect_stop 0 10p
 wrdata balance.txt v(xdut.clkc) v(rdy) v(tout)
@@ -207,7 +264,6 @@ alterparam tap = 0
 alterparam ibias = {ibias}
 
 * latch nodes just above the balance point, to just past the normal time-out
-set balance_fine = $trial
 let shifted = $balance_fine + {fit_offset}
 alterparam fine = $&shifted
 reset
@@ -373,13 +429,14 @@ def decision_time(time, signals, half):
 
 
 def balance_timed_out(time, signals, half):
-    """The balance run must reach TOUT with no RDY after CLKC rose."""
+    """The balance run must reach TOUT with no RDY between CLKC rising and TOUT."""
     start = first_after(crossings(time, signals["clkc"], half, rising=True), 0.0)
     expired = crossings(time, signals["tout"], half, rising=True)
+    expired = expired[expired > start]
+    if len(expired) == 0:
+        return False
     ready = crossings(time, signals["rdy"], half, rising=True)
-    reached = bool(np.any(expired > start))
-    decided = bool(np.any(ready > start))
-    return reached and not decided
+    return not bool(np.any((ready > start) & (ready < expired[0])))
 
 
 def latch_fit(time, signals, half, difference, low=FIT_LOW, high=FIT_HIGH):
@@ -559,13 +616,16 @@ def capture_edge(low, high, ready_low, tout):
 def measure_core(folder, header, netlist, ibias, half):
     deck = CORE_DECK.format(header=header, netlist=netlist, root=ROOT, ibias=f"{ibias:.6g}", span=f"{SPAN:g}",
                             steps=BISECTION_STEPS, coarse_steps=COARSE_STEPS, fit_offset=f"{FIT_OFFSET:g}", check_tap=CHECK_TAP,
+                            shift=f"{CHECK_SHIFT:g}", check_steps=CHECK_STEPS,
                             check_ibias=f"{CHECK_IBIAS:g}",
                             offsets=" ".join(f"{offset:g}" for offset in AGREEMENT_OFFSETS))
     log = run_ngspice(deck, folder, "core")
     if read_value(log, "bisection_failed") != 0:
         raise BenchError("the balance search saw a wrong polarity at its ends")
     balance = read_value(log, "balance_base_v") + read_value(log, "balance_fine_v")
-    print(f"errors: balance point {1e6 * balance:.4f} uV", flush=True)
+    check = balance + read_value(log, "check_offset_v")
+    print(f"errors: balance point {1e6 * balance:.4f} uV, {1e6 * check:.4f} uV at TM = 11 and {1e6 * CHECK_IBIAS:g} uA",
+          flush=True)
 
     # time-out, settle window and taps
     parameters = {}
@@ -591,8 +651,11 @@ def measure_core(folder, header, netlist, ibias, half):
         raise BenchError(f"the run at the balance point decided before the time-out of TM = 11"
                          f" at {1e6 * CHECK_IBIAS:g} uA")
     timeout, _ = timer_times(time, signals, half)
+    start = first_after(crossings(time, signals["clkc"], half, rising=True), 0.0)
+    ready = crossings(time, signals["rdy"], half, rising=True)
+    late = f"RDY {1e12 * (ready[-1] - start - timeout):.0f} ps after it" if len(ready) else "no RDY"
     print(f"errors: the balance point reached the time-out of TM = 11 at {1e6 * CHECK_IBIAS:g} uA,"
-          f" {1e9 * timeout:.4f} ns, without RDY", flush=True)
+          f" {1e9 * timeout:.4f} ns, before RDY, {late}", flush=True)
 
     # regeneration from the latch nodes
     time, signals = read_wrdata(Path(folder) / "fit.txt", ["clkc", "rdy", "outp", "outn", "fp", "fn"])

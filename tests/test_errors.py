@@ -91,14 +91,16 @@ def test_decision_time_known_answer_and_refusals():
         errors.decision_time(time, no_ready, HALF)
 
 
-def test_balance_run_must_time_out_without_ready():
+def test_balance_run_must_reach_the_time_out_before_ready():
     time = np.linspace(0, 5e-9, 5001)
     timed_out = {"clkc": edge(time, 1e-9), "rdy": np.zeros_like(time), "tout": edge(time, 2.7e-9)}
     decided = dict(timed_out, rdy=edge(time, 2.6e-9))
+    followed = dict(timed_out, rdy=edge(time, 2.8e-9))
     never = dict(timed_out, tout=np.zeros_like(time))
-    print("balance run: timed out, decided first, no time-out")
+    print("balance run: timed out, decided first, RDY after TOUT, no time-out")
     assert errors.balance_timed_out(time, timed_out, HALF)
     assert not errors.balance_timed_out(time, decided, HALF)
+    assert errors.balance_timed_out(time, followed, HALF)
     assert not errors.balance_timed_out(time, never, HALF)
 
 
