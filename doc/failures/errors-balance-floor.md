@@ -1,6 +1,6 @@
 # Errors bench balance run decided before the time-out
 
-The errors bench bisects the balance point of the extracted core and then runs the core at that point, which must reach TOUT without RDY. At tt the run decided first in every attempt, because the simulator's floor ends a balanced comparison long before the normal time-out. Near the floor the decision time no longer grows with the bisection and jumps by tens of picoseconds from one trial to the next. The cause is the solver's tolerances, not the circuit.
+The errors bench bisects the balance point of the extracted core and then runs the core at that point, which must reach TOUT before RDY. At tt the run decided first in every attempt, because the simulator's floor ends a balanced comparison long before the normal time-out. Near the floor the decision time no longer grows with the bisection and jumps by tens of picoseconds from one trial to the next. The cause is the solver's tolerances, not the circuit.
 
 | Attempt | Change | Run | Decision at the balance point | Time-out |
 | --- | --- | --- | --- | --- |
@@ -8,4 +8,10 @@ The errors bench bisects the balance point of the extracted core and then runs t
 | 2 | The balance run at the shortest tap, TM = 11 | `signoff sim` errors at tt, working tree | 1.81 ns | 2.17 ns (TM = 11) |
 | 3 | A second stage bisects a fine offset above the bracketed dv, since a control variable keeps six digits (1e-10 V at 61 uV) | `signoff sim` errors at tt, working tree | 2.02 ns | 2.17 ns (TM = 11) |
 
-The balance point lay at +61.39 uV at tt. A deck with reltol 1e-6 took 2.5 times as long and ended near 1.9 ns with a six-digit bisection, so a tighter tolerance was not taken further. The row stays failed until the balance run reaches a time-out, and the bench exits non-zero.
+A deck with reltol 1e-6 took 2.5 times as long and ended near 1.9 ns with a six-digit bisection, so a tighter tolerance was not taken further.
+
+## Fix
+
+The check now runs at the production test's shortest tap and largest IBIAS, TM = 11 and 8 uA, where the time-out is 1.74 ns at tt and lies inside the range of decision times that the simulator resolves at the balance point. The balance point moves by tens of nanovolts with the tap and IBIAS, because the timer's ramps kick the comparator differently. At tt it lay at 61.53 uV at TM = 00 and 5 uA, at 61.39 uV at TM = 11 and 5 uA and at 61.32 uV at TM = 11 and 8 uA. A balance point taken at 5 uA decided 1.645 ns after CLKC at 8 uA, before the time-out. The bench therefore bisects the balance point at the normal time-out for the decision times, and bisects it again within 1 uV at TM = 11 and 8 uA for the check.
+
+TOUT holds RDY low about 0.13 ns after it rises, so a decision at the simulator's floor can still raise RDY just after TOUT. The register cell refuses such a capture once its time-out flag has set (race bench). The check therefore requires TOUT before any RDY, and the bench fails otherwise. At tt the run at the balance point reached TOUT at 1.735 ns and RDY followed 39 ps later (`signoff sim` errors at tt, commit ad34854).
