@@ -55,6 +55,8 @@ DAC_START = 3.05e-9
 DAC_STOP = 12e-9
 SETTLED_SPAN = 0.5e-9
 FIT_GRID = 10e-12
+# Largest DAC time constant that the model takes, for a driver that never turns on
+TAU_CEILING = 1e-7
 
 # Race, one clean capture 1 ns before TOUT and then a bisection of the release around the edge
 RACE_LEAD = 1e-9
@@ -518,33 +520,43 @@ def worse_levels(sides):
 
 
 # DAC
-def dac_time_constant(time, difference, start, settled_span=SETTLED_SPAN, floor=HALF_LSB):
+def dac_time_constant(time, difference, start, target=None, settled_span=SETTLED_SPAN, floor=HALF_LSB):
     """Time constant of a top-plate step, fitted as exp(-(t - start) / tau) from the step's start.
 
-    The error against the settled value (the mean of the last settled_span) is fitted from half
-    the step down to floor, on an even grid, by least squares through the start. A delay before
-    the step therefore counts in tau, as the model takes the DAC time from RDY.
+    The error against the target is fitted from half the step down to floor, on an even grid, by
+    least squares through the start. A delay before the step therefore counts in tau, as the model
+    takes the DAC time from RDY. Without a target the run's own settled value (the mean of the last
+    settled_span) is the target. A weakly-on run takes the fully-on run's settled value as its
+    target. Where its error never falls below half the step, tau is the bound that leaves the error
+    at the end of the run, at most TAU_CEILING, and the third value returned says so.
     """
     time = np.asarray(time, dtype=float)
     difference = np.asarray(difference, dtype=float)
     if time.size < 10 or time[-1] - settled_span <= start:
         raise BenchError("the DAC run ends before its step has settled")
-    tail = time >= time[-1] - settled_span
-    settled = float(np.mean(difference[tail]))
-    if np.ptp(difference[tail]) > floor:
-        raise BenchError("the top plates still move at the end of the DAC run")
+    if target is None:
+        tail = time >= time[-1] - settled_span
+        target = float(np.mean(difference[tail]))
+        if np.ptp(difference[tail]) > floor:
+            raise BenchError("the top plates still move at the end of the DAC run")
     initial = sample(time, difference, start)
-    step = abs(settled - initial)
+    step = abs(target - initial)
     if step < 100 * floor:
         raise BenchError(f"the top-plate step of {step * 1e3:.3g} mV is too small to fit")
     grid = np.arange(start + FIT_GRID, time[-1], FIT_GRID)
-    error = np.abs(np.interp(grid, time, difference) - settled)
+    error = np.abs(np.interp(grid, time, difference) - target)
     window = (error <= step / 2) & (error >= floor)
-    if np.count_nonzero(window) < 5:
+    if np.count_nonzero(window) >= 5:
+        elapsed = grid[window] - start
+        decay = np.log(step / error[window])
+        return float(np.sum(elapsed ** 2) / np.sum(elapsed * decay)), step, False
+    if np.any(error <= step / 2):
         raise BenchError("too few points of the DAC step between half the step and half an LSB")
-    elapsed = grid[window] - start
-    decay = np.log(step / error[window])
-    return float(np.sum(elapsed ** 2) / np.sum(elapsed * decay)), step
+
+    # bound for a step that has not reached half its size by the end of the run
+    remaining = min(error[-1], step)
+    tau = (grid[-1] - start) / math.log(step / remaining) if remaining < step else math.inf
+    return min(tau, TAU_CEILING), step, True
 
 
 # Race
@@ -689,14 +701,20 @@ def measure_dac(folder, header, netlist, vdd, v_off, v_on):
                            weak_level=f"{weak_level:.6g}", stop=f"{DAC_STOP:g}")
     run_ngspice(deck, folder, "dac")
     constants = {}
+    target = None
     for index, case in enumerate(["strong", "weak"]):
         time, signals = read_wrdata(Path(folder) / f"dac_{index}.txt", ["topp", "topn", "input"])
         if case == "weak" and abs(signals["input"][-1] - weak_level) > 0.01 * vdd:
             raise BenchError(f"the weak DAC run ended with its input at {signals['input'][-1]:.4g} V")
-        tau, step = dac_time_constant(time, signals["topp"] - signals["topn"], DAC_START)
+        difference = signals["topp"] - signals["topn"]
+        tau, step, bounded = dac_time_constant(time, difference, DAC_START, target)
+        if case == "strong":
+            target = sample(time, difference, time[-1])
         constants[case] = tau
-        print(f"errors: DAC step of {1e3 * step:.4g} mV, input {'fully on' if case == 'strong' else f'at {weak_level:.4g} V'},"
-              f" time constant {1e9 * tau:.4f} ns", flush=True)
+        text = "fully on" if case == "strong" else f"at {weak_level:.4g} V"
+        bound = ", a bound, since the step did not reach half its size" if bounded else ""
+        print(f"errors: DAC step of {1e3 * step:.4g} mV, input {text}, time constant {1e9 * tau:.4f} ns{bound}",
+              flush=True)
     return constants["strong"], constants["weak"]
 
 

@@ -201,19 +201,36 @@ def dac_run(tau, delay=0.0, step=-0.41, start=3.05e-9, stop=12e-9):
 @pytest.mark.parametrize("tau", [0.3e-9, 0.6e-9])
 def test_dac_time_constant_reads_back_its_step(tau):
     time, difference = dac_run(tau)
-    fitted, step = errors.dac_time_constant(time, difference, 3.05e-9)
+    fitted, step, bounded = errors.dac_time_constant(time, difference, 3.05e-9)
     print(f"tau {tau * 1e9:.2f} ns reads {fitted * 1e9:.4f} ns, step {step * 1e3:.1f} mV")
     assert fitted == pytest.approx(tau, rel=0.02)
+    assert not bounded
     assert step == pytest.approx(0.41, rel=1e-3)
 
 
 def test_dac_delay_counts_in_the_time_constant():
     time, prompt = dac_run(0.3e-9)
     _, late = dac_run(0.3e-9, delay=1e-9)
-    prompt_tau, _ = errors.dac_time_constant(time, prompt, 3.05e-9)
-    late_tau, _ = errors.dac_time_constant(time, late, 3.05e-9)
+    prompt_tau, _, _ = errors.dac_time_constant(time, prompt, 3.05e-9)
+    late_tau, _, _ = errors.dac_time_constant(time, late, 3.05e-9)
     print(f"1 ns late step reads {late_tau * 1e9:.3f} ns against {prompt_tau * 1e9:.3f} ns")
     assert late_tau > 1.5 * prompt_tau
+
+
+def test_weak_step_against_the_full_target():
+    time, full = dac_run(0.3e-9)
+    _, partial = dac_run(0.3e-9, step=-0.205)
+    _, still = dac_run(0.3e-9, step=-0.0)
+    target = full[-1]
+    fitted, step, bounded = errors.dac_time_constant(time, full, 3.05e-9, target)
+    assert fitted == pytest.approx(0.3e-9, rel=0.02) and not bounded
+    half_way, _, bounded = errors.dac_time_constant(time, partial, 3.05e-9, target)
+    expected = (time[-1] - 3.05e-9) / math.log(2)
+    print(f"a step that stops half way reads {half_way * 1e9:.2f} ns, a bound of {expected * 1e9:.2f} ns")
+    assert bounded and half_way == pytest.approx(expected, rel=0.01)
+    never, _, bounded = errors.dac_time_constant(time, still, 3.05e-9, target)
+    print(f"a driver that never turns on reads {never * 1e9:.0f} ns")
+    assert bounded and never == errors.TAU_CEILING
 
 
 def test_dac_time_constant_refuses_unsettled_or_missing_steps():
