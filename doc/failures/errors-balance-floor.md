@@ -14,4 +14,8 @@ A deck with reltol 1e-6 took 2.5 times as long and ended near 1.9 ns with a six-
 
 The check now runs at the production test's shortest tap and largest IBIAS, TM = 11 and 8 uA, where the time-out is 1.74 ns at tt and lies inside the range of decision times that the simulator resolves at the balance point. The balance point moves by tens of nanovolts with the tap and IBIAS, because the timer's ramps kick the comparator differently. At tt it lay at 61.53 uV at TM = 00 and 5 uA, at 61.39 uV at TM = 11 and 5 uA and at 61.32 uV at TM = 11 and 8 uA. A balance point taken at 5 uA decided 1.645 ns after CLKC at 8 uA, before the time-out. The bench therefore bisects the balance point at the normal time-out for the decision times, and bisects it again within 1 uV at TM = 11 and 8 uA for the check.
 
-TOUT holds RDY low about 0.13 ns after it rises, so a decision at the simulator's floor can still raise RDY just after TOUT. The register cell refuses such a capture once its time-out flag has set (race bench). The check therefore requires TOUT before any RDY, and the bench fails otherwise. At tt the run at the balance point reached TOUT at 1.735 ns and RDY followed 39 ps later (`signoff sim` errors at tt, commit ad34854).
+TOUT holds RDY low about 0.13 ns after it rises, so a decision at the simulator's floor can still raise RDY just after TOUT. The register cell refuses such a capture once its time-out flag has set (race bench). The check therefore requires TOUT before any RDY, and the bench fails otherwise. At tt the run at the balance point reached TOUT at 1.735 ns and RDY followed 39 ps later (`signoff sim` errors at tt, commit f3713de). At the other corners RDY followed TOUT by 2 to 253 ps, the most at ss_hot, where it was a runt of 1.2 V.
+
+## Still missed at ff_cold
+
+At ff_cold the check fails. The search at TM = 11 and 8 uA ran its 15 steps and every trial decided before TOUT. The run at the last point raised RDY 1.459 ns after CLKC, while TOUT came at 1.550 ns (`signoff sim` errors at ff_cold, commit f3713de, at 4.5, 5 and 5.5 uA alike). The fast corner's floor lies below the shortest time-out the macro offers, so the bench exits non-zero there and rows error_probability, model_agreement, tap_count_window and their stretch row give no value at ff_cold. No further attempt was made.
