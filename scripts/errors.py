@@ -658,16 +658,22 @@ def measure_core(folder, header, netlist, ibias, half):
     parameters["taps"] = taps
 
     # balance run
+    # A balance run that decides first is counted in its own figure, so that the parameters, which
+    # do not depend on it, are still measured and judged at that corner.
     time, signals = read_wrdata(Path(folder) / "balance.txt", ["clkc", "rdy", "tout"])
-    if not balance_timed_out(time, signals, half):
-        raise BenchError(f"the run at the balance point decided before the time-out of TM = 11"
-                         f" at {1e6 * CHECK_IBIAS:g} uA")
-    timeout, _ = timer_times(time, signals, half)
     start = first_after(crossings(time, signals["clkc"], half, rising=True), 0.0)
     ready = crossings(time, signals["rdy"], half, rising=True)
-    late = f"RDY {1e12 * (ready[-1] - start - timeout):.0f} ps after it" if len(ready) else "no RDY"
-    print(f"errors: the balance point reached the time-out of TM = 11 at {1e6 * CHECK_IBIAS:g} uA,"
-          f" {1e9 * timeout:.4f} ns, before RDY, {late}", flush=True)
+    if balance_timed_out(time, signals, half):
+        timeout, _ = timer_times(time, signals, half)
+        late = f"RDY {1e12 * (ready[-1] - start - timeout):.0f} ps after it" if len(ready) else "no RDY"
+        print(f"errors: the balance point reached the time-out of TM = 11 at {1e6 * CHECK_IBIAS:g} uA,"
+              f" {1e9 * timeout:.4f} ns, before RDY, {late}", flush=True)
+        parameters["balance_errors"] = 0
+    else:
+        first = f"{1e9 * (ready[0] - start):.4f} ns after CLKC" if len(ready) else "at an unknown time"
+        print(f"errors: the run at the balance point decided before the time-out of TM = 11"
+              f" at {1e6 * CHECK_IBIAS:g} uA, RDY {first}", flush=True)
+        parameters["balance_errors"] = 1
 
     # regeneration from the latch nodes
     time, signals = read_wrdata(Path(folder) / "fit.txt", ["clkc", "rdy", "outp", "outn", "fp", "fn"])
@@ -851,6 +857,7 @@ def main():
                       "t_capture_edge": t_capture_edge, "t_weak_window": t_weak_window,
                       "noise_rms": noise_rms, "taps": core["taps"]}
         call_model(folder, parameters, balance, decisions)
+        print(f"balance_errors = {core['balance_errors']}")
     except (BenchError, sar_errors.ParameterError) as error:
         print(f"errors: failed, {error}", file=sys.stderr)
         return 1
