@@ -40,18 +40,18 @@ The plan of the converter was reviewed before design work by reviewers who had n
    * - DR6
      - serious
      - The weakly-on error case exceeds the limit when the paper's equations are applied to this loop unchanged.
-     - The model will describe this loop's weakly-on window and settle delay.
-     - *Open:* the error model is not built yet, and its rows are listed.
+     - The error model (``model/sar_errors.py``) describes this loop's three cases. A comparison whose RDY comes after the register cell's capture edge is refused and leaves its pair at VCM (fully off). An RDY within the runt window around that edge can leave the driver between its turn-on levels, and its DAC settles with the weak time constant (weakly on). A full capture settles through the settle window, which RDY itself starts (strongly on). Each equation of Metastability in SAR ADCs (Sections V and VI) that this changes says so beside it, and the model also prints the paper's unchanged result for comparison.
+     - Rows ``error_probability`` at every corner and ``bias_error_probability`` at ss_hot and ss_cold with 4.5 and 5.5 uA (errors bench, which measures every parameter on the extracted core at the same corner). Unit tests check a half-scale case by hand, the weakly-on window and the strongly-on case. The planted fault ``latch_threshold`` draws the latch PMOS pair without its low-threshold implant and fails ``error_probability``.
    * - DR7
      - serious
      - The tester never measures the taps, so the fitted slope is not tau_reg in picoseconds.
      - TFORCE holds RDY low so that every comparison ends on the time-out, and the tester reads the tap from EOC.
-     - Time-out bench (row ``forced_timeout``) prints the EOC delay at each TM code. The logic bench case for D9's counts comes with the test logic.
+     - Time-out bench (row ``forced_timeout``) prints the EOC delay at each TM code, and the errors bench prints each tap of the core. The logic bench counts D9's time-outs alone at 10 counts, at 10% and at 0.02% of a count, and the error model runs the whole procedure.
    * - DR8
      - moderate
      - Decision times measured from zero input pass a wrong model.
-     - Five inputs over three decades from a bisected balance point.
-     - *Open:* comes with the error model.
+     - Five inputs from 10 uV to 10 mV above a balance point bisected at the normal time-out. A second bisection at TM = 11 and 8 uA must reach a run in which TOUT comes before RDY.
+     - Rows ``model_agreement`` and ``balance_timeout`` (errors bench), with t_d - T_pre printed beside them. *Open:* at ff_cold the balance run decides 1.459 ns after CLKC, before TOUT at 1.550 ns, so ``balance_timeout`` is listed there.
    * - DR9
      - serious
      - Long whole-converter runs put sign-off far over the CI aim.
@@ -66,7 +66,7 @@ The plan of the converter was reviewed before design work by reviewers who had n
      - serious
      - Both starved delays scale as 1/IBIAS, so the ends of a 3 to 8 uA range break the time-out, settle and conversion-time budgets.
      - IBIAS is specified as 5 uA ±10% in normal operation. The range of 3 to 8 uA is for the production test only.
-     - Rows ``bias_conversion_time`` (ss_hot) and ``bias_settle_margin`` (ss_hot and ss_cold) run the budget bench at 4.5 and 5.5 uA. *Open:* the error probability at both ends needs the error model, and is listed.
+     - Rows ``bias_conversion_time`` (ss_hot) and ``bias_settle_margin`` (ss_hot and ss_cold) run the budget bench at 4.5 and 5.5 uA. Row ``bias_error_probability`` runs the errors bench at the same two currents at ss_hot and ss_cold.
    * - R2
      - serious
      - No bench takes a time-out through the register cells to the end of a conversion.
@@ -75,13 +75,13 @@ The plan of the converter was reviewed before design work by reviewers who had n
    * - R3
      - serious
      - Taps spaced 3 tau_reg below the normal time-out give no counts in the production test.
-     - The taps come from a separate small ramp, near 0.75, 0.82 and 0.90 ns at tt, about 3 tau_reg apart, just above the decision time of a 1 uV input.
-     - Time-out bench prints each tap. *Open:* the count window at each process corner needs the error model, and is listed.
+     - The taps come from a separate small ramp. On the drawn timer they are 2.30, 2.19 and 2.17 ns after CLKC at tt and 5 uA, so TM = 10 and TM = 11 lie less than one tau_reg apart, and the fit takes most of its slope from TM = 01.
+     - Row ``tap_count_window`` (errors bench and error model) looks for an IBIAS from 3 to 8 uA that puts all three taps between 10 counts and 10% of 65,536 conversions. *Open:* at ff_cold the window lies at 8.16 to 9.33 uA, above the test range, and is listed. The taps were not shortened yet.
    * - R4
      - serious
      - Taps measured before IBIAS is changed give a wrong tau_reg.
      - The production test measures the taps with TFORCE again after IBIAS is set, and fits with those values.
-     - The datasheet's production test gives the procedure. *Open:* the test logic that counts the time-outs is not built yet, and is listed.
+     - The datasheet's production test gives the procedure, the test logic counts the time-outs (logic bench), and the error model runs the procedure. On the model's test case near_design it recovers tau_reg within 0.25%, against a counting error of 2.2%, and taps measured at 5 uA instead of the 4.35 uA of the counts make it 13% low (the model's script on that case). The unit tests hold the fit within three counting errors and the wrong taps to the ratio of the two currents.
    * - R5
      - serious
      - The conversion-time row passes at 50 ns sampling while the port table allows 70 ns.
