@@ -41,7 +41,7 @@ The plan of the converter was reviewed before design work by reviewers who had n
      - serious
      - The weakly-on error case exceeds the limit when the paper's equations are applied to this loop unchanged.
      - The error model (``model/sar_errors.py``) describes this loop's three cases. A comparison whose RDY comes after the register cell's capture edge is refused and leaves its pair at VCM (fully off). An RDY within the runt window around that edge can leave the driver between its turn-on levels, and its DAC settles with the weak time constant (weakly on). A full capture settles through the settle window, which RDY itself starts (strongly on). Each equation of Metastability in SAR ADCs (Sections V and VI) that this changes says so beside it, and the model also prints the paper's unchanged result for comparison.
-     - Rows ``error_probability`` at every corner and ``bias_error_probability`` at ss_hot and ss_cold with 4.5 and 5.5 uA (errors bench, which measures every parameter on the extracted core at the same corner). Unit tests check a half-scale case by hand, the weakly-on window and the strongly-on case. The planted fault ``latch_threshold`` draws the latch PMOS pair without its low-threshold implant and fails ``error_probability``.
+     - Rows ``error_probability`` at every corner and ``bias_error_probability`` at ss_hot and ss_cold with 4.5 and 5.5 uA (errors bench, which measures every parameter on the extracted core at the same corner). Unit tests check a half-scale case by hand, the weakly-on window and the strongly-on case. The planted fault ``latch_threshold`` draws the latch PMOS pair without its low-threshold implant and moves p_error to 1.6e-6 at ss_hot. *Open:* under that fault the bench gives no value at ss_cold, so the fault is listed.
    * - DR7
      - serious
      - The tester never measures the taps, so the fitted slope is not tau_reg in picoseconds.
@@ -51,7 +51,7 @@ The plan of the converter was reviewed before design work by reviewers who had n
      - moderate
      - Decision times measured from zero input pass a wrong model.
      - Five inputs from 10 uV to 10 mV above a balance point bisected at the normal time-out. A second bisection at TM = 11 and 8 uA must reach a run in which TOUT comes before RDY.
-     - Rows ``model_agreement`` and ``balance_timeout`` (errors bench), with t_d - T_pre printed beside them. *Open:* at ff_cold the balance run decides 1.459 ns after CLKC, before TOUT at 1.550 ns, so ``balance_timeout`` is listed there.
+     - Rows ``model_agreement`` and ``balance_timeout`` (errors bench), with t_d - T_pre printed beside them. *Open:* at ff_cold the balance run decides 1.459 ns after CLKC, before TOUT (1.550 ns in a design-time run), so ``balance_timeout`` is listed there.
    * - DR9
      - serious
      - Long whole-converter runs put sign-off far over the CI aim.
@@ -76,7 +76,7 @@ The plan of the converter was reviewed before design work by reviewers who had n
      - serious
      - Taps spaced 3 tau_reg below the normal time-out give no counts in the production test.
      - The taps come from a separate small ramp. On the drawn timer they are 2.30, 2.19 and 2.17 ns after CLKC at tt and 5 uA, so TM = 10 and TM = 11 lie less than one tau_reg apart, and the fit takes most of its slope from TM = 01.
-     - Row ``tap_count_window`` (errors bench and error model) looks for an IBIAS from 3 to 8 uA that puts all three taps between 10 counts and 10% of 65,536 conversions. *Open:* at ff_cold the window lies at 8.16 to 9.33 uA, above the test range, and is listed. The taps were not shortened yet.
+     - Row ``tap_count_window`` (errors bench and error model) looks for an IBIAS from 3 to 8 uA that puts all three taps between 10 counts and 10% of 65,536 conversions. *Open:* at ff_cold the window lies at 8.57 to 9.33 uA, above the test range, and is listed. The taps were not shortened yet.
    * - R4
      - serious
      - Taps measured before IBIAS is changed give a wrong tau_reg.

@@ -1,6 +1,6 @@
 # pinpoint-sar
 
-pinpoint-sar is a 10-bit, 5 MS/s differential SAR ADC hard macro for SKY130 at 1.8 V, made for the current-sense channel of a motor-control chip. Its bit cycles are self-timed by a timer-based asynchronous loop. A comparison that has not decided when the timer expires resets the comparator only, leaves its capacitor pair at VCM and raises that bit's time-out flag, and the remaining comparisons go on. The conversion therefore always ends in time and never leaves a capacitor half switched. A skipped comparison still costs its weight, because its bit reads 0 with its capacitor at VCM, so the code is low by about 2^(9-i) LSB for comparison i (256 LSB for the first). The flag marks such a conversion. How often it happens is the specification's error probability, which the error model will give once it is built. Every block is a hand-written SPICE subcircuit on the SKY130 PDK, and each is simulated as transistors in ngspice.
+pinpoint-sar is a 10-bit, 5 MS/s differential SAR ADC hard macro for SKY130 at 1.8 V, made for the current-sense channel of a motor-control chip. Its bit cycles are self-timed by a timer-based asynchronous loop. A comparison that has not decided when the timer expires resets the comparator only, leaves its capacitor pair at VCM and raises that bit's time-out flag, and the remaining comparisons go on. The conversion therefore always ends in time and never leaves a capacitor half switched. A skipped comparison still costs its weight, because its bit reads 0 with its capacitor at VCM, so the code is low by about 2^(9-i) LSB for comparison i (256 LSB for the first). The flag marks such a conversion. How often it happens is the specification's error probability, which the error model in `model/` gives from block simulations of the extracted core at each corner. Every block is a hand-written SPICE subcircuit on the SKY130 PDK, and each is simulated as transistors in ngspice.
 
 ```
             CLK                                    IBIAS  TM1 TM0  TFORCE
@@ -38,26 +38,33 @@ The ports, the operation and the production test are in the [datasheet](doc/data
 
 ## Results
 
-The last whole CI run before this commit was `.ci/run` on commit bb0484f in a clean clone with an empty HOME. It ended in SIGNOFF FAIL. The figures below are from that run (extracted core, other blocks schematic) unless a line says otherwise.
+The last whole CI run before this commit was `.ci/run` on commit d334c3c in a clean clone with an empty HOME. Its sign-off of the converter ended in SIGNOFF FAIL, because the planted fault `latch_threshold` left the errors bench without a value at ss_cold instead of failing its row. That fault is now listed in `signoff/pending`, and the other open items were listed already. The figures below are from that run (extracted core, other blocks schematic, the model where the row says so).
 
 | Row | Limit | Worst | Where | Status |
 | --- | --- | --- | --- | --- |
 | Regeneration time constant, extracted comparator | at most 150 ps | 52.1 ps | ss_hot | met |
 | Comparator noise, .noise estimate | at most 400 uV | 269.8 uV | ff_hot, 125 C | met (stretch 250 uV missed) |
+| Comparator offset sigma, 30 samples | at most 6 mV | 4.10 mV | tt | met |
 | Code error after the gain and offset fit, typical | at most 1 LSB | 0.05 LSB | tt | met |
-| Code error after the gain and offset fit, every corner | at most 1 LSB | 1.55 LSB | ff_cold | missed, listed |
-| Full scale | 1.6 to 1.66 V | 1.609 to 1.641 V | ff_hot, ss_cold | met |
-| Power at 5 MS/s | at most 300 uW | 261 uW | tt | met |
-| Conversion-time margin, ss_hot | at least 20 ns | 45.6 ns | ss_hot | met |
-| Conversion-time margin at 4.5 and 5.5 uA, ss_hot and ss_cold | at least 20 ns | 25.6 ns | ss_cold, 4.5 uA | met |
-| Settle margin, every corner | at least 0 ns | 1.03 ns | ss_hot, 5.5 uA | met |
-| Change of the time-out after an easy comparison | at most 5 % | 6.9 % | ss_cold | missed, listed |
-| Race at TM = 01, ss_hot | 0 errors | 0 | ss_hot | met |
-| Race at TM = 11 and 8 uA, other corners | 0 errors | 1 | ss_cold, ff_hot, ff_cold | missed, listed |
-| Timer ramp reset | at most 0.2 ns | 0.205 ns | ss_cold | missed, listed |
-| Timer cycle, 30 mismatch samples | at most 9.9 ns | 9.93 ns | ss_cold | missed, listed |
+| Code error after the gain and offset fit, every corner | at most 1 LSB | 0.72 LSB | ff_cold | met |
+| Full scale | 1.6 to 1.66 V | 1.609 to 1.642 V | ff_hot, ss_cold | met |
+| Power at 5 MS/s | at most 300 uW | 286.7 uW | tt | met |
+| Conversion-time margin, ss_hot | at least 20 ns | 46.0 ns | ss_hot | met |
+| Conversion-time margin at 4.5 and 5.5 uA, ss_hot and ss_cold | at least 20 ns | 33.1 ns | ss_cold, 4.5 uA | met |
+| Settle margin, every corner | at least 0 ns | 1.52 ns | ss_hot, 5.5 uA | met |
+| P(code error above 4 LSB), model | at most 1e-9 | 1.4e-17 | ss_hot | met (stretch 1e-12 met) |
+| P(code error above 4 LSB) at 4.5 and 5.5 uA, model | at most 1e-9 | 1.3e-15 | ss_hot, 5.5 uA | met |
+| Model decision time against the transistors | at most 10 % | 1.55 % | ss_cold | met |
+| Balance run at TM = 11 and 8 uA times out | 0 errors | 1 | ff_cold | missed, listed |
+| Taps in the count window for some IBIAS of 3 to 8 uA, model | 0 errors | 1 | ff_cold | missed, listed |
+| Time-out change after an easy comparison | at most 5 % | 1.35 % | ff_hot | met |
+| Race at TM = 01 and at TM = 11 with 8 uA | 0 errors | 0 | every corner | met |
+| Timer cycle, 30 mismatch samples | at most 9.9 ns | 9.69 ns | ss_cold | met |
+| Timer ramp reset | at most 0.2 ns | 0.174 ns | ss_cold | met |
+| Test logic bench and reset test | 0 | 0 | RTL | met |
+| Test logic setup and hold slack, 5% derate | at least 0 ns | 15.4 and 0.22 ns | slow and fast Liberty | met |
 
-Two benches failed in that run for reasons of the bench, and were mended after it. The sampler bench stopped at ss_cold under KLU and is back on the default solver. Afterwards it met `sampler_settling` at all five corners (worst 0.018 LSB at ss_cold, `signoff sim` on commit 390098e). The forced time-out bench lost its tap settings between runs. It was mended after that run and met `forced_timeout` at all five corners (`signoff sim` on the working tree of this commit). The whole CI was not run again after those two changes. Every open item stands in `signoff/pending` with its reason.
+Every other row of `signoff/sar.toml` was met at every corner in that run. The planted faults `settle_capacitor`, `integrating_track` and `wrapping_counter` were caught.
 
 ## Running it
 
@@ -71,6 +78,6 @@ The tests, which are the unit tests of the measurement scripts followed by the w
 
     make test
 
-`.ci/run` installs what is missing, runs `make test` with an empty HOME, prints the wall and CPU time that `make test` took, and prints the pending list. The CI run of commit bb0484f took 46 minutes of wall time and 281 CPU-minutes on 8 cores for `make test`, as its own log prints. Both exceed the aims of 40 minutes and 180 CPU-minutes. The forced time-out bench at tt ran into its 30-minute limit in that run and accounts for part of it. On a 2-core machine a run of this size would not finish within CI's 120 minutes.
+`.ci/run` installs what is missing, runs `make test` with an empty HOME, prints the wall and CPU time that `make test` took, and prints the pending list. The CI run of commit d334c3c took 45 minutes of wall time and 271 CPU-minutes on 8 cores for `make test`, as its own log prints. Both exceed the aims of 40 minutes and 180 CPU-minutes. The convert, race, budget, time-out, loop and errors benches take most of it. On a 2-core machine a run of this size would not finish within CI's 120 minutes.
 
 You can run one bench at one corner with `make bench BENCH=regen CORNER=ss_hot`, and draw the core with `make layout`. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges that no CI corner covers (`sweeps/crossings.toml`), and `doc/crossings.md` records what it gave.

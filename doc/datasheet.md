@@ -31,7 +31,29 @@ You must keep IBIAS within 5 uA ±10% in normal operation. Both the time-out and
 
 A comparison that has not decided when the time-out expires is reset, its capacitor pair stays at VCM, and its bit reads 0. The conversion goes on and ends in time, but the skipped comparison still costs its weight. For comparison i (i = 1 for D9) the code is then low by about 2^(9-i) LSB, which is 256 LSB for D9. Such a comparison happens only when the input lies within microvolts of that comparison's threshold.
 
-A set TOk flag means that comparison k reached the time-out. It does not mean that the bit was skipped. The time-out also holds the ready signal low, and a decision that arrives just before that hold has propagated is still captured, with TOk set as well. On the drawn core the last capture comes 100 to 250 ps after the time-out, depending on the corner, and in every case the driver and the capture nodes are at full level when the next comparison starts (race bench). Firmware that sees TOk set can treat the code as uncertain by 2^(k-1) LSB.
+A set TOk flag means that comparison k reached the time-out. It does not mean that the bit was skipped. The time-out holds the ready signal low, and the register cell refuses a capture once its own flag has set, so a decision that arrives just before the time-out is still captured, with TOk set as well. At TM = 11 and 8 uA the last capture comes 25 to 64 ps before the time-out, depending on the corner, and in every case the driver and the capture nodes are at full level when the next comparison starts (race bench, CI run of commit d334c3c, extracted core). Firmware that sees TOk set can treat the code as uncertain by 2^(k-1) LSB.
+
+## Error probability
+
+The error model (`model/sar_errors.py`) gives the probability per conversion that the code is off by more than 4 LSB, with the input uniform over the 1.6 V full scale. It follows Metastability in SAR ADCs (C.-H. Chan et al., IEEE Transactions on Circuits and Systems II, 2017), Sections V and VI, and changes them where this loop differs. The input difference whose RDY comes at time t after CLKC rises is u(t) = (v_ready/a_total) exp(-(t - t_pre)/tau_reg). The register cell refuses a capture once its flag has set, so the latest capture comes at t_c = t_timeout + t_capture_edge.
+
+| Case | Comparison i, RDY at | Error |
+| --- | --- | --- |
+| Fully off | after the capture edge, refused | 2^(9-i) LSB, 1 LSB for D0 |
+| Weakly on | within t_weak_window of the capture edge, a runt | 2^(9-i) exp(-T_DAC/tau_dac_weak) LSB |
+| Strongly on | a full capture whose step still exceeds 1/2 LSB | 2^(9-i) exp(-T_DAC/tau_dac_strong) LSB |
+
+T_DAC is the settle window, which RDY itself starts for a capture before the time-out. Comparison i has 2^(i-1) thresholds, so a band of u on each side of them has a probability of 2^i u / 1.6 V. The bands are disjoint, so the model sums every band above 4 LSB, where the paper takes the largest term. The errors bench measures every parameter at the same corner on the extracted core: the regeneration, gain and decision delay from latch runs near a bisected balance point, the time-out, taps and settle window with TFORCE, the 256-unit driver's turn-on levels from its DC transfer, its DAC time constants fully and weakly on, the capture edge from a short race, and the comparator noise from .noise. The table gives the results (errors bench, CI run of commit d334c3c, extracted core, other blocks schematic).
+
+| Corner | 4.5 uA | 5 uA | 5.5 uA | Model decision time against the transistors |
+| --- | --- | --- | --- | --- |
+| tt | not run | 1.3e-31 | not run | 1.34 % |
+| ss_hot | 5.1e-20 | 1.4e-17 | 1.3e-15 | 1.12 % |
+| ss_cold | 2.1e-24 | 9.4e-22 | 1.5e-19 | 1.55 % |
+| ff_hot | not run | 3.9e-38 | not run | 0.79 % |
+| ff_cold | not run | 2.0e-50 | not run | 1.37 % |
+
+The worst case is 1.3e-15 at ss_hot and 5.5 uA, against the specification's 1e-9. At ff_cold the bench's own check that a run at the balance point times out did not hold (listed in `signoff/pending`), because the comparator there decides within the range that the simulator resolves. The decision times are still taken from the same bisected balance point.
 
 ## Reference interface
 
@@ -50,7 +72,7 @@ The charges are from the pin currents of the dacstep bench at ss_cold and 1.98 V
 
 ## Performance
 
-The performance table is in the README, from the CI run of commit bb0484f (extracted core, other blocks schematic). Rows still open stand in `signoff/pending` with their reasons.
+The performance table is in the README, from the CI run of commit d334c3c (extracted core, other blocks schematic). Rows still open stand in `signoff/pending` with their reasons.
 
 ## Linearity
 
@@ -110,13 +132,26 @@ The production test measures the regeneration time constant of each die from the
 
 You must measure the taps with the same IBIAS as the counts, because the taps scale as 1/IBIAS. Taps measured at another current give a wrong tau_reg in proportion.
 
-The table gives EOC after CLK falls with TFORCE set and IBIAS at 5 uA, from the time-out bench on the working tree of the last commit (`signoff sim`, extracted core, other blocks schematic).
+The first table gives EOC after CLK falls with TFORCE set and IBIAS at 5 uA (time-out bench), and the second the time-outs of the core itself from CLKC rising to TOUT (errors bench), both from the CI run of commit d334c3c (extracted core, other blocks schematic).
 
 | Corner | TM = 00 | TM = 01 | TM = 10 | TM = 11 |
 | --- | --- | --- | --- | --- |
-| tt | 80.47 ns | 61.00 ns | 59.93 ns | 59.73 ns |
-| ss_hot | 85.71 ns | 68.87 ns | 67.72 ns | 67.39 ns |
-| ss_cold | 99.26 ns | 82.09 ns | 80.58 ns | 80.07 ns |
-| ff_cold | 77.97 ns | 56.23 ns | 55.32 ns | 55.21 ns |
+| tt | 77.98 ns | 68.03 ns | 67.18 ns | 67.15 ns |
+| ss_hot | 85.28 ns | 77.96 ns | 76.96 ns | 76.59 ns |
+| ss_cold | 92.97 ns | 88.13 ns | 86.66 ns | 86.52 ns |
+| ff_hot | 79.07 ns | 64.19 ns | 63.49 ns | 63.38 ns |
+| ff_cold | 75.72 ns | 63.41 ns | 62.60 ns | 62.51 ns |
 
-The taps were not resized after the time-out and the drawn core changed. Whether they fall in the count window of step 1 at each process corner has not been checked yet, because it needs the error model. The counter that tallies the time-outs is not built yet either.
+| Corner | TM = 00 | TM = 01 | TM = 10 | TM = 11 | IBIAS window of step 1 |
+| --- | --- | --- | --- | --- | --- |
+| tt | 3.646 ns | 2.296 ns | 2.194 ns | 2.169 ns | 6.86 to 7.46 uA |
+| ss_hot | 3.768 ns | 2.592 ns | 2.478 ns | 2.439 ns | 5.32 to 5.78 uA |
+| ss_cold | 4.117 ns | 3.172 ns | 3.032 ns | 2.984 ns | 6.74 to 7.33 uA |
+| ff_hot | 3.871 ns | 2.014 ns | 1.931 ns | 1.916 ns | 6.71 to 7.41 uA |
+| ff_cold | 3.701 ns | 2.131 ns | 2.042 ns | 2.029 ns | none up to 8 uA |
+
+The two tables do not agree yet. A tenth of the EOC difference from TM = 00 to TM = 01 is 0.996 ns at tt, where the core's time-outs differ by 1.350 ns, and from TM = 01 to TM = 11 it is 88 ps against 127 ps. Taps read from EOC as step 2 says would make the fitted tau_reg about 30% low. The cause is not isolated, and the item is listed in `signoff/pending`. At ff_cold the taps are too long for the test range, because no IBIAS up to 8 uA puts all three in the count window. That item is listed as well.
+
+The test logic above counts the time-outs of step 3 and shifts them out. The tester counts TO9, which also sets when a decision was captured just before the time-out. That scales the counts of every tap by about the same factor, so the slope of the fit is unchanged, but the count window of step 1 moves slightly. The error model counts the skipped comparisons alone.
+
+The window of step 1 is narrow. The counts change by a factor of e for every tau_reg of time-out, so a window of 10 to 6,554 counts holds the three taps only over about 0.3 uA of IBIAS at tt, and you must step IBIAS by 0.05 uA or less. TM = 10 and TM = 11 lie less than one tau_reg apart on the drawn timer, so the fit takes most of its slope from TM = 01. The error model runs the whole procedure with counts drawn at a fixed seed. On its test case near_design it recovers tau_reg within 0.25%, against a counting error of 2.2% with one block of 65,536 conversions a tap, and taps measured at 5 uA instead of the 4.35 uA of the counts make it 13% low.
