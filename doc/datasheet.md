@@ -43,7 +43,7 @@ The error model (`model/sar_errors.py`) gives the probability per conversion tha
 | Weakly on | within t_weak_window of the capture edge, a runt | 2^(9-i) exp(-T_DAC/tau_dac_weak) LSB |
 | Strongly on | a full capture whose step still exceeds 1/2 LSB | 2^(9-i) exp(-T_DAC/tau_dac_strong) LSB |
 
-T_DAC is the settle window, which RDY itself starts for a capture before the time-out. Comparison i has 2^(i-1) thresholds, so a band of u on each side of them has a probability of 2^i u / 1.6 V. The bands are disjoint, so the model sums every band above 4 LSB, where the paper takes the largest term. The errors bench measures every parameter at the same corner on the extracted core: the regeneration, gain and decision delay from latch runs near a bisected balance point, the time-out, taps and settle window with TFORCE, the 256-unit driver's turn-on levels from its DC transfer, its DAC time constants fully and weakly on, the capture edge from a short race, and the comparator noise from .noise. The table gives the results (errors bench, CI run of commit d334c3c, extracted core, other blocks schematic).
+T_DAC is the settle window, which RDY itself starts for a capture before the time-out. Comparison i has 2^(i-1) thresholds, so a band of u on each side of them has a probability of 2^i u / 1.6 V. The bands are disjoint, so the model sums every band above 4 LSB, where the paper takes the largest term. The errors bench measures every parameter at the same corner on the extracted core: the regeneration, gain and decision delay from latch runs near a bisected balance point, the time-out, taps and settle window with TFORCE, the 256-unit driver's turn-on levels from its DC transfer, its DAC time constants fully and weakly on, the capture edge from a short race, and the comparator noise from .noise. The probabilities in the table come from the model, with its parameters and the decision times it is compared with from the errors bench (CI run of commit d334c3c, extracted core, other blocks schematic).
 
 | Corner | 4.5 uA | 5 uA | 5.5 uA | Model decision time against the transistors |
 | --- | --- | --- | --- | --- |
