@@ -78,6 +78,6 @@ The tests, which are the unit tests of the measurement scripts followed by the w
 
     make test
 
-`.ci/run` installs what is missing, runs `make test` with an empty HOME, prints the wall and CPU time that `make test` took, and prints the pending list. The CI run of commit d334c3c took 45 minutes of wall time and 271 CPU-minutes on 8 cores for `make test`, as its own log prints. Both exceed the aims of 40 minutes and 180 CPU-minutes. The convert, race, budget, time-out, loop and errors benches take most of it. On a 2-core machine a run of this size would not finish within CI's 120 minutes.
+`.ci/run` installs what is missing, runs `make test` with an empty HOME, prints the wall and CPU time that `make test` took, and prints the pending list. The CI run of commit d334c3c took 45 minutes of wall time and 271 CPU-minutes on 8 cores for `make test`, as its own log prints. A rerun on commit b0fb753, with the latch fault listed, ended in SIGNOFF OPEN and exit 0 after 45 minutes and 262 CPU-minutes. Both exceed the aims of 40 minutes and 180 CPU-minutes. The convert, race, budget, time-out, loop and errors benches take most of it. On a 2-core machine a run of this size would not finish within CI's 120 minutes.
 
 You can run one bench at one corner with `make bench BENCH=regen CORNER=ss_hot`, and draw the core with `make layout`. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges that no CI corner covers (`sweeps/crossings.toml`), and `doc/crossings.md` records what it gave.
