@@ -41,7 +41,7 @@ The plan of the converter was reviewed before design work by reviewers who had n
      - serious
      - The weakly-on error case exceeds the limit when the paper's equations are applied to this loop unchanged.
      - The error model (``model/sar_errors.py``) describes this loop's three cases. A comparison whose RDY comes after the register cell's capture edge is refused and leaves its pair at VCM (fully off). An RDY within the runt window around that edge can leave the driver between its turn-on levels, and its DAC settles with the weak time constant (weakly on). A full capture settles through the settle window, which RDY itself starts (strongly on). Each equation of Metastability in SAR ADCs (Sections V and VI) that this changes says so beside it, and the model also prints the paper's unchanged result for comparison.
-     - Rows ``error_probability`` at every corner and ``bias_error_probability`` at ss_hot and ss_cold with 4.5 and 5.5 uA (errors bench, which measures every parameter on the extracted core at the same corner). Unit tests check a half-scale case by hand, the weakly-on window and the strongly-on case. The planted fault ``latch_threshold`` draws the latch PMOS pair without its low-threshold implant and moves p_error to 1.6e-6 at ss_hot. *Open:* under that fault the bench gives no value at ss_cold, so the fault is listed.
+     - Rows ``error_probability`` at every corner and ``bias_error_probability`` at ss_hot and ss_cold with 4.5 and 5.5 uA (errors bench, which measures every parameter on the extracted core at the same corner). Unit tests check a half-scale case by hand, the weakly-on window and the strongly-on case. The planted fault ``latch_threshold`` draws the latch PMOS pair without its low-threshold implant and moves p_error to 1.6e-6 at ss_hot and to 0.016 at ss_cold. The bench runs its latch and decision runs with the timer idle, so a starved latch gives a figure instead of no value.
    * - DR7
      - serious
      - The tester never measures the taps, so the fitted slope is not tau_reg in picoseconds.

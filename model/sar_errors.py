@@ -26,7 +26,7 @@ IBIAS_STEP = 0.05e-6
 RANGES = {
     "vdd": (0.5, 5.0, False),
     "ibias": (0.0, 1e-3, False),
-    "tau_reg": (0.0, 1e-9, False),
+    "tau_reg": (0.0, 1e-7, False),
     "a_total": (0.0, 1e6, False),
     "t_pre": (0.0, 1e-8, True),
     "v_ready": (0.0, 5.0, False),

@@ -96,19 +96,21 @@ foreach tap 0 1 2 3
   let tap_tout = 8n
   meas tran tap_tout when v(tout)=$&half rise=1
   if $tap = 0
-    let normal_stop = tap_tout + 0.3n
-    set decide_stop = "$&normal_stop"
+    let free_stop = 4 * tap_tout
+    set decide_stop = "$&free_stop"
   end
 end
 let stop = tap_tout + 0.5n
 set bisect_stop = "$&stop"
 
-* balance point at the normal time-out
-* Every trial runs to just past the normal time-out. A positive difference must set BP, a
-* negative one BN, and a trial that reaches the time-out undecided is the balance point.
-* The first stage bisects dv, and the second bisects fine above the last low end of dv.
+* balance point with the timer idle
+* IBIAS is zero, so no time-out ends a slow decision, and each trial stops once RDY is high.
+* A positive difference must set BP, a negative one BN, and a trial still undecided four
+* normal time-outs after the start is the balance point. The first stage bisects dv, and the
+* second bisects fine above the last low end of dv.
 alterparam force = 0
 alterparam tap = 0
+alterparam ibias = 0
 set low = -{span}
 set high = {span}
 set found = 0
@@ -142,6 +144,8 @@ while $step < {steps}
     alterparam fine = $trial
   end
   reset
+  delete all
+  stop when v(rdy) > {ready_stop}
   tran 10p $decide_stop 0 10p
   let half = v(vdd)[0] / 2
   let rdy_peak = 0
@@ -200,6 +204,7 @@ echo "balance_base_v = $base"
 echo "balance_fine_v = $balance_fine"
 echo "bisection_failed = $failed"
 alterparam dv = $base
+delete all
 
 * balance point at TM = 11 and the test's largest IBIAS
 * The timer's kick moves the balance by tens of nanovolts with IBIAS, so a third stage bisects
@@ -263,21 +268,24 @@ reset
 tran 10p $bisect_stop 0 10p
 wrdata balance.txt v(xdut.clkc) v(rdy) v(tout)
 alterparam tap = 0
-alterparam ibias = {ibias}
+alterparam ibias = 0
 
-* latch nodes just above the balance point, to just past the normal time-out
+* latch nodes just above the balance point, timer idle, until RDY is high
 let shifted = $balance_fine + {fit_offset}
 alterparam fine = $&shifted
 reset
+stop when v(rdy) > {ready_stop}
 tran 5p $decide_stop 0 5p
 wrdata fit.txt v(xdut.clkc) v(rdy) v(xdut.outp) v(xdut.outn) v(xdut.xcmp.fp) v(xdut.xcmp.fn)
 
-* decision times above the balance point, to just past the normal time-out
+* decision times above the balance point, timer idle, until RDY is high
 set index = 0
 foreach offset {offsets}
   let shifted = $balance_fine + $offset
   alterparam fine = $&shifted
   reset
+  delete all
+  stop when v(rdy) > {ready_stop}
   tran 10p $decide_stop 0 10p
   wrdata decision_{{$index}}.txt v(xdut.clkc) v(rdy) v(bp) v(bn) v(tout)
   let next = $index + 1
@@ -466,6 +474,11 @@ def latch_fit(time, signals, half, difference, low=FIT_LOW, high=FIT_HIGH):
     a_total = low * math.exp((integrated - t_low) / tau) / difference
     v_ready = sample(time, latch, ready)
     arrival = t_low + tau * math.log(v_ready / low)
+    # A starved latch ends much faster than its small-signal growth, so its exponential would reach
+    # v_ready after RDY and give a T_pre shorter than the integration. The exponential then ends at RDY.
+    if arrival > ready:
+        v_ready = low * math.exp((ready - t_low) / tau)
+        arrival = ready
     t_pre = (integrated - start) + (ready - arrival)
     return {"tau_reg": tau, "a_total": a_total, "t_pre": t_pre, "v_ready": v_ready,
             "t_integration": integrated - start}
@@ -629,7 +642,7 @@ def measure_core(folder, header, netlist, ibias, half):
     deck = CORE_DECK.format(header=header, netlist=netlist, root=ROOT, ibias=f"{ibias:.6g}", span=f"{SPAN:g}",
                             steps=BISECTION_STEPS, coarse_steps=COARSE_STEPS, fit_offset=f"{FIT_OFFSET:g}", check_tap=CHECK_TAP,
                             shift=f"{CHECK_SHIFT:g}", check_steps=CHECK_STEPS,
-                            check_ibias=f"{CHECK_IBIAS:g}",
+                            check_ibias=f"{CHECK_IBIAS:g}", ready_stop=f"{1.8 * half:.4g}",
                             offsets=" ".join(f"{offset:g}" for offset in AGREEMENT_OFFSETS))
     log = run_ngspice(deck, folder, "core")
     if read_value(log, "bisection_failed") != 0:

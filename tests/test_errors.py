@@ -130,6 +130,22 @@ def test_latch_fit_reads_back_its_latch(tau):
     assert predicted == pytest.approx(decision, abs=2e-12)
 
 
+def test_latch_fit_of_a_starved_latch_ends_at_ready():
+    time, signals, _ = latch_run(60e-12, 25.0, 3e-6)
+    # the last stage snaps to the rail once the nodes pass 40 mV, and RDY follows 60 ps later
+    snap = 1e-9 + 0.45e-9 + 60e-12 * math.log(40e-3 / (25.0 * 3e-6))
+    signals["outp"] = np.where(time > snap, VDD, signals["outp"])
+    signals["rdy"] = edge(time, snap + 60e-12)
+    decision = snap + 60e-12 - 1e-9
+    fit = errors.latch_fit(time, signals, HALF, 3e-6)
+    predicted = fit["t_pre"] + fit["tau_reg"] * math.log(fit["v_ready"] / (fit["a_total"] * 3e-6))
+    print(f"starved latch: T_pre {fit['t_pre'] * 1e9:.4f} ns, v_ready {fit['v_ready'] * 1e3:.1f} mV,"
+          f" decision {decision * 1e9:.4f} ns, formula {predicted * 1e9:.4f} ns")
+    assert fit["t_pre"] == pytest.approx(0.45e-9, abs=1e-12)
+    assert fit["v_ready"] < VDD
+    assert predicted == pytest.approx(decision, abs=2e-12)
+
+
 def test_latch_fit_refuses_a_ready_inside_the_window():
     time, signals, _ = latch_run(30e-12, 25.0, 3e-6)
     signals["rdy"] = edge(time, 1.6e-9)
