@@ -41,9 +41,9 @@ FIT_HIGH = 30e-3
 SPAN = 1e-3
 COARSE_STEPS = 20
 BISECTION_STEPS = 34
-# Search again at the check's tap and IBIAS, within 1 uV of the balance point and down to 0.1 nV
+# Search again at the check's tap and IBIAS, within 1 uV of the balance point and down to 0.5 pV
 CHECK_SHIFT = 1e-6
-CHECK_STEPS = 15
+CHECK_STEPS = 22
 
 # Driver conduction, share of the fully-on reference current
 CONDUCTION_LOW = 0.01
@@ -206,12 +206,37 @@ echo "bisection_failed = $failed"
 alterparam dv = $base
 delete all
 
+* latch nodes just above the balance point, timer idle, until RDY is high
+let shifted = $balance_fine + {fit_offset}
+alterparam fine = $&shifted
+reset
+stop when v(rdy) > {ready_stop}
+tran 5p $decide_stop 0 5p
+wrdata fit.txt v(xdut.clkc) v(rdy) v(xdut.outp) v(xdut.outn) v(xdut.xcmp.fp) v(xdut.xcmp.fn)
+
+* decision times above the balance point, timer idle, until RDY is high
+set index = 0
+foreach offset {offsets}
+  let shifted = $balance_fine + $offset
+  alterparam fine = $&shifted
+  reset
+  delete all
+  stop when v(rdy) > {ready_stop}
+  tran 10p $decide_stop 0 10p
+  wrdata decision_{{$index}}.txt v(xdut.clkc) v(rdy) v(bp) v(bn) v(tout)
+  let next = $index + 1
+  set index = "$&next"
+end
+
 * balance point at TM = 11 and the test's largest IBIAS
 * The timer's kick moves the balance by tens of nanovolts with IBIAS, so a third stage bisects
 * fine within {shift} V of the balance point again, at the check's tap and IBIAS. Every trial runs
 * to 0.5 ns past TM = 11's time-out at the row's IBIAS, and the search stops at the first trial
 * that reaches TOUT before RDY. TOUT takes about 0.13 ns to hold RDY low, so a decision at the
 * simulator's floor can still raise RDY just after TOUT, which the register cell then refuses.
+* With the project's tolerances that floor lies near 0.1 nV, where the comparator at ff_cold still
+* decides before TM = 11's time-out at 8 uA, so this stage runs last, with reltol 1e-6 and vntol 0.1 nV.
+delete all
 alterparam tap = {check_tap}
 alterparam ibias = {check_ibias}
 set low = -{shift}
@@ -224,6 +249,7 @@ while $step < {check_steps}
   let shifted = $balance_fine + $offset
   alterparam fine = $&shifted
   reset
+  option reltol=1e-6 vntol=1e-10
   tran 10p $bisect_stop 0 10p
   let half = v(vdd)[0] / 2
   let rdy_peak = 0
@@ -265,32 +291,9 @@ echo "check_offset_v = $offset"
 
 * the balance point at the check's tap and IBIAS, which must time out undecided
 reset
+option reltol=1e-6 vntol=1e-10
 tran 10p $bisect_stop 0 10p
 wrdata balance.txt v(xdut.clkc) v(rdy) v(tout)
-alterparam tap = 0
-alterparam ibias = 0
-
-* latch nodes just above the balance point, timer idle, until RDY is high
-let shifted = $balance_fine + {fit_offset}
-alterparam fine = $&shifted
-reset
-stop when v(rdy) > {ready_stop}
-tran 5p $decide_stop 0 5p
-wrdata fit.txt v(xdut.clkc) v(rdy) v(xdut.outp) v(xdut.outn) v(xdut.xcmp.fp) v(xdut.xcmp.fn)
-
-* decision times above the balance point, timer idle, until RDY is high
-set index = 0
-foreach offset {offsets}
-  let shifted = $balance_fine + $offset
-  alterparam fine = $&shifted
-  reset
-  delete all
-  stop when v(rdy) > {ready_stop}
-  tran 10p $decide_stop 0 10p
-  wrdata decision_{{$index}}.txt v(xdut.clkc) v(rdy) v(bp) v(bn) v(tout)
-  let next = $index + 1
-  set index = "$&next"
-end
 quit
 .endc
 .end

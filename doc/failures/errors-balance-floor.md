@@ -16,6 +16,13 @@ The check now runs at the production test's shortest tap and largest IBIAS, TM =
 
 TOUT holds RDY low about 0.13 ns after it rises, so a decision at the simulator's floor can still raise RDY just after TOUT. The register cell refuses such a capture once its time-out flag has set (race bench). The check therefore requires TOUT before any RDY, and the bench fails otherwise. At tt the run at the balance point reached TOUT at 1.735 ns and RDY followed 39 ps later (`signoff sim` errors at tt, commit f3713de). At the other corners RDY followed TOUT by 2 to 253 ps, the most at ss_hot, where it was a runt of 1.2 V.
 
-## Still missed at ff_cold
+## Missed at ff_cold, then mended
 
-At ff_cold the check fails. The search at TM = 11 and 8 uA ran its 15 steps and every trial decided before TOUT. The run at the last point raised RDY 1.459 ns after CLKC, while TOUT came at 1.550 ns (`signoff sim` errors at ff_cold, commit f3713de, at 4.5, 5 and 5.5 uA alike). The fast corner's floor lies below the shortest time-out the macro offers, so the bench exits non-zero there and rows error_probability, model_agreement, tap_count_window and their stretch row give no value at ff_cold. No further attempt was made.
+At ff_cold the check failed. The search at TM = 11 and 8 uA ran its 15 steps and every trial decided before TOUT. The run at the last point raised RDY 1.459 ns after CLKC, while TOUT came at 1.550 ns (`signoff sim` errors at ff_cold, commit f3713de, and the CI run of commit d334c3c). The bench counts such a run in row balance_timeout and goes on measuring.
+
+| Attempt | Change | Run | Decision at the balance point | Time-out |
+| --- | --- | --- | --- | --- |
+| 4 | 24 steps in the check stage, project tolerances | `signoff sim` errors at ff_cold, working tree | 1.468 ns | 1.550 ns |
+| 5 | 22 steps, with reltol 1e-6 and vntol 0.1 nV in the check stage alone | `signoff sim` errors at ff_cold, working tree | RDY 13 ps after TOUT | 1.547 ns |
+
+Attempt 4 showed that the six-digit variables no longer set the floor, since the offset then resolved to 1 pV and the decision time still stopped near 1.46 ns. The project's tolerances set it. Attempt 5 keeps them everywhere else and tightens them only for the check, which now runs last in the deck. Its trials take about twice as long, and only ff_cold runs all 22 of them.
