@@ -9,11 +9,17 @@ XMBIAS IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.
 * the time-out and settle legs carry twice IBIAS
 XMLT1 LEGT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMLT2 LEGT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* the tap leg carries four times IBIAS, because its node is mostly parasitic
+* the tap leg carries eight times IBIAS, because its node is mostly parasitic
+* Eight legs, four each side of the reference, put the production test's IBIAS window near
+* 4 uA at ss, 125 C and near 6.5 uA at ff, -40 C, with room to both ends of 3 to 8 uA.
 XMLQ1 LEGQ IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMLQ2 LEGQ IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMLQ3 LEGQ IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMLQ4 LEGQ IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLQ5 LEGQ IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLQ6 LEGQ IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLQ7 LEGQ IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLQ8 LEGQ IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMLS1 SLEG IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMLS2 SLEG IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -25,6 +31,8 @@ XMLS2 SLEG IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58
 XMTD VDD CLKCB LEGT VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMTX VDD EXPIRED LEGT VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMQD VDD QOFF LEGQ VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* the tap leg's second dump switch takes the leg once its ramp has stopped, 0.84 um as its other switches
+XMQX VDD QSTOP LEGQ VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMSD VDD CLKC SLEG VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSX VDD SDONE SLEG VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -40,13 +48,13 @@ XMTP RAMPT CLKC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.
 * The ramp stops just past the detector's trip, so the precharge has less to restore.
 XMTS RAMPT CLKC MIDT VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMTE MIDT EXPIREDB LEGT VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 10 fF here and the wiring of the drawn timer set the time-out, 3.9 ns at ss, 125 C and 5 uA,
+* 1.9 by 1.9 um here and the wiring of the drawn timer set the time-out, 3.8 ns at ss, 125 C and 5 uA,
 * about 3.55 ns at 5.5 uA, on the extracted timer. With a decision time at 10 mV of 1.6 ns there,
 * T_g = 3.55 - 1.6 = 1.95 ns = 37 x 52 ps, the extracted tau_reg at ss_hot.
-XCT RAMPT VSS sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XCT RAMPT VSS sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9
 
 * tap leg runs only in test mode
-* With TM = 00 both its switches stay off, so it draws nothing and never kicks the shared gate.
+* With TM = 00 all its switches stay off, so it draws nothing and never kicks the shared gate.
 XMQA1N QONB CLKC QA1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMQA2N QA1 TMZB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMQA1P QONB CLKC VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -62,13 +70,19 @@ XMQB3P QOFF QOFFB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.24
 
 * test tap ramp, same start
 XMQP RAMPQ QON VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMQS RAMPQ QON LEGQ VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* TM = 11 uses the node's own 15 fF alone, about 0.045 ns per fF at 20 uA
-* 2.6 fF more while TM0 is low, about 3 tau_reg at ss
-XCQA RAMPQ CAPA sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XMQS RAMPQ QON MIDQ VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* the tap ramp stops once its detector has fired, as the time-out ramp does, 0.84 um as the ramp switch
+* Run on to 0 V, its leg fell into triode and kicked the shared gate as CLKC fell, just as the settle
+* ramp started, which made the settle delay 0.33 ns longer at every short tap than at TM = 00.
+XMQE MIDQ QSTOPB LEGQ VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* TM = 11 uses the node's own capacitance alone, about 0.025 ns per fF at 40 uA
+* A switched-out capacitor still loads the ramp through the 10 fF of wiring on its bottom plate,
+* so each capacitor adds only part of its value. These two put TM = 10 midway between 01 and 11.
+* 1.7 by 1.7 um, about 2 tau_reg at tt when switched in while TM0 is low
+XCQA RAMPQ CAPA sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
 XMSA CAPA TM0B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* 5.4 fF more while TM1 is low
-XCQB RAMPQ CAPB sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+* 2 by 2 um, about 4 tau_reg at tt when switched in while TM1 is low
+XCQB RAMPQ CAPB sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XMSB CAPB TM1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * tap decode
@@ -89,7 +103,8 @@ XMDBP TMZB TMZ VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 p
 XMT1N TEND RAMPT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMT1P TEND RAMPT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMQ1N QEND RAMPQ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMQ1P QEND RAMPQ VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* the tap detector's PMOS is twice minimum, which raises its trip and so shortens the taps
+XMQ1P QEND RAMPQ VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 
 * tap select, normal ramp for TM = 00
 XMA1N SELA TEND SA1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -100,6 +115,12 @@ XMB1N SELB QEND SB1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 
 XMB2N SB1 TMZB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMB1P SELB QEND VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMB2P SELB TMZB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* tap ramp stop, three stages after its detector as for the time-out ramp, so that the
+* select has switched fully before the ramp stops, minimum inverters for two small gates
+XMQC1N QSTOP SELB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMQC1P QSTOP SELB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMQC2N QSTOPB QSTOP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMQC2P QSTOPB QSTOP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMC1N EXPIRED SELA SC1 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 XMC2N SC1 SELB VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 XMC1P EXPIRED SELA VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
@@ -112,13 +133,13 @@ XMT3N TOUT EXPIREDB VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.
 XMT3P TOUT EXPIREDB VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
 
 * settle ramp, starved fall on CLKC falling
-* 4 fF here, the devices and the wiring at 10 uA give a 4.5 ns window from TOUT to the next
-* CLKC at ss, 125 C on the extracted timer, about 1.4 ns above the slowest DAC step
+* 1.77 by 1.77 um here, the devices and the wiring at 10 uA give a window of about 4.9 ns from TOUT to the next
+* CLKC at ss, 125 C on the extracted timer, about 1.5 ns above the slowest DAC step
 XMSP RAMPS CLKCB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * the ramp stops once SWAIT falls, as the time-out ramp does
 XMSS RAMPS CLKCB MIDS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSE MIDS SWAIT SLEG VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCS RAMPS VSS sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2
+XCS RAMPS VSS sky130_fd_pr__cap_mim_m3_1 w=1.77 l=1.77
 
 * settle detect
 * low-threshold PMOS as in the time-out detector, so the settle delay does not grow at -40 C

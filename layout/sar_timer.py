@@ -48,13 +48,17 @@ COLUMNS = [
     ((N, 0.84, 0.15, 1, ["SELA", "SA1"], "TEND"), (P, 0.84, 0.15, 1, ["SELA", "VDD"], "TEND")),        # XMA1
     ((N, 0.84, 0.15, 1, ["SB1", "VSS"], "TMZB"), (P, 0.84, 0.15, 1, ["VDD", "SELB"], "TMZB")),         # XMB2
     ((N, 0.84, 0.15, 1, ["SELB", "SB1"], "QEND"), (P, 0.84, 0.15, 1, ["SELB", "VDD"], "QEND")),        # XMB1
+    # tap ramp stop
+    ((N, 0.42, 0.15, 1, ["QSTOP", "VSS"], "SELB"), (P, 0.84, 0.15, 1, ["QSTOP", "VDD"], "SELB")),      # XMQC1
+    ((N, 0.42, 0.15, 1, ["QSTOPB", "VSS"], "QSTOP"), (P, 0.84, 0.15, 1, ["QSTOPB", "VDD"], "QSTOP")),  # XMQC2
     # ramp detectors, ramps and leg steering, under the capacitors and next to the mirror
-    ((N, 0.42, 0.15, 1, ["QEND", "VSS"], "RAMPQ"), (P, 0.84, 0.15, 1, ["QEND", "VDD"], "RAMPQ")),      # XMQ1
+    # The settle ramp's columns come last, so that no tap net crosses the settle ramp's straps.
+    ((N, 0.42, 0.15, 1, ["QEND", "VSS"], "RAMPQ"), (P, 1.68, 0.15, 1, ["QEND", "VDD"], "RAMPQ")),      # XMQ1
+    ((N, 0.84, 0.15, 1, ["VDD", "LEGQ"], "QSTOP"), None),                                              # XMQX
+    ((N, 0.84, 0.15, 1, ["LEGQ", "VDD"], "QOFF"), None),                                               # XMQD
+    ((N, 0.84, 0.15, 1, ["LEGQ", "MIDQ"], "QSTOPB"), None),                                            # XMQE
+    ((N, 0.84, 0.15, 1, ["MIDQ", "RAMPQ"], "QON"), (P, 0.84, 0.15, 1, ["VDD", "RAMPQ"], "QON")),       # XMQS, XMQP
     ((N, 0.42, 0.15, 1, ["TEND", "VSS"], "RAMPT"), (PL, 1, 0.35, 1, ["TEND", "VDD"], "RAMPT")),        # XMT1
-    ((N, 0.42, 0.15, 1, ["SDONE", "VSS"], "RAMPS"), (PL, 1, 0.35, 1, ["SDONE", "VDD"], "RAMPS")),      # XMS1
-    ((N, 0.42, 0.5, 1, ["VSS", "RAMPS"], "SDONE"), None),                                              # XMSK
-    ((N, 0.84, 0.15, 1, ["VDD", "LEGQ"], "QOFF"), None),                                               # XMQD
-    ((N, 0.84, 0.15, 1, ["LEGQ", "RAMPQ"], "QON"), (P, 0.84, 0.15, 1, ["VDD", "RAMPQ"], "QON")),       # XMQS, XMQP
     ((N, 2, 0.15, 1, ["VDD", "LEGT"], "EXPIRED"), None),                                               # XMTX
     ((N, 2, 0.15, 1, ["LEGT", "VDD"], "CLKCB"), None),                                                 # XMTD
     ((N, 2, 0.15, 1, ["LEGT", "MIDT"], "EXPIREDB"), None),                                             # XMTE
@@ -63,22 +67,24 @@ COLUMNS = [
     ((N, 2, 0.15, 1, ["SLEG", "VDD"], "CLKC"), None),                                                  # XMSD
     ((N, 2, 0.15, 1, ["SLEG", "MIDS"], "SWAIT"), None),                                                # XMSE
     ((N, 2, 0.15, 1, ["MIDS", "RAMPS"], "CLKCB"), (P, 2, 0.15, 1, ["VDD", "RAMPS"], "CLKCB")),         # XMSS, XMSP
+    ((N, 0.42, 0.15, 1, ["SDONE", "VSS"], "RAMPS"), (PL, 1, 0.35, 1, ["SDONE", "VDD"], "RAMPS")),      # XMS1
+    ((N, 0.42, 0.5, 1, ["VSS", "RAMPS"], "SDONE"), None),                                              # XMSK
 ]
 
 # Mirror row, each leg's pair placed symmetrically about the reference XMBIAS
 MIRROR = [
-    ("SLEG", False), ("LEGQ", False), ("LEGQ", False), ("LEGT", False), ("IBIAS", False),
-    ("LEGT", True), ("LEGQ", True), ("LEGQ", True), ("SLEG", True),
+    ("SLEG", False), ("LEGQ", False), ("LEGQ", False), ("LEGQ", False), ("LEGQ", False), ("LEGT", False),
+    ("IBIAS", False), ("LEGT", True), ("LEGQ", True), ("LEGQ", True), ("LEGQ", True), ("LEGQ", True), ("SLEG", True),
 ]
 
 # Ramp capacitors side by side over the ramp columns: name, w, l, top plate, bottom plate
 CAPACITORS = [
-    ("XCQA", 1.0, 1.0, "RAMPQ", "CAPA"),
-    ("XCQB", 1.5, 1.5, "RAMPQ", "CAPB"),
-    ("XCT", 2.1, 2.1, "RAMPT", "VSS"),
-    ("XCS", 1.2, 1.2, "RAMPS", "VSS"),
+    ("XCQA", 1.7, 1.7, "RAMPQ", "CAPA"),
+    ("XCQB", 2.0, 2.0, "RAMPQ", "CAPB"),
+    ("XCT", 1.9, 1.9, "RAMPT", "VSS"),
+    ("XCS", 1.77, 1.77, "RAMPS", "VSS"),
 ]
-RAMP_COLUMNS = 14
+RAMP_COLUMNS = 16
 PORTS = ["CLKC", "TM1", "TM0", "IBIAS", "TOUT", "SETTLED"]
 PROBES = ["RAMPT", "RAMPQ", "RAMPS", "LEGT", "TEND", "EXPIRED"]
 RAILS = {"n": {"VSS": 0.205}, "p": {}}
