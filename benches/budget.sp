@@ -196,13 +196,21 @@ XDRVP1 dp1 dn1 dlo botp0 vrefp vrefn vcm vdd 0 sar_driver weight=1
 XDRVN1 dn1 dp1 dlo botn0 vrefp vrefn vcm vdd 0 sar_driver weight=1
 CDD1 dd1 0 20f
 
+* half supply, for the end of the run
+VHALF dhalf 0 {vdd/2}
+
 * The project's reltol of 1e-4 is for the microvolt benches. At tt, 1e-3 moved the margins by at most 0.5%.
 .options klu reltol=1e-3
 .tran 50p 125n
 .control
-save v(clk) v(eoc) v(xcore.clkc) v(tout) v(drdy9) v(drdy8) v(drdy7) v(drdy6) v(drdy5) v(drdy4) v(drdy3) v(drdy2) v(drdy1) v(topp) v(topn)
+save v(clk) v(eoc) v(xcore.clkc) v(tout) v(drdy9) v(drdy8) v(drdy7) v(drdy6) v(drdy5) v(drdy4) v(drdy3) v(drdy2) v(drdy1) v(topp) v(topn) v(dhalf)
+
+* stop after EOC
+* Nothing after EOC enters a figure, and the idle tail was up to a third of the run. The run ends at EOC, but not
+* before the last DAC step has had the same 8 ns as the others. linearize would fill a stopped run's grid up to the
+* .tran end, so the raw points are written and the script puts them on the 50 ps grid.
+stop when v(eoc) > v(dhalf) when time > 77n
 run
-linearize v(clk) v(eoc) v(xcore.clkc) v(tout) v(drdy9) v(drdy8) v(drdy7) v(drdy6) v(drdy5) v(drdy4) v(drdy3) v(drdy2) v(drdy1) v(topp) v(topn)
 wrdata budget.txt v(clk) v(eoc) v(xcore.clkc) v(tout) v(drdy9) v(drdy8) v(drdy7) v(drdy6) v(drdy5) v(drdy4) v(drdy3) v(drdy2) v(drdy1) v(topp) v(topn)
 quit
 .endc

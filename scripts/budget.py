@@ -22,6 +22,20 @@ SETTLED_GUARD = 1e-9
 STEP_TOLERANCE = 0.25
 # the specification's least margin before the next sample
 MARGIN_LIMIT_NS = 20.0
+# the deck's .tran step
+GRID = 50e-12
+
+
+def on_grid(time, signals):
+    """Raw simulator points put on the deck's uniform grid, as ngspice's linearize does."""
+    steps = np.diff(time)
+    if np.allclose(steps, steps[0], rtol=1e-6, atol=0):
+        return time, signals
+    grid = GRID * np.arange(int(np.floor(time[-1] / GRID * (1 + 1e-9))) + 1)
+    # keep the last point, where a stopped run ends just past EOC's crossing
+    if time[-1] - grid[-1] > 1e-3 * GRID:
+        grid = np.append(grid, time[-1])
+    return grid, {name: np.interp(grid, time, values) for name, values in signals.items()}
 
 
 def loop_times(time, signals, half):
@@ -96,8 +110,8 @@ def budget(loop, slowest_step):
 
 def analyse(path, vdd):
     half = vdd / 2
-    time, signals = read_wrdata(path, COLUMNS)
-    print("budget: reading the loop rig", flush=True)
+    time, signals = on_grid(*read_wrdata(path, COLUMNS))
+    print(f"budget: {len(time)} points up to {1e9 * time[-1]:.2f} ns, reading the loop rig", flush=True)
     loop = loop_times(time, signals, half)
     print("budget: reading the DAC rig", flush=True)
     steps = dac_steps(time, signals, half)

@@ -132,3 +132,27 @@ def test_short_run_without_eoc_gives_no_value(tmp_path):
     np.savetxt(path, data)
     with pytest.raises(BenchError, match="EOC did not rise"):
         budget.analyse(path, VDD)
+
+
+def test_raw_points_are_put_on_the_deck_grid():
+    time = np.array([0.0, 0.03e-9, 0.2e-9, 0.21e-9, 0.33e-9])
+    grid, signals = budget.on_grid(time, {"ramp": 2e9 * time})
+    assert np.allclose(np.diff(grid[:-1]), budget.GRID)
+    assert grid[-1] == time[-1]
+    assert np.allclose(signals["ramp"], 2e9 * grid)
+
+
+def test_run_stopped_just_after_eoc_reads_like_a_whole_run(tmp_path):
+    whole = budget.analyse(record(tmp_path), VDD)
+    data = np.loadtxt(tmp_path / "budget.txt")
+    # uneven raw points, ending at the first point past EOC's crossing
+    keep = np.cumsum(np.tile([1, 4, 2, 7, 3], len(data)))
+    keep = keep[keep < len(data)]
+    data = data[keep]
+    eoc = data[:, 2 * budget.COLUMNS.index("eoc") + 1]
+    data = data[:np.argmax(eoc > VDD / 2) + 1]
+    np.savetxt(tmp_path / "budget.txt", data)
+    stopped = budget.analyse(tmp_path / "budget.txt", VDD)
+    for figure in ("timeout_ns", "settle_ns", "forced_conversion_ns", "margin_ns"):
+        assert stopped[figure] == pytest.approx(whole[figure], abs=0.05)
+    assert stopped["dac_step_ns"] == pytest.approx(whole["dac_step_ns"], abs=1e9 * budget.GRID)
