@@ -1,14 +1,16 @@
 Race between a decision and the time-out
 .include ../cells/sar_core.spice
 
-* A decided comparator is held off by TFORCE, and the time at which TFORCE falls is bisected,
+* A decided comparator is held off by TFORCE, and the time at which TFORCE falls is set,
 * so that RDY reaches any point of the race at every corner whatever the comparator's speed.
-* A first run holds TFORCE through the comparison and gives the time-out. Seven runs with the
-* input above the balance point then close on the capture edge, where the cell's capture latch
-* starts from its balance, and six with it below close on RDY rising with TOUT. Every run checks
-* bit 9's capture nodes, outputs and drivers at the end of the settle window, and that the next
-* comparison leaves them alone.
-
+* A first run holds TFORCE through the comparison and gives the time-out. A release 0.5 ns
+* before it, after the comparator has decided, gives the delay from release to RDY, and so
+* the release that puts RDY on TOUT. With the
+* input above the balance point, four runs then bisect the capture edge, where the cell's
+* capture latch starts from its balance, and one run releases late enough for RDY to follow
+* TOUT. With the input below, runs put RDY on TOUT, on both ends of the capture edge and late.
+* Every run checks bit 9's capture nodes, outputs and drivers at the end of the settle window,
+* and that the next comparison leaves them alone.
 .param dv=20m
 .param release=1
 .param tap=1
@@ -82,12 +84,11 @@ CBUS_CYC cyc 0 40f
 * The project's reltol of 1e-4 stays here. At 1e-3 the reference time-out moved by 7 ps at tt,
 * close to the 8.6 ps to which the capture edge is bracketed (A/B run of this deck).
 * KLU is not used. With it the reference run at ff_cold, TM = 11 and 8 uA had not ended after
-* 20 minutes, against 33 s with the default solver, and the default solver took 330 s for the
-* whole bench at tt.
+* 20 minutes, against 33 s with the default solver.
 .tran 50p 16n
 
 .control
-save v(clk) v(rdy) v(tout) v(xcore.clkc) v(p9) v(n9) v(d9) v(xcell9.px) v(xcell9.nx) v(to9)
+save v(vdd) v(clk) v(rdy) v(tout) v(xcore.clkc) v(p9) v(n9) v(d9) v(xcell9.px) v(xcell9.nx) v(to9)
 + v(p8) v(n8) v(botp8) v(botn8) v(vrefp) v(vrefn) v(vcm) v(topp) v(topn)
 
 * Failures start at one, so that a bench that never reaches its checks fails
@@ -103,42 +104,75 @@ set captured_p = 0
 set side = reference
 set sign = 0
 
-* one reference run, then 7 steps on the capture edge and 6 on RDY against TOUT
+* The runs move TFORCE and swap the inputs with alter, which keeps the parsed netlist.
+* Each run after the reference stops 1 ns after the reference run's second decision.
 set low = 0
 set high = 0
 set edge_low = 0
 set edge_high = 1
+set stop = 16n
 set step = 0
-while $step < 14
+while $step < 11
+
+  * release 0.5 ns before the time-out
   if $step = 1
     set side = above
     set sign = 1
-    alterparam dv = 0.02
-    let low = $tout_ref - 1e-9
-    let high = $tout_ref + 0.1e-9
+    let early = $tout_ref - 0.5e-9
+    set trial = "$&early"
+  end
+
+  * 4 steps on the capture edge, from 110 ps before to 27.5 ps after RDY on TOUT
+  if $step = 2
+    let low = $center - 110e-12
+    let high = $center + 27.5e-12
     set low = "$&low"
     set high = "$&high"
   end
-  if $step = 8
+  if $step > 1 and $step < 6
+    let middle = ($low + $high) / 2
+    set trial = "$&middle"
+  end
+
+  * late release, RDY 100 ps after TOUT
+  if $step = 6
+    let late = $center + 100e-12
+    set trial = "$&late"
+  end
+
+  * input below, RDY on TOUT
+  if $step = 7
     set edge_low = $low
     set edge_high = $high
     set side = below
     set sign = -1
-    alterparam dv = -0.02
-    let low = $tout_ref - 1e-9
-    let high = $tout_ref + 0.1e-9
-    set low = "$&low"
-    set high = "$&high"
+    let above_p = @vinp[dc]
+    let above_n = @vinn[dc]
+    alter vinp dc = $&above_n
+    alter vinn dc = $&above_p
+    set trial = $center
   end
+
+  * input below, both ends of the capture edge and late
+  if $step = 8
+    set trial = $edge_low
+  end
+  if $step = 9
+    set trial = $edge_high
+  end
+  if $step = 10
+    let late = $center + 100e-12
+    set trial = "$&late"
+  end
+
   if $step = 0
     set trial = 1
+    run
   else
-    let middle = ($low + $high) / 2
-    set trial = "$&middle"
+    let fall = $trial + 3e-11
+    alter @vtf[pwl] = [ 0 $supply $trial $supply $&fall 0 ]
+    tran 50p $stop
   end
-  alterparam release = $trial
-  reset
-  run
   let runs = $runs + 1
   set runs = "$&runs"
   let half = v(vdd)[0] / 2
@@ -327,28 +361,35 @@ while $step < 14
     set late_ps = "$&skew_ps"
   end
 
-  * time-out of the reference run
+  * time-out and supply of the reference run, and where the later runs stop
   if $step = 0
     set tout_ref = "$&ttout"
+    let supply = v(vdd)[0]
+    set supply = "$&supply"
+    let stop_at = tdecide + 1e-9
+    set stop = "$&stop_at"
+  end
+
+  * delay from release to RDY, and the release that puts RDY on TOUT
+  if $step = 1
+    if has_rdy = 0
+      echo "race: the release 0.5 ns before the time-out reached no RDY"
+      let errors = $errors + 1
+      set errors = "$&errors"
+      break
+    end
+    let center = $tout_ref - (trdy - $trial)
+    set center = "$&center"
   end
 
   * capture edge, later release while bit 9 captures
-  if $step > 0 and $step < 8
+  if $step > 1 and $step < 6
     if captured = 1
       set low = $trial
       set captured_p = 1
     else
       set high = $trial
       set refused_p = 1
-    end
-  end
-
-  * RDY on TOUT, later release while RDY comes first
-  if $step > 7
-    if has_rdy = 1 and trdy < ttout
-      set low = $trial
-    else
-      set high = $trial
     end
   end
   let next = $step + 1
