@@ -153,8 +153,10 @@ XFB1N tforceb sel8b 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 
 XFB1P tforceb sel8b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * The project's reltol of 1e-4 is for the microvolt benches. At tt, 1e-3 gave the same flags and time-outs within 0.1%.
+* A step of 50 ps in place of 20 ps took 102 s in place of 236 s at tt, with the same flags,
+* time-outs 13 ps shorter and a shift of 0.66% in place of 0.92% (A/B runs of this deck).
 .options klu reltol=1e-3
-.tran 20p 115n
+.tran 50p 115n
 .control
 save v(vdd) v(xcorea.clkc) v(xcoreb.clkc) v(touta) v(toutb) v(eoca) v(eocb)
 + v(d9a) v(to9a) v(d8a) v(to8a) v(d7a) v(to7a) v(d6a) v(to6a) v(d5a) v(to5a) v(d4a) v(to4a) v(d3a) v(to3a) v(d2a) v(to2a) v(d1a) v(to1a) v(d0a) v(to0a)
