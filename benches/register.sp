@@ -153,7 +153,8 @@ Cto0 to0 0 20f
 .save v(d4) v(to4) v(s4) v(p5) v(n5) v(d5) v(to5) v(s5) v(p6) v(n6)
 .save v(d6) v(to6) v(s6) v(p7) v(n7) v(d7) v(to7) v(s7) v(p8) v(n8)
 .save v(d8) v(to8) v(s8) v(p9) v(n9) v(d9) v(to9) v(s9)
-.tran 20p 405n 0 100p
+* A maximum step of 200 ps still leaves a time point in every 0.3 ns check window.
+.tran 20p 405n 0 200p
 
 .control
 run
