@@ -16,7 +16,7 @@ XENDN en enb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42
 XENDP en enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * input difference dv + fine through the top-plate impedance
-* The balance search keeps six digits of a value, so it closes in on fine once dv is bracketed.
+* The later runs add fine to the bisected dv, since a control variable keeps only six digits.
 VIP vip 0 {vcm+(dv+fine)/2}
 VIN vin 0 {vcm-(dv+fine)/2}
 RIP vip inp 100
@@ -32,3 +32,8 @@ CBN bn 0 60f
 CRDY rdy 0 70f
 CTOUT tout 0 50f
 CCYC cyc 0 60f
+
+* settle ramp starts discharged
+* With IBIAS at zero the settle ramp's keeper makes it bistable at the operating point, and
+* leakage alone picked the undischarged state in the drawn timer, so the first comparison never began.
+.nodeset v(xdut.xtmr.ramps)=0

@@ -37,10 +37,9 @@ FIT_OFFSET = 3e-6
 FIT_LOW = 3e-3
 FIT_HIGH = 30e-3
 
-# Balance search from +-1 mV, six digits of dv and then 14 halvings of fine
+# Balance search from +-1 mV in 20 halvings, to 1.9 nV, under a thousandth of the smallest difference from it
 SPAN = 1e-3
-COARSE_STEPS = 20
-BISECTION_STEPS = 34
+BISECTION_STEPS = 22
 # Search again at the check's tap and IBIAS, within 1 uV of the balance point and down to 0.5 pV
 CHECK_SHIFT = 1e-6
 CHECK_STEPS = 22
@@ -106,8 +105,7 @@ set bisect_stop = "$&stop"
 * balance point with the timer idle
 * IBIAS is zero, so no time-out ends a slow decision, and each trial stops once RDY is high.
 * A positive difference must set BP, a negative one BN, and a trial still undecided four
-* normal time-outs after the start is the balance point. The first stage bisects dv, and the
-* second bisects fine above the last low end of dv.
+* normal time-outs after the start is the balance point.
 alterparam force = 0
 alterparam tap = 0
 alterparam ibias = 0
@@ -115,7 +113,6 @@ set low = -{span}
 set high = {span}
 set found = 0
 set failed = 0
-set fine_stage = 0
 set step = 0
 while $step < {steps}
   if $step = 0
@@ -128,21 +125,7 @@ while $step < {steps}
       set trial = "$&middle"
     end
   end
-  if $step = {coarse_steps}
-    set fine_stage = 1
-    set base = $low
-    let width = $high - $low
-    set low = 0
-    set high = "$&width"
-    let middle = $high / 2
-    set trial = "$&middle"
-    alterparam dv = $base
-  end
-  if $fine_stage = 0
-    alterparam dv = $trial
-  else
-    alterparam fine = $trial
-  end
+  alterparam dv = $trial
   reset
   delete all
   stop when v(rdy) > {ready_stop}
@@ -165,7 +148,7 @@ while $step < {steps}
       set decision = -1
     end
   end
-  echo "bisection: stage $fine_stage trial $trial V, decision $decision"
+  echo "bisection: trial $trial V, decision $decision"
   if $step < 2
     if $step = 0 and $decision < 1
       echo "bisection: +{span} V did not set BP"
@@ -195,11 +178,8 @@ if $found = 0
   let middle = ($low + $high) / 2
   set trial = "$&middle"
 end
-if $fine_stage = 0
-  set base = $trial
-  set trial = 0
-end
-set balance_fine = $trial
+set base = $trial
+set balance_fine = 0
 echo "balance_base_v = $base"
 echo "balance_fine_v = $balance_fine"
 echo "bisection_failed = $failed"
@@ -643,7 +623,7 @@ def capture_edge(low, high, ready_low, tout):
 # Parts of the bench
 def measure_core(folder, header, netlist, ibias, half):
     deck = CORE_DECK.format(header=header, netlist=netlist, root=ROOT, ibias=f"{ibias:.6g}", span=f"{SPAN:g}",
-                            steps=BISECTION_STEPS, coarse_steps=COARSE_STEPS, fit_offset=f"{FIT_OFFSET:g}", check_tap=CHECK_TAP,
+                            steps=BISECTION_STEPS, fit_offset=f"{FIT_OFFSET:g}", check_tap=CHECK_TAP,
                             shift=f"{CHECK_SHIFT:g}", check_steps=CHECK_STEPS,
                             check_ibias=f"{CHECK_IBIAS:g}", ready_stop=f"{1.8 * half:.4g}",
                             offsets=" ".join(f"{offset:g}" for offset in AGREEMENT_OFFSETS))
