@@ -21,7 +21,7 @@ The plan of the converter was reviewed before design work by reviewers who had n
      - serious
      - Cells capturing raw comparator outputs set both P and N in a close decision, and a weak level frozen by the time-out is read differently by D, the keeper and the driver.
      - RDY enables the capture. High-trip buffers (a half Schmitt trigger tripping near 0.84 VDD) feed an exclusive capture stage whose cross-coupled pair makes both-set unstable, and its buffered output alone drives the driver and D.
-     - Capture bench, core and register cell at ±0.05 LSB (row ``capture_exclusive``), and the register bench (row ``register_sequence``). The planted layout fault ``integrating_track`` leaves the drawn comparator 0.46 mV off balance and fails that row. In place of a sweep of RDY against TOUT in fixed steps, the race bench (rows ``race`` and ``race_short_tap``) bisects the release of TFORCE across the capture edge and checks D against the driver in every run.
+     - Capture bench, core and register cell at ±0.05 LSB about their own balance point (row ``capture_exclusive``), and the register bench (row ``register_sequence``). The planted layout fault ``integrating_track`` leaves the drawn comparator 0.46 mV off balance, beyond the bench's ±0.25 mV search, and fails that row. In place of a sweep of RDY against TOUT in fixed steps, the race bench (rows ``race`` and ``race_short_tap``) bisects the release of TFORCE across the capture edge and checks D against the driver in every run.
    * - DR3
      - serious
      - A starved delay line started by CLKC cuts the next comparison short, and a time-out flags the next bit too.

@@ -11,12 +11,13 @@ The CI corners pair slow devices with 1.62 V and fast devices with 1.98 V. The s
 
 ## Results
 
-The comparator, ready detector, loop gate and timer were simulated from their extracted layouts, and the other blocks from their schematics. The timer, regen, capture and register rows come from `signoff sim sweeps/crossings.toml BENCH --corner CROSSING --samples 0` on the commit that drew the whole core. The budget, sampler and dacstep rows come from design-time runs of `signoff sim` with `--corner ss_cold --at vdd=1.98` and `--corner ff_hot --at vdd=1.62`, which are the same two crossings, on the circuits of that change before it was committed.
+The comparator, ready detector, loop gate and timer were simulated from their extracted layouts, and the other blocks from their schematics. The timer, regen and register rows come from `signoff sim sweeps/crossings.toml BENCH --corner CROSSING --samples 0` on the commit that drew the whole core. The capture rows come from the same command on the working tree of the commit that places the capture rigs about their balance point. The budget, sampler and dacstep rows come from design-time runs of `signoff sim` with `--corner ss_cold --at vdd=1.98` and `--corner ff_hot --at vdd=1.62`, which are the same two crossings, on the circuits of that change before it was committed.
 
 | Block and bench | Figure | ss_cold_1v98 | ff_hot_1v62 | ss_hot_passives_low | ff_cold_passives_high |
 | --- | --- | --- | --- | --- | --- |
 | Comparator, regen | tau_ps | 29.5 | 42.3 | 52.0 | 25.0 |
-| Core and register cell, capture | capture_errors | 0 | 0 | **1** | 0 |
+| Core and register cell, capture | capture_errors | 0 | 0 | 0 | 0 |
+| Core and register cell, capture | balance_uv | 43.2 | 67.9 | 78.2 | 43.2 |
 | Register cells, register | register_errors | 0 | 0 | 0 | 0 |
 | Register cells, register | clear_delay_ns | 2.53 | 2.31 | 3.64 | 1.72 |
 | Timer, timer | timeout_ns | 4.31 | 3.17 | 3.42 | 4.18 |
@@ -31,7 +32,7 @@ The comparator, ready detector, loop gate and timer were simulated from their ex
 
 ## What the crossings found
 
-The capture bench misses at ss_hot with low passives. The core and register cell at +0.05 LSB (78 uV) set the wrong side once, where every CI corner and the other crossings set the right one. The drawn comparator's own offset is 0.043 mV at tt, so a shift of a few tens of microvolts at this crossing is enough. The case is listed in `signoff/pending` and is not mended yet.
+The capture bench first missed at ss_hot with low passives. Its rigs then sat at a fixed +78 uV and -78 uV, and the core's balance point there lies at +78 uV, so the rig at +78 uV reached the time-out. The balance point is 43 to 78 uV at every corner and crossing, the sum of several P and N wiring differences of the drawn comparator ([the failure note](failures/capture-balance-offset.md)). The bench now finds each rig's balance point and places the rigs 0.05 LSB above and below it, and every crossing then sets the right side without a time-out.
 
 At ff_hot and 1.62 V the sampler's charge injection is 0.2 LSB away from proportional to the input, which the gain fit of the convert bench cannot remove and no row holds. The settle margin at ff_hot and 1.62 V is 0.43 ns at 5 uA and 0.25 ns at 5.5 uA, the thinnest of any run, because the settle delay follows the low supply while the fast devices keep the DAC step long.
 
