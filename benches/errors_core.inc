@@ -30,7 +30,9 @@ XDUT inp inn en tm1 tm0 tforce ibias bp bn rdy tout cyc vdd 0 sar_core
 CBP bp 0 60f
 CBN bn 0 60f
 CRDY rdy 0 70f
-CTOUT tout 0 50f
+* TOUT at 38 fF gives the converter's CLKC-high time and TOUT-to-CLKC delay at tt. The estimate of
+* 50 fF made every time-out and tap about 20 ps longer than in the converter.
+CTOUT tout 0 38f
 CCYC cyc 0 60f
 
 * settle ramp starts discharged

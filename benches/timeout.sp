@@ -57,10 +57,20 @@ CTO1 to1 0 20f
 CTO0 to0 0 20f
 CEOC eoc 0 20f
 
-* The project's reltol of 1e-4 is for the microvolt benches. At tt, 1e-3 gave the same flags and EOC within 0.4%.
+* half supply, for the end of each run
+VHALF dhalf 0 {vdd/2}
+
+* The row judges flags, bits and EOC alone, so reltol is relaxed from the project's 1e-4 to halve the run.
+* At 1e-3 each forced cycle moves by about 30 ps rms at random, so the EOC differences printed here are
+* no tap measurement. The taps sweep runs this deck at 1e-4 for that.
 .options klu reltol=1e-3
 .control
-save v(vdd) v(clk) v(eoc) v(vcm) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(to9) v(to8) v(to7) v(to6) v(to5) v(to4) v(to3) v(to2) v(to1) v(to0) v(xadc.botp8) v(xadc.botp7) v(xadc.botp6) v(xadc.botp5) v(xadc.botp4) v(xadc.botp3) v(xadc.botp2) v(xadc.botp1) v(xadc.botp0) v(xadc.botn8) v(xadc.botn7) v(xadc.botn6) v(xadc.botn5) v(xadc.botn4) v(xadc.botn3) v(xadc.botn2) v(xadc.botn1) v(xadc.botn0)
+save v(vdd) v(clk) v(eoc) v(vcm) v(dhalf) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(to9) v(to8) v(to7) v(to6) v(to5) v(to4) v(to3) v(to2) v(to1) v(to0) v(xadc.botp8) v(xadc.botp7) v(xadc.botp6) v(xadc.botp5) v(xadc.botp4) v(xadc.botp3) v(xadc.botp2) v(xadc.botp1) v(xadc.botp0) v(xadc.botn8) v(xadc.botn7) v(xadc.botn6) v(xadc.botn5) v(xadc.botn4) v(xadc.botn3) v(xadc.botn2) v(xadc.botn1) v(xadc.botn0) v(xadc.xcore.clkc) v(xadc.tout)
+
+* stop at EOC
+* Every figure is read by EOC, and the idle tail after it was a third of each run. A stopped run
+* has no uniform grid past its end, so the raw points are written as they are.
+stop when v(eoc) > v(dhalf) when time > 60n
 foreach tap 00 01 10 11
   * TM1 and TM0 of this tap, from the supply of the first run, kept as a variable across plots
   if $tap = 01
@@ -78,8 +88,8 @@ foreach tap 00 01 10 11
   tran 0.1n 172n
   let supply_value = v(vdd)[0]
   set supply = "$&supply_value"
-  linearize v(clk) v(eoc) v(vcm) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(to9) v(to8) v(to7) v(to6) v(to5) v(to4) v(to3) v(to2) v(to1) v(to0) v(xadc.botp8) v(xadc.botp7) v(xadc.botp6) v(xadc.botp5) v(xadc.botp4) v(xadc.botp3) v(xadc.botp2) v(xadc.botp1) v(xadc.botp0) v(xadc.botn8) v(xadc.botn7) v(xadc.botn6) v(xadc.botn5) v(xadc.botn4) v(xadc.botn3) v(xadc.botn2) v(xadc.botn1) v(xadc.botn0)
   wrdata timeout_tm{$tap}.txt v(clk) v(eoc) v(vcm) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(to9) v(to8) v(to7) v(to6) v(to5) v(to4) v(to3) v(to2) v(to1) v(to0) v(xadc.botp8) v(xadc.botp7) v(xadc.botp6) v(xadc.botp5) v(xadc.botp4) v(xadc.botp3) v(xadc.botp2) v(xadc.botp1) v(xadc.botp0) v(xadc.botn8) v(xadc.botn7) v(xadc.botn6) v(xadc.botn5) v(xadc.botn4) v(xadc.botn3) v(xadc.botn2) v(xadc.botn1) v(xadc.botn0)
+  wrdata loop_tm{$tap}.txt v(xadc.xcore.clkc) v(xadc.tout)
 end
 quit
 .endc
