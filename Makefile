@@ -5,7 +5,7 @@ CORE := signoff/core.toml
 CORNER ?= tt
 PYTHON_EXE ?= python3
 
-.PHONY: all deps test unit signoff convert bench layout crossings plots clean
+.PHONY: all deps test unit signoff convert bench layout crossings taps plots clean
 
 all: convert
 
@@ -51,6 +51,11 @@ crossings: deps layout
 	    grep "^row " build/crossings/$$bench-$$corner.txt; \
 	  done; \
 	done
+
+# Forced time-outs at reltol 1e-4, whose EOC differences read the production test's taps, outside CI
+taps: deps layout
+	@mkdir -p build/taps
+	signoff sim $(CONFIG) timeout --corner tt --at tolerance=1e-4 -j 1 --out build/taps/run | tee build/taps/timeout.txt
 
 # Datasheet plots from the last sign-off run, plot_conversion.py needs matplotlib
 plots:

@@ -47,7 +47,8 @@ XDRVN9 n9 p9 lo botn vrefp vrefn vcm vdd 0 sar_driver weight=256
 CBP bp 0 60f
 CBN bn 0 60f
 CRDY rdy 0 70f
-CTOUT tout 0 50f
+* TOUT at 38 fF as in the core rig, which gives the converter's CLKC-high time at tt
+CTOUT tout 0 38f
 CCYC cyc 0 60f
 CCLR clr 0 60f
 CSEL sel8 0 5f

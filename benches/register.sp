@@ -154,6 +154,8 @@ Cto0 to0 0 20f
 .save v(d6) v(to6) v(s6) v(p7) v(n7) v(d7) v(to7) v(s7) v(p8) v(n8)
 .save v(d8) v(to8) v(s8) v(p9) v(n9) v(d9) v(to9) v(s9)
 * A maximum step of 200 ps still leaves a time point in every 0.3 ns check window.
+* KLU gave the same figures within 0.1% at all five corners, in 135 s against 175 s at tt.
+.options klu
 .tran 20p 405n 0 200p
 
 .control

@@ -61,7 +61,9 @@ TAU_CEILING = 1e-7
 RACE_LEAD = 1e-9
 RACE_BELOW = 0.2e-9
 RACE_ABOVE = 0.05e-9
-RACE_STEPS = 5
+# Four steps bracket the edge to 15.6 ps. A fifth step can land within a few picoseconds of the
+# edge, where the cell regenerates so slowly that one run took 860 s against 25 s for the others.
+RACE_STEPS = 4
 # A capture whose P comes more than twice the clean capture's delay after RDY counts as a runt.
 LATE_FACTOR = 2.0
 

@@ -42,4 +42,4 @@ A tenth of the EOC difference from TM = 00 to a short tap is therefore about 30 
 
 ## The fix
 
-The time-out bench records CLKC and TOUT of the core, and its script prints each tap's mean CLKC-high time and rest of the cycle beside EOC. The bench's row judges flags, bits and EOC alone, so in CI it stays at reltol 1e-3 and stops each run at EOC, which halves its time. Its EOC differences are then no tap measurement. `make taps` runs the same deck at reltol 1e-4 at tt, where the EOC-read taps match the core's time-outs as above. The production test keeps reading the taps from EOC. The error bench's core rig had its TOUT load cut from an estimated 50 fF to 38 fF, which gives the converter's CLKC-high time at tt, so that the rig's taps are no longer about 20 ps long.
+The time-out bench records CLKC and TOUT of the core, and its script prints each tap's mean CLKC-high time and rest of the cycle beside EOC. The bench's row judges flags, bits and EOC alone, so in CI it stays at reltol 1e-3 and stops each run at EOC, which halves its time. Its EOC differences are then no tap measurement. `make taps` runs the same deck at reltol 1e-4 at tt, where the EOC-read taps match the core's time-outs as above. The production test keeps reading the taps from EOC. The errors bench's core and race rigs had their TOUT load cut from an estimated 50 fF to 38 fF, which gives the converter's CLKC-high time at tt, so that the rig's taps are no longer about 20 ps long.
