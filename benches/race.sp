@@ -82,9 +82,12 @@ CBUS_RDY rdy 0 40f
 CBUS_CYC cyc 0 40f
 
 * The project's reltol of 1e-4 stays here. At 1e-3 the reference time-out moved by 7 ps at tt,
-* close to the 8.6 ps to which the capture edge is bracketed (A/B run of this deck).
+* close to the 8.6 ps to which the capture edge was then bracketed (A/B run of this deck).
 * KLU is not used. With it the reference run at ff_cold, TM = 11 and 8 uA had not ended after
 * 20 minutes, against 33 s with the default solver.
+* Gear integration, because under the trapezoidal rule a run that released within about 10 ps of the
+* capture edge took 17 minutes at tt, where each of the others took about 2.
+.options method=gear
 .tran 50p 16n
 
 .control
@@ -122,10 +125,12 @@ while $step < 11
     set trial = "$&early"
   end
 
-  * 4 steps on the capture edge, from 110 ps before to 27.5 ps after RDY on TOUT
+  * 4 steps on the capture edge, from 110 ps before to 110 ps after RDY on TOUT
+  * The delay from release to RDY is up to 50 ps shorter near TOUT than 0.5 ns before it, so the
+  * window reaches as far after the estimate as before it.
   if $step = 2
     let low = $center - 110e-12
-    let high = $center + 27.5e-12
+    let high = $center + 110e-12
     set low = "$&low"
     set high = "$&high"
   end
@@ -383,10 +388,15 @@ while $step < 11
   end
 
   * capture edge, later release while bit 9 captures
+  * A capture near the edge gives the delay to RDY there, for the runs that put RDY on TOUT or after it.
   if $step > 1 and $step < 6
     if captured = 1
       set low = $trial
       set captured_p = 1
+      if has_rdy = 1
+        let center = $tout_ref - (trdy - $trial)
+        set center = "$&center"
+      end
     else
       set high = $trial
       set refused_p = 1

@@ -106,7 +106,7 @@ The plan of the converter was reviewed before design work by reviewers who had n
      - serious
      - No bench timed out an undecided comparator. Near balance RDY came 420 to 750 ps after TOUT and the cell still captured, because ACT stays high until CYC rises, so the DAC step started inside a settle window that had already begun.
      - The loop gate holds the ready detector's FORCE input from TOUT as well as from TFORCE, so no RDY rises once the time-out has reached the ready detector, and its gates are three times minimum. That still let a capture through 218 ps after TOUT at ss_cold, TM = 11 and 8 uA, so the register cell now refuses a capture itself once its own time-out flag has set. Its capture nodes regenerate through short devices beside the weak keepers, which left a node between levels at ss_cold before.
-     - Race bench (rows ``race`` at ss_hot with TM = 01, and ``race_short_tap`` at all five corners with TM = 11 and 8 uA): core, bit 9 and bit 8 with their drivers on both arrays and the reference interface. A decided comparator is held off by TFORCE and the release of TFORCE is bisected, so RDY reaches every part of the race whatever the comparator's speed. Every run checks the capture nodes, P9, N9, D9, TO9, the bottom plates and the top-plate settling at the end of the window, and that the next comparison leaves bit 9 alone.
+     - Race bench (rows ``race`` at ss_hot with TM = 01, and ``race_short_tap`` at all five corners with TM = 11 and 8 uA): core, bit 9 and bit 8 with their drivers on both arrays and the reference interface. A decided comparator is held off by TFORCE and the release of TFORCE is bisected, so RDY reaches every part of the race whatever the comparator's speed. Every run checks the capture nodes, P9, N9, D9, TO9, the bottom plates and the top-plate settling at the end of the window, and that the next comparison leaves bit 9 alone. The bisection of the capture edge spans 110 ps on each side of its first estimate and corrects the estimate with every capture, after it missed the edge at ff_hot with a narrower window.
    * - R10
      - serious
      - Every DAC bench fed the references through 1 Ω from 1 nF, so the droop of a real reference path was never simulated.

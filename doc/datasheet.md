@@ -132,25 +132,21 @@ The production test measures the regeneration time constant of each die from the
 
 You must measure the taps with the same IBIAS as the counts, because the taps scale as 1/IBIAS. Taps measured at another current give a wrong tau_reg in proportion.
 
-The first table gives EOC after CLK falls with TFORCE set and IBIAS at 5 uA (time-out bench), and the second the time-outs of the core itself from CLKC rising to TOUT (errors bench), both from the CI run of commit d334c3c (extracted core, other blocks schematic).
+The first table shows how well step 2 reads the taps. It comes from `make taps`, which runs the time-out bench at tt with reltol 1e-4 (run on commit 0e896ac, extracted core, other blocks schematic). With TFORCE set and IBIAS at 5 uA it gives EOC after CLK falls, and the time that CLKC stays high in each forced cycle, which is the core's time-out inside the converter.
 
-| Corner | TM = 00 | TM = 01 | TM = 10 | TM = 11 |
-| --- | --- | --- | --- | --- |
-| tt | 77.98 ns | 68.03 ns | 67.18 ns | 67.15 ns |
-| ss_hot | 85.28 ns | 77.96 ns | 76.96 ns | 76.59 ns |
-| ss_cold | 92.97 ns | 88.13 ns | 86.66 ns | 86.52 ns |
-| ff_hot | 79.07 ns | 64.19 ns | 63.49 ns | 63.38 ns |
-| ff_cold | 75.72 ns | 63.41 ns | 62.60 ns | 62.51 ns |
+| TM | EOC | CLKC high, mean of ten cycles |
+| --- | --- | --- |
+| 00 | 77.920 ns | 3.6268 ns |
+| 01 | 61.620 ns | 1.9666 ns |
+| 10 | 60.835 ns | 1.8936 ns |
+| 11 | 60.193 ns | 1.8298 ns |
 
-| Corner | TM = 00 | TM = 01 | TM = 10 | TM = 11 | IBIAS window of step 1 |
-| --- | --- | --- | --- | --- | --- |
-| tt | 3.646 ns | 2.296 ns | 2.194 ns | 2.169 ns | 6.86 to 7.46 uA |
-| ss_hot | 3.768 ns | 2.592 ns | 2.478 ns | 2.439 ns | 5.32 to 5.78 uA |
-| ss_cold | 4.117 ns | 3.172 ns | 3.032 ns | 2.984 ns | 6.74 to 7.33 uA |
-| ff_hot | 3.871 ns | 2.014 ns | 1.931 ns | 1.916 ns | 6.71 to 7.41 uA |
-| ff_cold | 3.701 ns | 2.131 ns | 2.042 ns | 2.029 ns | none up to 8 uA |
+A tenth of the EOC difference from TM = 01 to TM = 11 is 142.7 ps, against 136.8 ps between the CLKC-high times. Taps read from EOC therefore make the span of the short taps about 4% long, and the fitted tau_reg about 4% high. From TM = 00 to TM = 01 a tenth of the EOC difference is 1.630 ns against 1.660 ns, which the fit does not use. Both differences come from the parts of each cycle that do not scale with the tap, as the failure note "Taps read from EOC did not match the core's time-outs" explains in its section on what remains in EOC. In CI the time-out bench runs at reltol 1e-3, where each forced cycle moves by about 30 ps at random, so its EOC figures show that the forced conversions end, but they are no tap measurement.
 
-The two tables do not agree yet. A tenth of the EOC difference from TM = 00 to TM = 01 is 0.996 ns at tt, where the core's time-outs differ by 1.350 ns, and from TM = 01 to TM = 11 it is 88 ps against 127 ps. Taps read from EOC as step 2 says would make the fitted tau_reg about 30% low. The cause is not isolated, and the item is listed in `signoff/pending`. At ff_cold the taps are too long for the test range, because no IBIAS up to 8 uA puts all three in the count window. That item is listed as well.
+The second table gives the time-outs of the core itself from CLKC rising to TOUT at 5 uA, and the IBIAS window of step 1 from the model, both from the errors bench in TABLE_RUN (extracted core, other blocks schematic).
+
+TAPS_TABLE
+
 
 The test logic above counts the time-outs of step 3 and shifts them out. The tester counts TO9, which also sets when a decision was captured just before the time-out. That scales the counts of every tap by about the same factor, so the slope of the fit is unchanged, but the count window of step 1 moves slightly. The error model counts the skipped comparisons alone.
 
