@@ -64,8 +64,14 @@ VHALF dhalf 0 {vdd/2}
 * At 1e-3 each forced cycle moves by about 30 ps rms at random, so the EOC differences printed here are
 * no tap measurement. make taps runs this deck with tolerance=1e-4 for that.
 .param tolerance=1e-3
-.options klu reltol={tolerance}
+.options klu
+
+* An .options line that holds a parameter loses to the project's reltol, so the control block sets
+* reltol from a source that carries the parameter.
+VTOLERANCE tolerance 0 {tolerance}
 .control
+let tolerance_value = @vtolerance[dc]
+option reltol=$&tolerance_value
 save v(vdd) v(clk) v(eoc) v(vcm) v(dhalf) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(to9) v(to8) v(to7) v(to6) v(to5) v(to4) v(to3) v(to2) v(to1) v(to0) v(xadc.botp8) v(xadc.botp7) v(xadc.botp6) v(xadc.botp5) v(xadc.botp4) v(xadc.botp3) v(xadc.botp2) v(xadc.botp1) v(xadc.botp0) v(xadc.botn8) v(xadc.botn7) v(xadc.botn6) v(xadc.botn5) v(xadc.botn4) v(xadc.botn3) v(xadc.botn2) v(xadc.botn1) v(xadc.botn0) v(xadc.xcore.clkc) v(xadc.tout)
 
 * stop at EOC
