@@ -56,7 +56,7 @@ The plan of the converter was reviewed before design work by reviewers who had n
      - serious
      - Long whole-converter runs put sign-off far over the CI aim.
      - Eight conversions, offset by binary search, faults on short rows only.
-     - The README states the wall time of one whole-converter run at ss_cold and of the whole CI run.
+     - The README states the wall and CPU time of the whole CI run from its own log. *Open:* the CI run of commit 594c239 took 77 minutes and 516 CPU-minutes, against the aims of 40 and 180, and the item is listed.
    * - DR10
      - moderate
      - A sampler sized for 2.3 pF leaves 2.8 LSB, and the full scale shrinks at cap low.
@@ -76,12 +76,12 @@ The plan of the converter was reviewed before design work by reviewers who had n
      - serious
      - Taps spaced 3 tau_reg below the normal time-out give no counts in the production test.
      - The taps come from a separate small ramp. On the drawn timer they are 2.30, 2.19 and 2.17 ns after CLKC at tt and 5 uA, so TM = 10 and TM = 11 lie less than one tau_reg apart, and the fit takes most of its slope from TM = 01.
-     - Row ``tap_count_window`` (errors bench and error model) looks for an IBIAS from 3 to 8 uA that puts all three taps between 10 counts and 10% of 65,536 conversions. *Open:* at ff_cold the window lies at 8.57 to 9.33 uA, above the test range, and is listed. The taps were not shortened yet.
+     - Row ``tap_count_window`` (errors bench and error model) looks for an IBIAS from 3 to 8 uA that puts all three taps between 10 counts and 10% of 65,536 conversions. Met at every corner in the CI run of commit 594c239, where the windows lie from 4.83 to 7.47 uA.
    * - R4
      - serious
      - Taps measured before IBIAS is changed give a wrong tau_reg.
      - The production test measures the taps with TFORCE again after IBIAS is set, and fits with those values.
-     - The datasheet's production test gives the procedure, the test logic counts the time-outs (logic bench), and the error model runs the procedure. On the model's test case near_design it recovers tau_reg within 0.25%, against a counting error of 2.2%, and taps measured at 5 uA instead of the 4.35 uA of the counts make it 13% low (the model's script on that case). The unit tests hold the fit within three counting errors and the wrong taps to the ratio of the two currents.
+     - The datasheet's production test gives the procedure, the test logic counts the time-outs (logic bench), and the error model runs the procedure. On the model's test case near_design it recovers tau_reg within 0.25%, against a counting error of 2.2%, and taps measured at 5 uA instead of the 4.35 uA of the counts make it 13% low (the model's script on that case). The unit tests hold the fit within three counting errors and the wrong taps to the ratio of the two currents. On the transistors, ``make taps`` runs the time-out bench at reltol 1e-4 at tt. A tenth of the EOC difference from TM = 01 to 11 there is 142.7 ps against 136.8 ps between the core's CLKC-high times, so taps read from EOC make tau_reg about 4% high.
    * - R5
      - serious
      - The conversion-time row passes at 50 ns sampling while the port table allows 70 ns.

@@ -38,7 +38,7 @@ The ports, the operation and the production test are in the [datasheet](doc/data
 
 ## Results
 
-The last whole CI run before this commit was `.ci/run` on commit d334c3c in a clean clone with an empty HOME. Its sign-off of the converter ended in SIGNOFF FAIL, because the planted fault `latch_threshold` left the errors bench without a value at ss_cold instead of failing its row. That fault is now listed in `signoff/pending`, and the other open items were listed already. The figures below are from that run (extracted core, other blocks schematic, the model where the row says so).
+The last whole CI run was `.ci/run` on commit 594c239 in a clean clone with an empty HOME. Its sign-off of the converter ended in SIGNOFF FAIL for one row. The time-out bench ran at the project's reltol of 1e-4 instead of its own 1e-3, because a parameter in its `.options` line lost to the project's setting, and under eight parallel runs it did not finish at ss_hot and ff_cold within its 30 minutes. Commit 2044f17 sets the tolerance in the deck's control block and gives the bench 45 minutes. A design-time `signoff sim` of the mended bench at tt gave the same EOC times as the bench at reltol 1e-3 in the CI run of commit d846111, and no error. No whole CI run of the mended commit was made. The figures below are from the run of 594c239 (extracted core, other blocks schematic, the model where the row says so).
 
 | Row | Limit | Worst | Where | Status |
 | --- | --- | --- | --- | --- |
@@ -48,23 +48,24 @@ The last whole CI run before this commit was `.ci/run` on commit d334c3c in a cl
 | Code error after the gain and offset fit, typical | at most 1 LSB | 0.05 LSB | tt | met |
 | Code error after the gain and offset fit, every corner | at most 1 LSB | 0.72 LSB | ff_cold | met |
 | Full scale | 1.6 to 1.66 V | 1.609 to 1.642 V | ff_hot, ss_cold | met |
-| Power at 5 MS/s | at most 300 uW | 286.7 uW | tt | met |
-| Conversion-time margin, ss_hot | at least 20 ns | 46.0 ns | ss_hot | met |
-| Conversion-time margin at 4.5 and 5.5 uA, ss_hot and ss_cold | at least 20 ns | 33.1 ns | ss_cold, 4.5 uA | met |
-| Settle margin, every corner | at least 0 ns | 1.52 ns | ss_hot, 5.5 uA | met |
-| P(code error above 4 LSB), model | at most 1e-9 | 1.4e-17 | ss_hot | met (stretch 1e-12 met) |
-| P(code error above 4 LSB) at 4.5 and 5.5 uA, model | at most 1e-9 | 1.3e-15 | ss_hot, 5.5 uA | met |
-| Model decision time against the transistors | at most 10 % | 1.55 % | ss_cold | met |
-| Balance run at TM = 11 and 8 uA times out | 0 errors | 1 | ff_cold | missed, listed |
-| Taps in the count window for some IBIAS of 3 to 8 uA, model | 0 errors | 1 | ff_cold | missed, listed |
-| Time-out change after an easy comparison | at most 5 % | 1.35 % | ff_hot | met |
+| Power at 5 MS/s | at most 300 uW | 287.1 uW | tt | met |
+| Conversion-time margin, ss_hot | at least 20 ns | 45.2 ns | ss_hot | met |
+| Conversion-time margin at 4.5 and 5.5 uA, ss_hot and ss_cold | at least 20 ns | 32.6 ns | ss_cold, 4.5 uA | met |
+| Settle margin, every corner and at 4.5 and 5.5 uA | at least 0 ns | 1.55 ns | ss_hot, 5.5 uA | met |
+| P(code error above 4 LSB), model | at most 1e-9 | 1.7e-17 | ss_hot | met (stretch 1e-12 met) |
+| P(code error above 4 LSB) at 4.5 and 5.5 uA, model | at most 1e-9 | 1.5e-15 | ss_hot, 5.5 uA | met |
+| Model decision time against the transistors | at most 10 % | 1.54 % | ss_cold | met |
+| Balance run at TM = 11 and 8 uA times out | 0 errors | 0 | every corner | met |
+| Taps in the count window for some IBIAS of 3 to 8 uA, model | 0 errors | 0 | every corner | met |
+| Forced time-outs at every TM code, whole converter | 0 errors | 0 at tt, ss_cold and ff_hot | ss_hot and ff_cold gave no value | failed in that run, mended in 2044f17 |
+| Time-out change after an easy comparison | at most 5 % | 0.85 % | ff_cold | met |
 | Race at TM = 01 and at TM = 11 with 8 uA | 0 errors | 0 | every corner | met |
-| Timer cycle, 30 mismatch samples | at most 9.9 ns | 9.69 ns | ss_cold | met |
-| Timer ramp reset | at most 0.2 ns | 0.174 ns | ss_cold | met |
+| Timer cycle, 30 mismatch samples | at most 9.9 ns | 9.75 ns | ss_cold | met |
+| Timer ramp reset | at most 0.2 ns | 0.165 ns | ss_cold | met |
 | Test logic bench and reset test | 0 | 0 | RTL | met |
 | Test logic setup and hold slack, 5% derate | at least 0 ns | 15.4 and 0.22 ns | slow and fast Liberty | met |
 
-Every other row of `signoff/sar.toml` was met at every corner in that run. The planted faults `settle_capacitor`, `integrating_track` and `wrapping_counter` were caught.
+Every other row of `signoff/sar.toml` was met at every corner in that run. The four planted faults `settle_capacitor`, `integrating_track`, `latch_threshold` and `wrapping_counter` were caught.
 
 ## Running it
 
@@ -78,6 +79,6 @@ The tests, which are the unit tests of the measurement scripts followed by the w
 
     make test
 
-`.ci/run` installs what is missing, runs `make test` with an empty HOME, prints the wall and CPU time that `make test` took, and prints the pending list. The CI run of commit d334c3c took 45 minutes of wall time and 271 CPU-minutes on 8 cores for `make test`, as its own log prints. A rerun on commit b0fb753, with the latch fault listed, ended in SIGNOFF OPEN and exit 0 after 45 minutes and 262 CPU-minutes. Both exceed the aims of 40 minutes and 180 CPU-minutes. The convert, race, budget, time-out, loop and errors benches take most of it. On a 2-core machine a run of this size would not finish within CI's 120 minutes.
+`.ci/run` installs what is missing, runs `make test` with an empty HOME, prints the wall and CPU time that `make test` took, and prints the pending list. The CI run of commit 594c239 took 77 minutes of wall time and 516 CPU-minutes on 8 cores for `make test`, as its own log prints. The run of commit d846111 before it took 82 minutes and 509 CPU-minutes, and the runs of commits d334c3c and b0fb753 took 45 minutes and 262 to 271 CPU-minutes. The machine was slower on the day of the two latest runs. The convert deck at tt had taken 522 CPU-seconds alone in an earlier session, and on that day its first 150 ns alone took 93 s, which puts the whole deck near 1,000 s. All of them exceed the aims of 40 minutes and 180 CPU-minutes, and the item stands in `signoff/pending`. In the run of 594c239 the ngspice processes used about 474 CPU-minutes. The convert bench took 87 of them, the race bench 53, the errors bench 41 and the budget bench 38. The time-out bench took 125, against about 36 at its own tolerance in the run of d846111. With eight runs side by side each run took about 1.6 times its CPU time alone, which a smaller machine would not pay. On a 2-core machine a run of this size would still not finish within CI's 120 minutes.
 
-You can run one bench at one corner with `make bench BENCH=regen CORNER=ss_hot`, and draw the core with `make layout`. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges that no CI corner covers (`sweeps/crossings.toml`), and `doc/crossings.md` records what it gave.
+You can run one bench at one corner with `make bench BENCH=regen CORNER=ss_hot`, and draw the core with `make layout`. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges that no CI corner covers (`sweeps/crossings.toml`), and `doc/crossings.md` records what it gave. `make taps` runs the time-out bench at tt with reltol 1e-4, where its EOC differences read the production test's taps, and the datasheet gives what it printed.

@@ -31,7 +31,7 @@ You must keep IBIAS within 5 uA ±10% in normal operation. Both the time-out and
 
 A comparison that has not decided when the time-out expires is reset, its capacitor pair stays at VCM, and its bit reads 0. The conversion goes on and ends in time, but the skipped comparison still costs its weight. For comparison i (i = 1 for D9) the code is then low by about 2^(9-i) LSB, which is 256 LSB for D9. Such a comparison happens only when the input lies within microvolts of that comparison's threshold.
 
-A set TOk flag means that comparison k reached the time-out. It does not mean that the bit was skipped. The time-out holds the ready signal low, and the register cell refuses a capture once its own flag has set, so a decision that arrives just before the time-out is still captured, with TOk set as well. At TM = 11 and 8 uA the last capture comes 25 to 64 ps before the time-out, depending on the corner, and in every case the driver and the capture nodes are at full level when the next comparison starts (race bench, CI run of commit d334c3c, extracted core). Firmware that sees TOk set can treat the code as uncertain by 2^(k-1) LSB.
+A set TOk flag means that comparison k reached the time-out. It does not mean that the bit was skipped. The time-out holds the ready signal low, and the register cell refuses a capture once its own flag has set, so a decision that arrives just before the time-out is still captured, with TOk set as well. At TM = 11 and 8 uA the last capture comes 27 to 62 ps before the time-out, depending on the corner, and in every case the driver and the capture nodes are at full level when the next comparison starts (race bench, CI run of commit 594c239, extracted core, other blocks schematic). Firmware that sees TOk set can treat the code as uncertain by 2^(k-1) LSB.
 
 ## Error probability
 
@@ -43,17 +43,17 @@ The error model (`model/sar_errors.py`) gives the probability per conversion tha
 | Weakly on | within t_weak_window of the capture edge, a runt | 2^(9-i) exp(-T_DAC/tau_dac_weak) LSB |
 | Strongly on | a full capture whose step still exceeds 1/2 LSB | 2^(9-i) exp(-T_DAC/tau_dac_strong) LSB |
 
-T_DAC is the settle window, which RDY itself starts for a capture before the time-out. Comparison i has 2^(i-1) thresholds, so a band of u on each side of them has a probability of 2^i u / 1.6 V. The bands are disjoint, so the model sums every band above 4 LSB, where the paper takes the largest term. The errors bench measures every parameter at the same corner on the extracted core: the regeneration, gain and decision delay from latch runs near a bisected balance point, the time-out, taps and settle window with TFORCE, the 256-unit driver's turn-on levels from its DC transfer, its DAC time constants fully and weakly on, the capture edge from a short race, and the comparator noise from .noise. The probabilities in the table come from the model, with its parameters and the decision times it is compared with from the errors bench (CI run of commit d334c3c, extracted core, other blocks schematic).
+T_DAC is the settle window, which RDY itself starts for a capture before the time-out. Comparison i has 2^(i-1) thresholds, so a band of u on each side of them has a probability of 2^i u / 1.6 V. The bands are disjoint, so the model sums every band above 4 LSB, where the paper takes the largest term. The errors bench measures every parameter at the same corner on the extracted core: the regeneration, gain and decision delay from latch runs near a bisected balance point, the time-out, taps and settle window with TFORCE, the 256-unit driver's turn-on levels from its DC transfer, its DAC time constants fully and weakly on, the capture edge from a short race, and the comparator noise from .noise. The probabilities in the table come from the model, with its parameters and the decision times it is compared with from the errors bench (CI run of commit 594c239, extracted core, other blocks schematic).
 
 | Corner | 4.5 uA | 5 uA | 5.5 uA | Model decision time against the transistors |
 | --- | --- | --- | --- | --- |
-| tt | not run | 1.3e-31 | not run | 1.34 % |
-| ss_hot | 5.1e-20 | 1.4e-17 | 1.3e-15 | 1.12 % |
-| ss_cold | 2.1e-24 | 9.4e-22 | 1.5e-19 | 1.55 % |
-| ff_hot | not run | 3.9e-38 | not run | 0.79 % |
-| ff_cold | not run | 2.0e-50 | not run | 1.37 % |
+| tt | not run | 2.1e-31 | not run | 1.32 % |
+| ss_hot | 7.1e-20 | 1.7e-17 | 1.5e-15 | 1.13 % |
+| ss_cold | 2.9e-24 | 1.2e-21 | 1.7e-19 | 1.54 % |
+| ff_hot | not run | 4.8e-38 | not run | 0.78 % |
+| ff_cold | not run | 4.0e-50 | not run | 1.36 % |
 
-The worst case is 1.3e-15 at ss_hot and 5.5 uA, against the specification's 1e-9. At ff_cold the bench's own check that a run at the balance point times out did not hold (listed in `signoff/pending`), because the comparator there decides within the range that the simulator resolves. The decision times are still taken from the same bisected balance point.
+The worst case is 1.5e-15 at ss_hot and 5.5 uA, against the specification's 1e-9. At every corner a run at the balance point, at TM = 11 and 8 uA, reached the time-out before RDY (row balance_timeout), so the decision times are taken from a true balance point.
 
 ## Reference interface
 
@@ -72,7 +72,7 @@ The charges are from the pin currents of the dacstep bench at ss_cold and 1.98 V
 
 ## Performance
 
-The performance table is in the README, from the CI run of commit d334c3c (extracted core, other blocks schematic). Rows still open stand in `signoff/pending` with their reasons.
+The performance table is in the README, from the CI run of commit 594c239 (extracted core, other blocks schematic). Rows still open stand in `signoff/pending` with their reasons.
 
 ## Linearity
 
@@ -132,7 +132,7 @@ The production test measures the regeneration time constant of each die from the
 
 You must measure the taps with the same IBIAS as the counts, because the taps scale as 1/IBIAS. Taps measured at another current give a wrong tau_reg in proportion.
 
-The first table shows how well step 2 reads the taps. It comes from `make taps`, which runs the time-out bench at tt with reltol 1e-4 (run on commit 0e896ac, extracted core, other blocks schematic). With TFORCE set and IBIAS at 5 uA it gives EOC after CLK falls, and the time that CLKC stays high in each forced cycle, which is the core's time-out inside the converter.
+The first table shows how well step 2 reads the taps. It comes from `make taps`, which runs the time-out bench at tt with reltol 1e-4 (a run of `make taps` on the deck as committed in 0e896ac, extracted core, other blocks schematic). With TFORCE set and IBIAS at 5 uA it gives EOC after CLK falls, and the time that CLKC stays high in each forced cycle, which is the core's time-out inside the converter.
 
 | TM | EOC | CLKC high, mean of ten cycles |
 | --- | --- | --- |
@@ -143,11 +143,18 @@ The first table shows how well step 2 reads the taps. It comes from `make taps`,
 
 A tenth of the EOC difference from TM = 01 to TM = 11 is 142.7 ps, against 136.8 ps between the CLKC-high times. Taps read from EOC therefore make the span of the short taps about 4% long, and the fitted tau_reg about 4% high. From TM = 00 to TM = 01 a tenth of the EOC difference is 1.630 ns against 1.660 ns, which the fit does not use. Both differences come from the parts of each cycle that do not scale with the tap, as the failure note "Taps read from EOC did not match the core's time-outs" explains in its section on what remains in EOC. In CI the time-out bench runs at reltol 1e-3, where each forced cycle moves by about 30 ps at random, so its EOC figures show that the forced conversions end, but they are no tap measurement.
 
-The second table gives the time-outs of the core itself from CLKC rising to TOUT at 5 uA, and the IBIAS window of step 1 from the model, both from the errors bench in TABLE_RUN (extracted core, other blocks schematic).
+The second table gives the time-outs of the core itself from CLKC rising to TOUT at 5 uA, and the IBIAS window of step 1 from the model, both from the errors bench in the CI run of commit 594c239 (extracted core, other blocks schematic).
 
-TAPS_TABLE
+| Corner | TM = 00 | TM = 01 | TM = 10 | TM = 11 | IBIAS window of step 1 |
+| --- | --- | --- | --- | --- | --- |
+| tt | 3.626 ns | 1.965 ns | 1.893 ns | 1.829 ns | 5.87 to 6.29 uA |
+| ss_hot | 3.768 ns | 2.363 ns | 2.290 ns | 2.207 ns | 4.83 to 5.21 uA |
+| ss_cold | 4.123 ns | 2.709 ns | 2.619 ns | 2.511 ns | 5.73 to 6.15 uA |
+| ff_hot | 3.868 ns | 1.650 ns | 1.592 ns | 1.549 ns | 5.49 to 5.99 uA |
+| ff_cold | 3.679 ns | 1.726 ns | 1.659 ns | 1.614 ns | 6.97 to 7.47 uA |
 
+Every corner has a window within the test range of 3 to 8 uA (row tap_count_window).
 
 The test logic above counts the time-outs of step 3 and shifts them out. The tester counts TO9, which also sets when a decision was captured just before the time-out. That scales the counts of every tap by about the same factor, so the slope of the fit is unchanged, but the count window of step 1 moves slightly. The error model counts the skipped comparisons alone.
 
-The window of step 1 is narrow. The counts change by a factor of e for every tau_reg of time-out, so a window of 10 to 6,554 counts holds the three taps only over about 0.3 uA of IBIAS at tt, and you must step IBIAS by 0.05 uA or less. TM = 10 and TM = 11 lie less than one tau_reg apart on the drawn timer, so the fit takes most of its slope from TM = 01. The error model runs the whole procedure with counts drawn at a fixed seed. On its test case near_design it recovers tau_reg within 0.25%, against a counting error of 2.2% with one block of 65,536 conversions a tap, and taps measured at 5 uA instead of the 4.35 uA of the counts make it 13% low.
+The window of step 1 is narrow. The counts change by a factor of e for every tau_reg of time-out, so a window of 10 to 6,554 counts holds the three taps only over 0.38 to 0.49 uA of IBIAS, depending on the corner, and you must step IBIAS by 0.05 uA or less. TM = 10 and TM = 11 lie less than one tau_reg apart on the drawn timer, so the fit takes most of its slope from TM = 01. The error model runs the whole procedure with counts drawn at a fixed seed. On its test case near_design it recovers tau_reg within 0.25%, against a counting error of 2.2% with one block of 65,536 conversions a tap, and taps measured at 5 uA instead of the 4.35 uA of the counts make it 13% low.
