@@ -132,7 +132,7 @@ The production test measures the regeneration time constant of each die from the
 
 You must measure the taps with the same IBIAS as the counts, because the taps scale as 1/IBIAS. Taps measured at another current give a wrong tau_reg in proportion.
 
-The first table shows how well step 2 reads the taps. It comes from `make taps`, which runs the time-out bench at tt with reltol 1e-4 (a run of `make taps` on the deck as committed in 0e896ac, extracted core, other blocks schematic). With TFORCE set and IBIAS at 5 uA it gives EOC after CLK falls, and the time that CLKC stays high in each forced cycle, which is the core's time-out inside the converter.
+The first table shows how well step 2 reads the taps. It comes from `make taps`, which runs the time-out bench at tt with reltol 1e-4 (a run of `make taps` on commit 1302245, extracted core, other blocks schematic). With TFORCE set and IBIAS at 5 uA it gives EOC after CLK falls, and the time that CLKC stays high in each forced cycle, which is the core's time-out inside the converter.
 
 | TM | EOC | CLKC high, mean of ten cycles |
 | --- | --- | --- |
