@@ -53,9 +53,13 @@ crossings: deps layout
 	done
 
 # Forced time-outs at reltol 1e-4, whose EOC differences read the production test's taps, outside CI
+# No pipe to tee, which would hide a failed run behind tee's own status.
 taps: deps layout
 	@mkdir -p build/taps
-	signoff sim $(CONFIG) timeout --corner tt --at tolerance=1e-4 -j 1 --out build/taps/run | tee build/taps/timeout.txt
+	@status=0; \
+	signoff sim $(CONFIG) timeout --corner tt --at tolerance=1e-4 -j 1 --out build/taps/run > build/taps/timeout.txt 2>&1 || status=$$?; \
+	cat build/taps/timeout.txt; \
+	exit $$status
 
 # Datasheet plots from the last sign-off run, plot_conversion.py needs matplotlib
 plots:
