@@ -3,7 +3,10 @@
 CONFIG := signoff/sar.toml
 CORE := signoff/core.toml
 CORNER ?= tt
-PYTHON_EXE ?= python3
+
+# The Python with the klayout module, looked up as each recipe runs, since deps may install it
+PYTHON_WANTED := $(or $(PYTHON_EXE),python3)
+export PYTHON_EXE = $(shell if $(PYTHON_WANTED) -c "import klayout.db" >/dev/null 2>&1; then echo $(PYTHON_WANTED); else echo python3; fi)
 
 # signoff runs one simulation a core, and JOBS=N sets another number. Six whole-converter runs at
 # once took 1.24 times the CPU time of one alone and eight took 1.56 times, since the runs share the
@@ -12,13 +15,13 @@ PYTHON_EXE ?= python3
 # 79 minutes against 63 for commit f60205e with one a core.
 JOBS ?=
 
-.PHONY: all deps test unit signoff convert bench layout crossings taps plots clean
+.PHONY: all deps test unit signoff convert bench layout crossings taps yield plots clean
 
 all: convert
 
-# Python packages of the scripts and tests
+# System tools and Python packages, the same set-up as CI's
 deps:
-	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@bash scripts/setup.sh
 
 # One whole conversion run at one corner
 convert: deps layout
@@ -66,6 +69,20 @@ taps: deps layout
 	@status=0; \
 	signoff sim $(CONFIG) timeout --corner tt --at tolerance=1e-4 -j 1 --out build/taps/run > build/taps/timeout.txt 2>&1 || status=$$?; \
 	cat build/taps/timeout.txt; \
+	exit $$status
+
+# DAC weights over 30 mismatch samples under both MIM model sets, and the missing-code yield, outside CI
+yield: deps layout
+	@mkdir -p build/yield
+	@status=0; \
+	for models in combined:signoff/sar.toml reference:sweeps/mim_reference.toml; do \
+	  name=$${models%%:*}; config=$${models#*:}; \
+	  echo "yield: linearity with the $$name MIM models"; \
+	  signoff sim $$config linearity --corner tt --samples 30 -j 2 --out build/yield/$$name \
+	    > build/yield/$$name.txt 2>&1 || status=1; \
+	  grep "^row " build/yield/$$name.txt; \
+	  (cd scripts && python3 missing_codes.py ../build/yield/$$name) || status=1; \
+	done; \
 	exit $$status
 
 # Datasheet plots from the last sign-off run, plot_conversion.py needs matplotlib
