@@ -13,7 +13,7 @@ import klayout.lay as lay
 
 WIDTH = 1200
 SPACE = 4.0        # um between cells
-PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+LAYER_PROPERTIES = "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 SHOWN = {"64/20", "65/20", "65/44", "66/20", "67/20", "68/20", "69/20", "70/20", "71/20", "89/44"}
 
 
@@ -35,15 +35,25 @@ def merge(paths):
     return merged
 
 
-def render(layout, out):
+def layer_properties():
+    """The kit's layer colours, from the kit under PDK_ROOT."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        sys.exit("plot: PDK_ROOT is not set, so the kit's layer colours cannot be found")
+    path = os.path.join(root, LAYER_PROPERTIES)
+    if not os.path.exists(path):
+        sys.exit(f"plot: the kit has no layer properties at {path}")
+    return path
+
+
+def render(layout, out, properties):
     """Draw the merged layout with the kit's colours and save it as a PNG."""
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
     index = view.show_layout(layout, False)
-    if os.path.exists(PROPERTIES):
-        view.load_layer_props(PROPERTIES)
+    view.load_layer_props(properties)
     # only the layers a reader needs, so the devices stay readable
     for node in view.each_layer():
         source = f"{node.source_layer}/{node.source_datatype}"
@@ -60,4 +70,5 @@ def render(layout, out):
 if __name__ == "__main__":
     if len(sys.argv) < 3:
         sys.exit(__doc__)
-    render(merge(sys.argv[2:]), sys.argv[1])
+    properties = layer_properties()
+    render(merge(sys.argv[2:]), sys.argv[1], properties)
