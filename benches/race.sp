@@ -3,14 +3,13 @@ Race between a decision and the time-out
 
 * A decided comparator is held off by TFORCE, and the time at which TFORCE falls is set,
 * so that RDY reaches any point of the race at every corner whatever the comparator's speed.
-* A first run holds TFORCE through the comparison and gives the time-out. A release 0.5 ns
-* before it, after the comparator has decided, gives the delay from release to RDY, and so
-* the release that puts RDY on TOUT. With the
-* input above the balance point, four runs then bisect the capture edge, where the cell's
-* capture latch starts from its balance, and one run releases late enough for RDY to follow
-* TOUT. With the input below, runs put RDY on TOUT, on both ends of the capture edge and late.
-* Every run checks bit 9's capture nodes, outputs and drivers at the end of the settle window,
-* and that the next comparison leaves them alone.
+* A first run holds TFORCE through the comparison and gives the time-out. Each side of the input,
+* above and then below, is then raced on its own. A release 0.5 ns before the time-out, after the
+* comparator has decided, gives the delay from release to RDY, and so the release that puts RDY on
+* TOUT. Four runs bisect the capture edge, where the cell's capture latch starts from its balance,
+* and one run releases late enough for RDY to follow TOUT. Each side must reach a capture, a
+* refusal and an RDY within 50 ps of TOUT. Every run checks bit 9's capture nodes, outputs and
+* drivers at the end of the settle window, and that the next comparison leaves them alone.
 .param dv=20m
 .param release=1
 .param tap=1
@@ -98,12 +97,12 @@ save v(vdd) v(clk) v(rdy) v(tout) v(xcore.clkc) v(p9) v(n9) v(d9) v(xcell9.px) v
 set race_errors = 1
 set errors = 0
 set runs = 0
-set near_ps = 1000
-set late_ps = -1000
 set moved_mv = 0
+set side_near = 1000
+set side_late = -1000
+set side_captured = 0
+set side_refused = 0
 
-set refused_p = 0
-set captured_p = 0
 set side = reference
 set sign = 0
 
@@ -111,16 +110,36 @@ set sign = 0
 * Each run after the reference stops 1 ns after the reference run's second decision.
 set low = 0
 set high = 0
-set edge_low = 0
-set edge_high = 1
 set stop = 16n
 set step = 0
-while $step < 11
+set phase = 0
+while $step < 13
+
+  * input below from the seventh run on, each side with its own edge
+  if $step = 7
+    set side = below
+    set sign = -1
+    let above_p = @vinp[dc]
+    let above_n = @vinn[dc]
+    alter vinp dc = $&above_n
+    alter vinn dc = $&above_p
+  end
+  let phase = $step
+  if $step > 6
+    let phase = $step - 6
+  end
+  set phase = "$&phase"
 
   * release 0.5 ns before the time-out
-  if $step = 1
-    set side = above
-    set sign = 1
+  if $phase = 1
+    if $step = 1
+      set side = above
+      set sign = 1
+    end
+    set side_near = 1000
+    set side_late = -1000
+    set side_captured = 0
+    set side_refused = 0
     let early = $tout_ref - 0.5e-9
     set trial = "$&early"
   end
@@ -128,44 +147,19 @@ while $step < 11
   * 4 steps on the capture edge, from 110 ps before to 110 ps after RDY on TOUT
   * The delay from release to RDY is up to 50 ps shorter near TOUT than 0.5 ns before it, so the
   * window reaches as far after the estimate as before it.
-  if $step = 2
+  if $phase = 2
     let low = $center - 110e-12
     let high = $center + 110e-12
     set low = "$&low"
     set high = "$&high"
   end
-  if $step > 1 and $step < 6
+  if $phase > 1 and $phase < 6
     let middle = ($low + $high) / 2
     set trial = "$&middle"
   end
 
   * late release, RDY 100 ps after TOUT
-  if $step = 6
-    let late = $center + 100e-12
-    set trial = "$&late"
-  end
-
-  * input below, RDY on TOUT
-  if $step = 7
-    set edge_low = $low
-    set edge_high = $high
-    set side = below
-    set sign = -1
-    let above_p = @vinp[dc]
-    let above_n = @vinn[dc]
-    alter vinp dc = $&above_n
-    alter vinn dc = $&above_p
-    set trial = $center
-  end
-
-  * input below, both ends of the capture edge and late
-  if $step = 8
-    set trial = $edge_low
-  end
-  if $step = 9
-    set trial = $edge_high
-  end
-  if $step = 10
+  if $phase = 6
     let late = $center + 100e-12
     set trial = "$&late"
   end
@@ -358,12 +352,12 @@ while $step < 11
   echo "run $runs, $side: release at $&release_ns ns, RDY at $&decision_ns ns, $&skew_ps ps after TOUT, P9 $&p9_end, N9 $&n9_end, TO9 $&to9_end, $&bad errors"
   let errors = $errors + bad
   set errors = "$&errors"
-  if has_rdy = 1 and has_tout = 1 and abs(skew_ps) < $near_ps
+  if $step > 0 and has_rdy = 1 and has_tout = 1 and abs(skew_ps) < $side_near
     let near = abs(skew_ps)
-    set near_ps = "$&near"
+    set side_near = "$&near"
   end
-  if captured = 1 and has_tout = 1 and skew_ps > $late_ps
-    set late_ps = "$&skew_ps"
+  if $step > 0 and captured = 1 and has_tout = 1 and skew_ps > $side_late
+    set side_late = "$&skew_ps"
   end
 
   * time-out and supply of the reference run, and where the later runs stop
@@ -376,9 +370,9 @@ while $step < 11
   end
 
   * delay from release to RDY, and the release that puts RDY on TOUT
-  if $step = 1
+  if $phase = 1
     if has_rdy = 0
-      echo "race: the release 0.5 ns before the time-out reached no RDY"
+      echo "race: the release 0.5 ns before the time-out reached no RDY with the input $side"
       let errors = $errors + 1
       set errors = "$&errors"
       break
@@ -389,39 +383,48 @@ while $step < 11
 
   * capture edge, later release while bit 9 captures
   * A capture near the edge gives the delay to RDY there, for the runs that put RDY on TOUT or after it.
-  if $step > 1 and $step < 6
+  if $phase > 1 and $phase < 6
     if captured = 1
       set low = $trial
-      set captured_p = 1
+      set side_captured = 1
       if has_rdy = 1
         let center = $tout_ref - (trdy - $trial)
         set center = "$&center"
       end
     else
       set high = $trial
-      set refused_p = 1
+      set side_refused = 1
+    end
+  end
+
+  * every part of this side's race reached
+  if $phase = 6
+    let edge_ps = 1e12 * ($high - $low)
+    echo "$side: closest RDY to TOUT $side_near ps, latest capture $side_late ps after TOUT, capture edge bracketed to $&edge_ps ps of release"
+    if $side_near > 50
+      echo "race: no RDY came within 50 ps of TOUT with the input $side"
+      let errors = $errors + 1
+      set errors = "$&errors"
+    end
+    if $side_captured = 0 or $side_refused = 0
+      echo "race: the bisection on the capture edge did not reach both a capture and a refusal with the input $side"
+      let errors = $errors + 1
+      set errors = "$&errors"
+    end
+    if edge_ps > 20
+      echo "race: the bisection on the capture edge did not close within 20 ps with the input $side"
+      let errors = $errors + 1
+      set errors = "$&errors"
     end
   end
   let next = $step + 1
   set step = "$&next"
 end
 
-* every part of the race was reached
-let edge_ps = 1e12 * ($edge_high - $edge_low)
-echo "closest RDY to TOUT $near_ps ps, latest capture $late_ps ps after TOUT, capture edge bracketed to $&edge_ps ps of release"
+* both sides raced to the end
 echo "largest top-plate movement in the last 0.5 ns of a settle window $moved_mv mV"
-if $near_ps > 50
-  echo "race: no RDY came within 50 ps of TOUT"
-  let errors = $errors + 1
-  set errors = "$&errors"
-end
-if $captured_p = 0 or $refused_p = 0
-  echo "race: the bisection on the capture edge did not reach both a capture and a refusal"
-  let errors = $errors + 1
-  set errors = "$&errors"
-end
-if edge_ps > 20
-  echo "race: the bisection on the capture edge did not close within 20 ps"
+if $step < 13
+  echo "race: the race stopped after $runs runs"
   let errors = $errors + 1
   set errors = "$&errors"
 end
