@@ -76,7 +76,16 @@ The performance table is in the README, from the CI run of commit f60205e (extra
 
 ## Linearity
 
-The linearity bench measures the nine weights of both arrays on transistors for 30 fixed-seed mismatch samples, and a model of the code transitions gives DNL and INL from them. With the kit's combined models, which sign-off loads, the most negative DNL and the largest INL are in the performance table (rows missing_codes and integral_linearity). The kit's other model set gives the MIM capacitor six times the mismatch (2.8 %·um). The same deck with that model set gave a worst DNL of -0.77 LSB and a worst INL of 0.92 LSB over 30 seeds, with no missing code, and a DNL sigma of 0.38 LSB at code 511 (a run outside CI). If that figure holds on silicon, about 0.5% of dies would miss a code at 511. A 2 um unit would remove that risk at 1.78 times the array capacitance.
+The linearity bench measures the nine weights of both arrays on transistors for 30 fixed-seed mismatch samples, and a model of the code transitions gives DNL and INL from them. With the kit's combined models, which sign-off loads, the most negative DNL and the largest INL are in the performance table (rows missing_codes and integral_linearity).
+
+The kit's two model sets disagree on the MIM capacitor's mismatch. The combined models give it 0.47 %·um and the models under libs.ref give it 2.8 %·um, six times more. `make yield` runs the linearity bench at tt over the same 30 samples under each figure, and then estimates the fraction of dies with a missing code. It takes each code's DNL as normal, with the mean and spread of the 30 samples, and adds the chances of each code falling below -1 LSB. The second run keeps the combined models and sets their mismatch coefficient to the libs.ref figure (`sweeps/mim_reference.toml`), since ngspice keeps the first definition of the capacitor that it reads. The table is from a run of `make yield` on commit 4e8c848 (schematic arrays, extracted comparator as their load).
+
+| MIM mismatch | Worst DNL | Worst INL | DNL sigma at code 511 | Samples with a missing code | Dies with a missing code, estimate |
+| --- | --- | --- | --- | --- | --- |
+| 0.47 %·um, combined models | -0.12 LSB | 0.16 LSB | 0.055 LSB | 0 of 30 | below 1e-70 |
+| 2.8 %·um, libs.ref models | -0.72 LSB | 0.93 LSB | 0.33 LSB | 0 of 30 | 0.15% |
+
+If the libs.ref figure holds on silicon, about 1.5 dies in a thousand miss a code, nearly all at 511, and the worst INL comes close to 1 LSB. A 2 um unit would scale each code's spread by 0.75. The same estimate, with each sample's DNL scaled about its mean, then gives about 2e-5 at 1.78 times the array capacitance, and a 2.5 um unit about 1e-7 at 2.8 times. The drawn arrays take their unit from this table.
 
 ## Production-test logic
 
