@@ -23,7 +23,7 @@ The offset is the small sum of several larger terms of both signs, not one asymm
 
 ## Attempt 2, the bench
 
-The deck now finds each corner's balance point itself and places the rigs 78.2 uV above and below it. Five runs of both rigs search from -250 to +250 uV, each rig trying one level, and keep the third of the interval that holds the balance, which ends 2.1 uV wide. The search runs start the comparisons at 1 ns and stop at 5.5 ns, after the first decision and before the second, with a 25 ps step ceiling. A balance point at either end of the search fails the row, so a drawn offset above 0.16 LSB still fails it. The planted fault `integrating_track` gave a balance point beyond +250 uV and `capture_errors` = 1 at tt (`signoff sim` capture on a copy with the fault applied).
+The deck now finds each corner's balance point itself and places the rigs 78.2 uV above and below it. Five runs of both rigs search from -250 to +250 uV, each rig trying one level, and keep the third of the interval that holds the balance, which ends 2.1 uV wide. The search runs start the comparisons at 1 ns and stop at 5.5 ns, after the first decision and before the second, with a 25 ps step ceiling. A balance point at either end of the search fails the row, so a drawn offset above 0.16 LSB still fails it. The former planted fault `integrating_track` gave a balance point beyond +250 uV and `capture_errors` = 1 at tt (`signoff sim` capture on a copy with the fault applied). It failed the row only through the end of the search, so it was withdrawn.
 
 The first search read BP and BN at the end of each run and found no decision, because the loop gate had already reset them for the next comparison. It now takes their highest value in the run.
 
