@@ -12,7 +12,7 @@ PYTHON_EXE ?= python3
 # 79 minutes against 63 for commit f60205e with one a core.
 JOBS ?=
 
-.PHONY: all deps test unit signoff convert bench layout crossings taps plots clean
+.PHONY: all deps test unit signoff convert bench layout crossings taps wiring plots clean
 
 all: convert
 
@@ -66,6 +66,17 @@ taps: deps layout
 	@status=0; \
 	signoff sim $(CONFIG) timeout --corner tt --at tolerance=1e-4 -j 1 --out build/taps/run > build/taps/timeout.txt 2>&1 || status=$$?; \
 	cat build/taps/timeout.txt; \
+	exit $$status
+
+# Timer bench with the ramps' extracted wiring 15% high at ss_cold and 15% low at ff_hot, outside CI
+# The extracted netlists have the same wiring at every corner, since the corners move the kit's models only.
+wiring: deps layout
+	@mkdir -p build/wiring
+	@status=0; \
+	python3 scripts/wiring.py ss_cold 1.15 build/wiring/ss_cold > build/wiring/ss_cold.txt 2>&1 || status=$$?; \
+	cat build/wiring/ss_cold.txt; \
+	python3 scripts/wiring.py ff_hot 0.85 build/wiring/ff_hot > build/wiring/ff_hot.txt 2>&1 || status=$$?; \
+	cat build/wiring/ff_hot.txt; \
 	exit $$status
 
 # Datasheet plots from the last sign-off run, plot_conversion.py needs matplotlib
