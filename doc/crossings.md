@@ -37,3 +37,21 @@ The capture bench first missed at ss_hot with low passives. Its rigs then sat at
 At ff_hot and 1.62 V the sampler's charge injection is 0.2 LSB away from proportional to the input, which the gain fit of the convert bench cannot remove and no row holds. The settle margin at ff_hot and 1.62 V is 0.43 ns at 5 uA and 0.25 ns at 5.5 uA, the thinnest of any run, because the settle delay follows the low supply while the fast devices keep the DAC step long.
 
 The sampler and dacstep benches were not run at the two crossings of passives against transistors, and the budget bench only at the two supply crossings.
+
+## Ramp wiring
+
+The extracted netlists have the same wiring capacitance at every corner, because a corner's `cap` setting moves only the kit's capacitor models. Wiring is about half of each timer ramp's capacitance, so `make wiring` runs the timer bench again with Magic's capacitors on RAMPT, RAMPS and RAMPQ scaled, 15% higher at ss_cold and 15% lower at ff_hot. It runs `signoff sim signoff/sar.toml timer` at the corner, then reruns each run's deck on its netlist with those capacitors scaled (`scripts/wiring.py`). The MIM capacitors and the devices keep the corner's models, and the wiring of the other nets stays as extracted. As extracted, the ramps carry 9.14 fF (RAMPT), 7.27 fF (RAMPS) and 10.06 fF (RAMPQ) of wiring.
+
+The figures below come from `make wiring` on the working tree of commit 42dabf5, with the extracted timer, 30 mismatch samples and the nominal run at each corner. The mismatch rows bind at ss_hot and ss_cold only, and their limits are given at ff_hot for comparison.
+
+| Figure | Limit | ss_cold, as extracted | ss_cold, ramp wiring x1.15 | ff_hot, as extracted | ff_hot, ramp wiring x0.85 |
+| --- | --- | --- | --- | --- | --- |
+| timeout_ns, nominal | | 4.161 | 4.303 | 3.886 | 3.727 |
+| timeout_ns, 30 samples | at least 2.95 | 4.019 to 4.324 | 4.157 to 4.472 | 3.592 to 4.207 | 3.442 to 4.038 |
+| settle_ns, nominal | | 5.340 | 5.483 | 4.297 | 4.151 |
+| settle_ns, 30 samples | at least 3.3 | 5.220 to 5.483 | 5.360 to 5.629 | 3.892 to 4.660 | 3.755 to 4.506 |
+| cycle_ns, nominal | | 9.501 | 9.787 | 8.183 | 7.878 |
+| cycle_ns, 30 samples | at most 9.9 | 9.376 to 9.745 | 9.656 to 10.04 | 7.927 to 8.592 | 7.630 to 8.279 |
+| reset_ns, nominal | at most 0.2 | 0.165 | 0.170 | 0.071 | 0.068 |
+
+With the ramp wiring 15% higher at ss_cold, the timer's cycle misses its row. Six of the 30 samples exceed 9.9 ns, and the worst is 10.04 ns (sample 12). The time-out and the settle delay each grow by about 0.14 ns, while the cycle had 0.155 ns to spare as extracted. The [failure note](failures/timer-cycle-wiring.md) gives the cause and the proposed fix, which is not yet made. At ff_hot with the wiring 15% lower every timer figure stays within the limits, and the shortest time-out is 3.44 ns.
