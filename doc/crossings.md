@@ -40,9 +40,9 @@ The sampler and dacstep benches were not run at the two crossings of passives ag
 
 ## Ramp wiring
 
-The extracted netlists have the same wiring capacitance at every corner, because a corner's `cap` setting moves only the kit's capacitor models. Wiring is about half of each timer ramp's capacitance, so `make wiring` runs the timer bench again with Magic's capacitors on RAMPT, RAMPS and RAMPQ scaled, 15% higher at ss_cold and 15% lower at ff_hot. It runs `signoff sim signoff/sar.toml timer` at the corner, then reruns each run's deck on its netlist with those capacitors scaled (`scripts/wiring.py`). The MIM capacitors and the devices keep the corner's models, and the wiring of the other nets stays as extracted. As extracted, the ramps carry 9.14 fF (RAMPT), 7.27 fF (RAMPS) and 10.06 fF (RAMPQ) of wiring.
+The extracted netlists have the same wiring capacitance at every corner, because a corner's `cap` setting moves only the kit's capacitor models. Wiring is about half of each timer ramp's capacitance, so `make wiring` runs the timer bench again with Magic's capacitors on RAMPT, RAMPS and RAMPQ scaled, 15% higher at ss_cold and 15% lower at ff_hot. It runs `signoff sim signoff/sar.toml timer` at the corner, then reruns each run's deck on its netlist with those capacitors scaled (`scripts/wiring.py`). The MIM capacitors and the devices keep the corner's models, and the other nets keep their extracted wiring. As extracted, the ramps carry 9.14 fF (RAMPT), 7.27 fF (RAMPS) and 10.06 fF (RAMPQ) of wiring.
 
-The figures below come from `make wiring` on the working tree of commit 42dabf5, with the extracted timer, 30 mismatch samples and the nominal run at each corner. The mismatch rows bind at ss_hot and ss_cold only, and their limits are given at ff_hot for comparison.
+The figures below come from `make wiring` on the working tree of commit 42dabf5, with the script as committed in 6ef0076. They are from the extracted timer, with 30 mismatch samples and the nominal run at each corner. The mismatch rows bind at ss_hot and ss_cold only, and their limits are given at ff_hot for comparison.
 
 | Figure | Limit | ss_cold, as extracted | ss_cold, ramp wiring x1.15 | ff_hot, as extracted | ff_hot, ramp wiring x0.85 |
 | --- | --- | --- | --- | --- | --- |

@@ -2,7 +2,7 @@
 
 The extracted netlists carry the same wiring at every corner, and the wiring is about half of each timer ramp's capacitance. With Magic's capacitors on the ramp nodes scaled by 1.15 at ss_cold, the timer bench gave a cycle of 9.656 to 10.04 ns over 30 mismatch samples, against the row's 9.9 ns, and six samples exceeded it (`make wiring` on the working tree of commit 42dabf5, extracted). As extracted the worst cycle there is 9.745 ns. The time-out and the settle delay each grow by about 0.14 ns, so the cycle had too little room for the spread of the wiring.
 
-The proposed fix shortens both ramps at ss_cold by taking capacitance from their MIM capacitors, which move with the corner's models.
+The proposed fix shortens both ramps by taking capacitance from their MIM capacitors, whose spread the corners model, so that the cycle at ss_cold keeps room for the wiring's.
 
 | Change | Reason |
 | --- | --- |
