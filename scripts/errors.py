@@ -827,10 +827,6 @@ def main():
         return 2
     half = vdd / 2
 
-    # one thread for every ngspice run of this folder
-    startup = Path(folder) / ".spiceinit"
-    if not startup.exists():
-        startup.write_text("set num_threads=1\nset norefvalue\n")
     print(f"errors: corner {corner}, VDD {vdd:g} V, IBIAS {1e6 * ibias:g} uA", flush=True)
 
     try:
