@@ -38,6 +38,7 @@ RANGES = {
     "t_settle": (0.0, 1e-6, False),
     "t_capture_edge": (-1e-8, 1e-8, True),
     "t_weak_window": (0.0, 1e-8, True),
+    "t_capture_delay": (0.0, 1e-8, True),
     "noise_rms": (0.0, 0.1, False),
     "v_full_scale": (0.0, 10.0, False),
 }
@@ -128,6 +129,8 @@ def check_parameters(data):
         raise ParameterError("key t_pre is out of range: regeneration must start before the time-out")
     if p["t_weak_window"] >= p["t_settle"]:
         raise ParameterError("key t_weak_window is out of range: it must be shorter than the settle window")
+    if p["t_capture_delay"] >= p["t_settle"]:
+        raise ParameterError("key t_capture_delay is out of range: it must be shorter than the settle window")
     if abs(p["t_capture_edge"]) >= p["t_settle"]:
         raise ParameterError("key t_capture_edge is out of range: it must lie within a settle window of TOUT")
     if latest_full_capture(p) <= 0:
@@ -240,14 +243,15 @@ def latest_full_capture(parameters):
     return p["t_timeout"] + p["t_capture_edge"] - p["t_weak_window"] / 2
 
 
-def dac_time(parameters, t_capture):
-    """Time from a capture to the next CLKC rising.
+def dac_time(parameters, t_ready):
+    """Time from the start of a captured DAC step to the next CLKC rising, for RDY at t_ready.
 
     RDY before TOUT ends the comparison itself and starts the settle delay, so such a capture
     has the whole settle window. A capture after TOUT has what is left of the window that TOUT started.
+    The step itself starts only when the register cell has set P, t_capture_delay after RDY.
     """
     p = parameters
-    return p["t_settle"] - max(0.0, t_capture - p["t_timeout"])
+    return p["t_settle"] - max(0.0, t_ready - p["t_timeout"]) - p["t_capture_delay"]
 
 
 # Error magnitudes
@@ -257,13 +261,31 @@ def lsb(parameters):
 
 
 def skip_error_lsb(parameters, comparison):
-    """Code error when comparison i leaves its pair at VCM and its bit at 0, in LSB."""
+    """Weight of comparison i in LSB, the code error that a skip costs before the comparisons after it."""
     bits = parameters["bits"]
     # (7) |E_A| = V_ref / 2^N_C, with V_ref = V_FS / 2 for the VCM-based switching of this array
     if comparison < bits:
         return 2.0 ** (bits - 1 - comparison)
     # The last comparison switches no capacitor, so a skipped D0 reads 0 where it should read 1.
     return 1.0
+
+
+def skip_errors(parameters, comparison):
+    """Code errors in LSB of a skipped comparison i, each with its share of the band.
+
+    The skip leaves the next comparison at the same threshold, with a residue of about the skipped
+    one's band beside the comparator's noise, so it decides at random. With the input on either side
+    of the threshold that gives w - 1, w and w + 1 LSB for a weight w, with shares 1/4, 1/2 and 1/4.
+    """
+    weight = skip_error_lsb(parameters, comparison)
+    if comparison >= parameters["bits"]:
+        return [(weight, 1.0)]
+    return [(weight - 1, 0.25), (weight, 0.5), (weight + 1, 0.25)]
+
+
+def share_above(errors, limit_lsb):
+    """Share of a band whose code error lies above limit_lsb."""
+    return sum(share for error, share in errors if error > limit_lsb)
 
 
 def settling_error_lsb(parameters, comparison, t_dac, tau_dac):
@@ -298,53 +320,58 @@ def strong_probability(parameters, comparison, limit_lsb):
     weight = skip_error_lsb(p, comparison)
     if comparison >= p["bits"] or weight <= limit_lsb:
         return 0.0
-    # (10) with V_on and tau_DAC,strong, case 3. Here the step of a full capture starts at RDY and
-    # the DAC time follows from the capture, dac_time(), not from the comparator's level.
-    needed = p["tau_dac_strong"] * math.log(weight / limit_lsb)
+    # (10) with V_on and tau_DAC,strong, case 3. Here the step of a full capture starts when P has
+    # set, and the DAC time follows from the capture, dac_time(), not from the comparator's level.
+    needed = p["tau_dac_strong"] * math.log(weight / limit_lsb) if limit_lsb > 0 else math.inf
     t_latest = latest_full_capture(p)
     if dac_time(p, t_latest) >= needed:
         return 0.0
-    if p["t_settle"] < needed:
+    # latest RDY whose step has the time it needs
+    t_earliest = p["t_timeout"] + p["t_settle"] - p["t_capture_delay"] - needed
+    if dac_time(p, -math.inf) < needed:
         t_earliest = -math.inf
-    else:
-        t_earliest = p["t_timeout"] + p["t_settle"] - needed
     return band_probability(p, comparison, t_earliest, t_latest)
 
 
 def bit_cases(parameters):
-    """Error in LSB and probability per conversion of each comparison and case."""
+    """Error in LSB and probability per conversion of each comparison and case.
+
+    Each row gives its band's probability and the code errors within it with their shares. For the
+    skips and runts error_lsb is the largest code error, and for a full capture it is the step left
+    at the next comparison by the latest capture.
+    """
     p = parameters
     rows = []
     for comparison in range(1, p["bits"] + 1):
         bit = f"D{p['bits'] - comparison}"
         share = side_share(p, comparison)
+        skipped = skip_errors(p, comparison)
 
         # case 1, fully off
         # (12) with T_comp,g = t_timeout + t_capture_edge + t_weak_window / 2 - t_pre and V_off -> v_ready.
         # The time-out never writes the bit, so an RDY after the runt window is refused and
         # the pair stays at VCM. The paper's fully-off level V_off plays no part.
         rows.append({"comparison": comparison, "bit": bit, "case": "fully_off",
-                     "error_lsb": skip_error_lsb(p, comparison),
+                     "error_lsb": max(error for error, _ in skipped), "errors": skipped,
                      "probability": share * band_probability(p, comparison, latest_runt(p), math.inf)})
 
         # case 2, weakly on
-        # (10) and (13) do not hold here. The register cell's capture latch regenerates, so only an
-        # RDY within t_weak_window of the capture edge leaves a node between v_off and v_on. Its
-        # input band follows from that window through tau_reg, and its DAC settles with
-        # tau_dac_weak over the settle window, (8) with T_DAC from dac_time().
-        if comparison < p["bits"]:
-            weak_error = settling_error_lsb(p, comparison, dac_time(p, latest_runt(p)), p["tau_dac_weak"])
-        else:
-            # D0 switches no capacitor, and a runt P0 may read either way
-            weak_error = 1.0
-        rows.append({"comparison": comparison, "bit": bit, "case": "weakly_on", "error_lsb": weak_error,
+        # (10) and (13) do not hold here. Only an RDY within t_weak_window of the capture edge leaves
+        # the register cell's capture latch between levels, and its band follows from that window
+        # through tau_reg. Such a runt can still resolve to a refusal, and a late capture starts its
+        # step at full size well after RDY, so the case counts the skip's own errors.
+        rows.append({"comparison": comparison, "bit": bit, "case": "weakly_on",
+                     "error_lsb": max(error for error, _ in skipped), "errors": skipped,
                      "probability": share * band_probability(p, comparison, latest_full_capture(p), latest_runt(p))})
 
         # case 3, strongly on
         # (14) does not hold here either. The largest error comes from the latest full capture, and
         # the case counts the captures whose step is still unsettled by more than SETTLED_LSB.
-        strong_error = settling_error_lsb(p, comparison, dac_time(p, latest_full_capture(p)), p["tau_dac_strong"])
+        strong_error = 0.0
+        if comparison < p["bits"]:
+            strong_error = settling_error_lsb(p, comparison, dac_time(p, latest_full_capture(p)), p["tau_dac_strong"])
         rows.append({"comparison": comparison, "bit": bit, "case": "strongly_on", "error_lsb": strong_error,
+                     "errors": [(strong_error, 1.0)],
                      "probability": strong_probability(p, comparison, SETTLED_LSB)})
     return rows
 
@@ -359,9 +386,10 @@ def error_probability(parameters, above_lsb=4):
     total = 0.0
     for row in bit_cases(parameters):
         if row["case"] == "strongly_on":
-            total += strong_probability(parameters, row["comparison"], above_lsb)
-        elif row["error_lsb"] > above_lsb:
-            total += row["probability"]
+            # The comparisons after an unsettled step add up to 1 LSB, as after a skip.
+            total += strong_probability(parameters, row["comparison"], above_lsb - 1)
+        else:
+            total += row["probability"] * share_above(row["errors"], above_lsb)
     return total
 
 

@@ -598,6 +598,14 @@ def race_outcome(time, signals, vdd, capture_delay=None):
     return result
 
 
+def slowest_capture(outcomes):
+    """Longest delay from RDY to P at 90% of the full captures, which starts the DAC step latest."""
+    delays = [outcome["capture_delay"] for outcome in outcomes if outcome["kind"] == "full"]
+    if not delays:
+        raise BenchError("no full capture to take the capture delay from")
+    return max(delays)
+
+
 def next_release(low, high, runts):
     """Next release of the bisection, the middle of the wider gap beside the runts seen so far."""
     if not runts:
@@ -746,6 +754,7 @@ def measure_race(folder, header, netlist, ibias, vdd, core):
     delay = clean["rdy"] - release
     print(f"errors: race release to RDY {1e12 * delay:.1f} ps, RDY to P9 at 90% {1e12 * clean['capture_delay']:.1f} ps",
           flush=True)
+    outcomes = [clean]
 
     # bisection around the edge
     low, high = tout_estimate - delay - RACE_BELOW, tout_estimate - delay + RACE_ABOVE
@@ -755,6 +764,7 @@ def measure_race(folder, header, netlist, ibias, vdd, core):
         time, signals = run(release)
         outcome = race_outcome(time, signals, vdd, clean["capture_delay"])
         seen.add(outcome["kind"])
+        outcomes.append(outcome)
         if outcome["tout"] is not None:
             tout = outcome["tout"]
         if outcome["kind"] == "full":
@@ -764,6 +774,8 @@ def measure_race(folder, header, netlist, ibias, vdd, core):
         else:
             runts.append(release)
         rdy_text = "no RDY" if outcome["rdy"] is None else f"RDY {1e12 * (outcome['rdy'] - tout_estimate):+.1f} ps"
+        if outcome["kind"] == "full":
+            rdy_text += f", P9 at 90% {1e12 * outcome['capture_delay']:.1f} ps after it"
         print(f"errors: race release {1e12 * (release - tout_estimate):+.1f} ps from the time-out, {rdy_text},"
               f" {outcome['kind']}", flush=True)
     if "full" not in seen or "refused" not in seen or tout is None:
@@ -771,7 +783,9 @@ def measure_race(folder, header, netlist, ibias, vdd, core):
     edge, window = capture_edge(low, high, ready_low, tout)
     print(f"errors: capture edge {1e12 * edge:+.1f} ps from TOUT, runt window {1e12 * window:.1f} ps,"
           f" {len(runts)} runts seen", flush=True)
-    return edge, window
+    capture = slowest_capture(outcomes)
+    print(f"errors: slowest full capture, P9 at 90% {1e12 * capture:.1f} ps after RDY", flush=True)
+    return edge, window, capture
 
 
 def measure_noise(folder, header, netlist):
@@ -838,7 +852,7 @@ def main():
         tau_dac_strong, tau_dac_weak = measure_dac(folder, header, netlist, vdd, v_off, v_on)
 
         # capture edge against the time-out
-        t_capture_edge, t_weak_window = measure_race(folder, header, netlist, ibias, vdd, core)
+        t_capture_edge, t_weak_window, t_capture_delay = measure_race(folder, header, netlist, ibias, vdd, core)
 
         # comparator noise
         noise_rms = measure_noise(folder, header, netlist)
@@ -849,6 +863,7 @@ def main():
                       "tau_dac_weak": tau_dac_weak, "tau_dac_strong": tau_dac_strong,
                       "t_timeout": core["t_timeout"], "t_settle": core["t_settle"],
                       "t_capture_edge": t_capture_edge, "t_weak_window": t_weak_window,
+                      "t_capture_delay": t_capture_delay,
                       "noise_rms": noise_rms, "taps": core["taps"]}
         call_model(folder, parameters, balance, decisions)
         print(f"balance_errors = {core['balance_errors']}")

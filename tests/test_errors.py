@@ -305,6 +305,17 @@ def test_race_outcome_refuses_wrong_side_and_short_runs():
         errors.race_outcome(time, signals, VDD)
 
 
+def test_slowest_capture_in_both_orders():
+    outcomes = [{"kind": "full", "capture_delay": 0.55e-9}, {"kind": "runt"}, {"kind": "full", "capture_delay": 0.44e-9},
+                {"kind": "refused"}]
+    print(f"capture delays 550 and 440 ps: {errors.slowest_capture(outcomes) * 1e12:.0f} ps,"
+          f" reversed {errors.slowest_capture(outcomes[::-1]) * 1e12:.0f} ps")
+    assert errors.slowest_capture(outcomes) == 0.55e-9
+    assert errors.slowest_capture(outcomes[::-1]) == 0.55e-9
+    with pytest.raises(BenchError):
+        errors.slowest_capture([{"kind": "runt"}, {"kind": "refused"}])
+
+
 def test_next_release_bisects_the_wider_gap():
     print("bisection without runts, and beside runts on either side")
     assert errors.next_release(0.0, 8.0, []) == 4.0

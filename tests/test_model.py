@@ -39,17 +39,64 @@ def run_model(path):
 # Half-scale error by hand
 def test_half_scale_error_by_hand():
     p = case("near_design")
-    # D9 skipped: V_ref / 2 = 0.8 V / 2 = 0.4 V, and 0.4 V / (1.6 V / 1024) = 256 LSB.
+    # D9 skipped: V_ref / 2 = 0.8 V / 2 = 0.4 V, and 0.4 V / (1.6 V / 1024) = 256 LSB, 255 to 257 after D8 at random.
     # Latest runt = 3.6 ns - 94 ps + 10 ps / 2 = 3.511 ns.
     # T_g = 3.511 ns - 1.2 ns = 2.311 ns = 46.22 tau_reg at 50 ps.
     # Window on one side = v_ready / a_total exp(-46.22) = 1.2 / 4 x 8.451e-21 = 2.535e-21 V.
     # One threshold, both sides, over 1.6 V: 2 x 2.535e-21 / 1.6 = 3.169e-21 per conversion.
-    expected_error = 256
     expected_probability = 3.169e-21
     d9 = row(sar_errors.bit_cases(p), 1, "fully_off")
-    print(f"D9 fully off: {d9['error_lsb']:g} LSB with P {d9['probability']:.4g}, by hand 256 LSB with P 3.169e-21")
-    assert d9["error_lsb"] == expected_error
+    print(f"D9 fully off: {d9['errors']} LSB with P {d9['probability']:.4g}, by hand 255, 256 and 257 LSB with P 3.169e-21")
+    assert d9["errors"] == [(255, 0.25), (256, 0.5), (257, 0.25)]
+    assert d9["error_lsb"] == 257
     assert d9["probability"] == pytest.approx(expected_probability, rel=1e-3, abs=0)
+
+
+# Skipped comparison against an ideal converter
+def ideal_code(x, bits=10, skipped=None, next_decision=0):
+    """Code of an ideal converter with VCM-based switching for an input x in LSB above the bottom of the range.
+
+    A skipped comparison writes 0 and leaves its threshold in place, and the comparison after it decides next_decision.
+    """
+    threshold = 2 ** (bits - 1)
+    code = 0
+    for comparison in range(1, bits + 1):
+        weight = 2 ** (bits - comparison)
+        if comparison == skipped:
+            continue
+        decision = next_decision if skipped is not None and comparison == skipped + 1 else int(x >= threshold)
+        code += decision * weight
+        threshold += weight / 2 if decision else -weight / 2
+    return code
+
+
+def test_skip_of_d3_by_hand():
+    # D3 is comparison 7 with a weight of 4 LSB, and 520 LSB is one of its thresholds.
+    # Just above 520 the code is 520. Skipped, D9 to D4 give 512, D3 reads 0 and D2 sees 520 again.
+    # D2 = 0 moves the threshold to 518, so D1 and D0 read 1 and the code is 515, 5 LSB low.
+    # D2 = 1 gives 516, 4 LSB low. Just below 520 the code is 519, and the skip gives 515 or 516, 4 or 3 LSB low.
+    codes = [ideal_code(520 + side, skipped=7, next_decision=decision) for side in (1e-6, -1e-6) for decision in (0, 1)]
+    print(f"D3 skipped at 520 LSB: codes {codes}, by hand 515, 516, 515 and 516 against 520 and 519")
+    assert ideal_code(520 + 1e-6) == 520 and ideal_code(520 - 1e-6) == 519
+    assert codes == [515, 516, 515, 516]
+    d3 = row(sar_errors.bit_cases(case("near_design")), 7, "fully_off")
+    assert d3["errors"] == [(3, 0.25), (4, 0.5), (5, 0.25)]
+    assert sar_errors.share_above(d3["errors"], 4) == 0.25
+
+
+@pytest.mark.parametrize("comparison", range(1, 10))
+def test_skip_errors_match_an_ideal_converter(comparison):
+    # one threshold of comparison i, an odd multiple of 2^(10-i) LSB, approached from both sides
+    threshold = 3 * 2 ** (10 - comparison) if comparison > 1 else 512
+    errors = {}
+    for side in (1e-6, -1e-6):
+        right = ideal_code(threshold + side)
+        for decision in (0, 1):
+            error = abs(ideal_code(threshold + side, skipped=comparison, next_decision=decision) - right)
+            errors[error] = errors.get(error, 0) + 0.25
+    model = sar_errors.skip_errors(case("near_design"), comparison)
+    print(f"comparison {comparison} skipped at {threshold} LSB: ideal converter {sorted(errors.items())}, model {model}")
+    assert sorted(errors.items()) == sorted(model)
 
 
 def test_paper_prototype_reproduces_equation_12():
@@ -63,7 +110,7 @@ def test_paper_prototype_reproduces_equation_12():
     print(f"prototype case 1: comparison 1 {first:.4g}, by hand 3.288e-8, comparison 3 {third:.4g}, by hand 1.315e-7")
     assert first == pytest.approx(3.288e-8, rel=1e-3, abs=0)
     assert third == pytest.approx(1.315e-7, rel=1e-3, abs=0)
-    assert row(rows, 1, "fully_off")["error_lsb"] == 64
+    assert row(rows, 1, "fully_off")["errors"] == [(63, 0.25), (64, 0.5), (65, 0.25)]
 
 
 # Weakly-on window
@@ -71,11 +118,11 @@ def test_weakly_on_window_by_hand():
     p = case("near_design")
     # The window runs from the latest full capture, 3.501 ns, to the latest runt, 3.511 ns.
     # Its one side is u(3.501 ns) - u(3.511 ns) = 2.535e-21 V x (exp(10 ps / 50 ps) - 1) = 5.613e-22 V.
-    # D9: 2 x 5.613e-22 / 1.6 = 7.017e-22. Error 256 x exp(-4.5 ns / 1.5 ns) = 256 x 0.04979 = 12.75 LSB.
+    # D9: 2 x 5.613e-22 / 1.6 = 7.017e-22. A runt may resolve to a refusal, so its errors are the skip's, 255 to 257 LSB.
     d9 = row(sar_errors.bit_cases(p), 1, "weakly_on")
-    print(f"D9 weakly on: {d9['error_lsb']:.4g} LSB with P {d9['probability']:.4g}, by hand 12.75 LSB with P 7.017e-22")
+    print(f"D9 weakly on: {d9['errors']} LSB with P {d9['probability']:.4g}, by hand 255 to 257 LSB with P 7.017e-22")
     assert d9["probability"] == pytest.approx(7.017e-22, rel=1e-3, abs=0)
-    assert d9["error_lsb"] == pytest.approx(12.75, rel=1e-3, abs=0)
+    assert d9["errors"] == [(255, 0.25), (256, 0.5), (257, 0.25)]
 
 
 def test_weakly_on_window_follows_its_width():
@@ -90,42 +137,68 @@ def test_weakly_on_window_follows_its_width():
 
 # Strongly-on case
 def test_strongly_on_capture_after_the_time_out_by_hand():
-    p = case("near_design", t_capture_edge=300e-12, t_weak_window=0.0, tau_dac_strong=0.7e-9)
-    # The step leaves more than 0.5 LSB of 256 while the DAC time is below 0.7 ns x ln 512 = 4.367 ns,
-    # so for captures after 3.6 + 4.5 - 4.367 = 3.733 ns, up to the latest full capture at 3.9 ns.
-    # u(3.733 ns) = 0.3 x exp(-50.66) = 2.980e-23 V, u(3.9 ns) = 0.3 x exp(-54) = 1.060e-24 V.
-    # D9: 2 x (2.980e-23 - 0.106e-23) / 1.6 = 3.593e-23. Largest error 256 x exp(-4.2 / 0.7) = 0.6346 LSB.
+    p = case("near_design", t_capture_edge=300e-12, t_weak_window=0.0, tau_dac_strong=0.6e-9)
+    # The step starts 0.5 ns after RDY and leaves more than 0.5 LSB of 256 while its DAC time is below
+    # 0.6 ns x ln 512 = 3.743 ns, so for RDY after 3.6 + 4.5 - 0.5 - 3.743 = 3.857 ns, up to the latest full capture at 3.9 ns.
+    # u(3.857 ns) = 0.3 x exp(-53.14) = 2.504e-24 V, u(3.9 ns) = 0.3 x exp(-54) = 1.060e-24 V.
+    # D9: 2 x (2.504e-24 - 1.060e-24) / 1.6 = 1.806e-24. Largest error 256 x exp(-3.7 / 0.6) = 0.5371 LSB.
     rows = sar_errors.bit_cases(p)
     d9 = row(rows, 1, "strongly_on")
     d8 = row(rows, 2, "strongly_on")
-    print(f"D9 strongly on: {d9['error_lsb']:.4g} LSB with P {d9['probability']:.4g}, by hand 0.6346 LSB with P 3.593e-23;"
+    print(f"D9 strongly on: {d9['error_lsb']:.4g} LSB with P {d9['probability']:.4g}, by hand 0.5371 LSB with P 1.806e-24;"
           f" D8 {d8['probability']:g}")
-    assert d9["probability"] == pytest.approx(3.593e-23, rel=1e-3, abs=0)
-    assert d9["error_lsb"] == pytest.approx(0.6346, rel=1e-3, abs=0)
+    assert d9["probability"] == pytest.approx(1.806e-24, rel=1e-3, abs=0)
+    assert d9["error_lsb"] == pytest.approx(0.5371, rel=1e-3, abs=0)
     assert d8["probability"] == 0
+
+
+def test_strong_step_starts_at_the_capture():
+    # Without the capture delay the same step has 4.2 ns and leaves 256 x exp(-4.2 / 0.6) = 0.2334 LSB, below 0.5 LSB.
+    prompt = case("near_design", t_capture_edge=300e-12, t_weak_window=0.0, tau_dac_strong=0.6e-9, t_capture_delay=0.0)
+    late = case("near_design", t_capture_edge=300e-12, t_weak_window=0.0, tau_dac_strong=0.6e-9)
+    d9_prompt = row(sar_errors.bit_cases(prompt), 1, "strongly_on")
+    d9_late = row(sar_errors.bit_cases(late), 1, "strongly_on")
+    print(f"D9 strongly on: prompt step {d9_prompt['error_lsb']:.4g} LSB with P {d9_prompt['probability']:g},"
+          f" step 0.5 ns after RDY {d9_late['error_lsb']:.4g} LSB with P {d9_late['probability']:.4g}")
+    assert d9_prompt["error_lsb"] == pytest.approx(0.2334, rel=1e-3, abs=0)
+    assert d9_prompt["probability"] == 0
+    assert d9_late["probability"] > 0
 
 
 def test_capture_before_the_time_out_keeps_the_whole_window():
     p = case("near_design")
-    # 256 x exp(-4.5 ns / 0.45 ns) = 256 x 4.540e-5 = 0.01162 LSB
+    # 256 x exp(-(4.5 ns - 0.5 ns) / 0.45 ns) = 256 x 1.379e-4 = 0.03531 LSB
     d9 = row(sar_errors.bit_cases(p), 1, "strongly_on")
-    print(f"D9 strongly on before TOUT: {d9['error_lsb']:.4g} LSB, by hand 0.01162, P {d9['probability']:g}")
-    assert d9["error_lsb"] == pytest.approx(0.01162, rel=1e-3, abs=0)
+    print(f"D9 strongly on before TOUT: {d9['error_lsb']:.4g} LSB, by hand 0.03531, P {d9['probability']:g}")
+    assert d9["error_lsb"] == pytest.approx(0.03531, rel=1e-3, abs=0)
     assert d9["probability"] == 0
+
+
+def test_unsettled_step_counts_from_one_lsb_below_the_limit():
+    # The comparisons after an unsettled step can add 1 LSB, so a limit of 1.5 LSB counts D9's steps above 0.5 LSB,
+    # the band of 1.806e-24 worked out above, where a step above 1.5 LSB alone would count nothing.
+    p = case("near_design", t_capture_edge=300e-12, t_weak_window=0.0, tau_dac_strong=0.6e-9)
+    total = sar_errors.error_probability(p, 1.5)
+    skips = sum(r["probability"] * sar_errors.share_above(r["errors"], 1.5)
+                for r in sar_errors.bit_cases(p) if r["case"] != "strongly_on")
+    print(f"limit 1.5 LSB: p_error {total:.4g}, skips and runts {skips:.4g}, full captures {total - skips:.4g}, by hand 1.806e-24")
+    assert sar_errors.strong_probability(p, 1, 1.5) == 0
+    assert total - skips == pytest.approx(1.806e-24, rel=1e-3, abs=0)
 
 
 # Sum over bits and cases
 def test_error_probability_sums_the_cases_above_the_limit():
     p = case("near_design")
     rows = sar_errors.bit_cases(p)
-    # Fully off above 4 LSB at comparisons 1 to 6, 256 down to 8 LSB. Weakly on at 1 and 2, 12.75 and 6.37 LSB.
-    terms = [row(rows, i, "fully_off")["probability"] for i in range(1, 7)]
-    terms += [row(rows, i, "weakly_on")["probability"] for i in (1, 2)]
+    # Skips and runts above 4 LSB at comparisons 1 to 6, 255 to 257 down to 7 to 9 LSB, and a quarter
+    # of comparison 7's bands, whose 3 to 5 LSB exceed 4 LSB only at 5. No full capture leaves a step above 3 LSB.
+    terms = [row(rows, i, name)["probability"] for i in range(1, 7) for name in ("fully_off", "weakly_on")]
+    terms += [0.25 * row(rows, 7, name)["probability"] for name in ("fully_off", "weakly_on")]
     total = sar_errors.error_probability(p, 4)
-    print(f"p_error {total:.4g} against the sum of eight terms {sum(terms):.4g} and the largest {max(terms):.4g}")
+    print(f"p_error {total:.4g} against the sum of fourteen terms {sum(terms):.4g} and the largest {max(terms):.4g}")
     assert total == pytest.approx(sum(terms), rel=1e-9, abs=0)
     assert total > 1.9 * max(terms)
-    assert row(rows, 7, "fully_off")["error_lsb"] == 4
+    assert row(rows, 8, "fully_off")["error_lsb"] == 3
 
 
 def test_paper_largest_term_in_both_orders():

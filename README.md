@@ -1,6 +1,6 @@
 # pinpoint-sar
 
-pinpoint-sar is a 10-bit, 5 MS/s differential SAR ADC hard macro for SKY130 at 1.8 V, made for the current-sense channel of a motor-control chip. Its bit cycles are self-timed by a timer-based asynchronous loop. A comparison that has not decided when the timer expires resets the comparator only, leaves its capacitor pair at VCM and raises that bit's time-out flag, and the remaining comparisons go on. The conversion therefore always ends in time and never leaves a capacitor half switched. A skipped comparison still costs its weight, because its bit reads 0 with its capacitor at VCM, so the code is low by about 2^(9-i) LSB for comparison i (256 LSB for the first). The flag marks such a conversion. How often it happens is the specification's error probability, which the error model in `model/` gives from block simulations of the extracted core at each corner. Every block is a hand-written SPICE subcircuit on the SKY130 PDK, and each is simulated as transistors in ngspice.
+pinpoint-sar is a 10-bit, 5 MS/s differential SAR ADC hard macro for SKY130 at 1.8 V, made for the current-sense channel of a motor-control chip. Its bit cycles are self-timed by a timer-based asynchronous loop. A comparison that has not decided when the timer expires resets the comparator only, leaves its capacitor pair at VCM and raises that bit's time-out flag, and the remaining comparisons go on. The conversion therefore always ends in time and never leaves a capacitor half switched. A skipped comparison still costs its weight, because its bit reads 0 with its capacitor at VCM, so the code is low by 2^(9-i) ± 1 LSB for comparison i (255 to 257 LSB for the first). The ±1 LSB comes from the next comparison, which sees the same threshold again and decides at random. The flag marks such a conversion. How often it happens is the specification's error probability, which the error model in `model/` gives from block simulations of the extracted core at each corner. Every block is a hand-written SPICE subcircuit on the SKY130 PDK, and each is simulated as transistors in ngspice.
 
 ```
             CLK                                    IBIAS  TM1 TM0  TFORCE

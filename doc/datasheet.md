@@ -29,9 +29,9 @@ You must keep IBIAS within 5 uA ±10% in normal operation. Both the time-out and
 
 ## Time-outs and the code
 
-A comparison that has not decided when the time-out expires is reset, its capacitor pair stays at VCM, and its bit reads 0. The conversion goes on and ends in time, but the skipped comparison still costs its weight. For comparison i (i = 1 for D9) the code is then low by about 2^(9-i) LSB, which is 256 LSB for D9. Such a comparison happens only when the input lies within microvolts of that comparison's threshold.
+A comparison that has not decided when the time-out expires is reset, its capacitor pair stays at VCM, and its bit reads 0. The conversion goes on and ends in time, but the skipped comparison still costs its weight. For comparison i (i = 1 for D9) the code is then low by 2^(9-i) ± 1 LSB, which is 255 to 257 LSB for D9. The next comparison sees the same threshold again with the input within microvolts of it, so it decides at random, and the comparisons after it add or take the last LSB. Such a comparison happens only when the input lies within microvolts of that comparison's threshold.
 
-A set TOk flag means that comparison k reached the time-out. It does not mean that the bit was skipped. The time-out holds the ready signal low, and the register cell refuses a capture once its own flag has set, so a decision that arrives just before the time-out is still captured, with TOk set as well. At TM = 11 and 8 uA the last capture comes 27 to 62 ps before the time-out, depending on the corner, and in every case the driver and the capture nodes are at full level when the next comparison starts (race bench, CI run of commit f60205e, extracted core, other blocks schematic). Firmware that sees TOk set can treat the code as uncertain by 2^(k-1) LSB.
+A set TOk flag means that comparison k reached the time-out. It does not mean that the bit was skipped. The time-out holds the ready signal low, and the register cell refuses a capture once its own flag has set, so a decision that arrives just before the time-out is still captured, with TOk set as well. At TM = 11 and 8 uA the last capture comes 27 to 62 ps before the time-out, depending on the corner, and in every case the driver and the capture nodes are at full level when the next comparison starts (race bench, CI run of commit f60205e, extracted core, other blocks schematic). Firmware that sees TOk set can treat the code as uncertain by 2^(k-1) + 1 LSB.
 
 ## Error probability
 
@@ -39,11 +39,11 @@ The error model (`model/sar_errors.py`) gives the probability per conversion tha
 
 | Case | Comparison i, RDY at | Error |
 | --- | --- | --- |
-| Fully off | after the capture edge, refused | 2^(9-i) LSB, 1 LSB for D0 |
-| Weakly on | within t_weak_window of the capture edge, a runt | 2^(9-i) exp(-T_DAC/tau_dac_weak) LSB |
-| Strongly on | a full capture whose step still exceeds 1/2 LSB | 2^(9-i) exp(-T_DAC/tau_dac_strong) LSB |
+| Fully off | after the capture edge, refused | 2^(9-i) - 1, 2^(9-i) and 2^(9-i) + 1 LSB for a quarter, a half and a quarter of the band, 1 LSB for D0 |
+| Weakly on | within t_weak_window of the capture edge, a runt | as fully off |
+| Strongly on | a full capture whose step still exceeds 1/2 LSB | 2^(9-i) exp(-T_DAC/tau_dac_strong) LSB, and 1 LSB more from the comparisons after it |
 
-T_DAC is the settle window, which RDY itself starts for a capture before the time-out. Comparison i has 2^(i-1) thresholds, so a band of u on each side of them has a probability of 2^i u / 1.6 V. The bands are disjoint, so the model sums every band above 4 LSB, where the paper takes the largest term. The errors bench measures every parameter at the same corner on the extracted core: the regeneration, gain and decision delay from latch runs near a bisected balance point, the time-out, taps and settle window with TFORCE, the 256-unit driver's turn-on levels from its DC transfer, its DAC time constants fully and weakly on, the capture edge from a short race, and the comparator noise from .noise. The probabilities in the table come from the model, with its parameters and the decision times it is compared with from the errors bench (CI run of commit f60205e, extracted core, other blocks schematic).
+A runt can still resolve to a refusal, and a late capture starts its step at full size, so the model counts a runt at the skip's own errors. T_DAC runs from the moment P has set, t_capture_delay after RDY, to the next comparison. RDY itself starts the settle window for a capture before the time-out. Comparison i has 2^(i-1) thresholds, so a band of u on each side of them has a probability of 2^i u / 1.6 V. The bands are disjoint, so the model sums every band above 4 LSB, where the paper takes the largest term. The errors bench measures every parameter at the same corner on the extracted core: the regeneration, gain and decision delay from latch runs near a bisected balance point, the time-out, taps and settle window with TFORCE, the 256-unit driver's turn-on levels from its DC transfer, its DAC time constants fully and weakly on, the capture edge and the delay from RDY to P from a short race, and the comparator noise from .noise. The probabilities in the table come from the model, with its parameters and the decision times it is compared with from the errors bench (CI run of commit f60205e, extracted core, other blocks schematic).
 
 | Corner | 4.5 uA | 5 uA | 5.5 uA | Model decision time against the transistors |
 | --- | --- | --- | --- | --- |
