@@ -33,6 +33,9 @@ CHECK_IBIAS = 8e-6
 AGREEMENT_OFFSETS = [1e-5, 5.62e-5, 3.16e-4, 1.78e-3, 1e-2]
 # The latch-node fit takes a smaller difference than any agreement point, so that none of them is fitted.
 FIT_OFFSET = 3e-6
+# Polarity about the balance point, beyond the bisection's last bracket of 1.9 nV. a_total is fitted
+# 3 uV from the balance point, so a balance point 10 nV off moves it by 0.3%.
+POLARITY_OFFSET = 10e-9
 # Window of the latch-node difference in which the regeneration is a clean exponential
 FIT_LOW = 3e-3
 FIT_HIGH = 30e-3
@@ -206,6 +209,20 @@ foreach offset {offsets}
   stop when v(rdy) > {ready_stop}
   tran 10p $decide_stop 0 10p
   wrdata decision_{{$index}}.txt v(xdut.clkc) v(rdy) v(bp) v(bn) v(tout)
+  let next = $index + 1
+  set index = "$&next"
+end
+
+* polarity on either side of the balance point and the balance point itself, timer idle, until RDY is high
+set index = 0
+foreach offset {polarity} -{polarity} 0
+  let shifted = $balance_fine + $offset
+  alterparam fine = $&shifted
+  reset
+  delete all
+  stop when v(rdy) > {ready_stop}
+  tran 10p $decide_stop 0 10p
+  wrdata polarity_{{$index}}.txt v(xdut.clkc) v(rdy) v(bp) v(bn)
   let next = $index + 1
   set index = "$&next"
 end
@@ -434,6 +451,41 @@ def balance_timed_out(time, signals, half):
     return not bool(np.any((ready > start) & (ready < expired[0])))
 
 
+def polarity_decision(time, signals, half):
+    """Side and time of a decision with the timer idle, from CLKC rising to RDY rising.
+
+    The side is +1 for BP alone at RDY, -1 for BN alone and 0 for both or neither. A run without
+    RDY gives side 0 and no time.
+    """
+    start = first_after(crossings(time, signals["clkc"], half, rising=True), 0.0)
+    ready = crossings(time, signals["rdy"], half, rising=True)
+    ready = ready[ready > start]
+    if len(ready) == 0:
+        return 0, None
+    bp = sample(time, signals["bp"], ready[0]) > half
+    bn = sample(time, signals["bn"], ready[0]) > half
+    side = 1 if bp and not bn else -1 if bn and not bp else 0
+    return side, float(ready[0] - start)
+
+
+def balance_checks(parameters, above, below, balance, offset=POLARITY_OFFSET):
+    """Failed checks of the balance point with the timer idle, each a (side, time) of polarity_decision.
+
+    offset above it must set BP, offset below it BN, and at the balance point itself no RDY may come
+    before the model's decision time at offset.
+    """
+    failures = []
+    if above[0] != 1:
+        failures.append(f"{1e9 * offset:g} nV above the balance point did not set BP alone")
+    if below[0] != -1:
+        failures.append(f"{1e9 * offset:g} nV below the balance point did not set BN alone")
+    latest = sar_errors.decision_time(parameters, offset)
+    if balance[1] is not None and not balance[1] > latest:
+        failures.append(f"the balance point decided {1e9 * balance[1]:.4f} ns after CLKC, not later than the"
+                        f" model at {1e9 * offset:g} nV, {1e9 * latest:.4f} ns")
+    return failures
+
+
 def latch_fit(time, signals, half, difference, low=FIT_LOW, high=FIT_HIGH):
     """Regeneration parameters from the latch nodes of one run at a small difference from balance.
 
@@ -636,7 +688,8 @@ def measure_core(folder, header, netlist, ibias, half):
                             steps=BISECTION_STEPS, fit_offset=f"{FIT_OFFSET:g}", check_tap=CHECK_TAP,
                             shift=f"{CHECK_SHIFT:g}", check_steps=CHECK_STEPS,
                             check_ibias=f"{CHECK_IBIAS:g}", ready_stop=f"{1.8 * half:.4g}",
-                            offsets=" ".join(f"{offset:g}" for offset in AGREEMENT_OFFSETS))
+                            offsets=" ".join(f"{offset:g}" for offset in AGREEMENT_OFFSETS),
+                            polarity=f"{POLARITY_OFFSET:g}")
     log = run_ngspice(deck, folder, "core")
     if read_value(log, "bisection_failed") != 0:
         raise BenchError("the balance search saw a wrong polarity at its ends")
@@ -674,12 +727,12 @@ def measure_core(folder, header, netlist, ibias, half):
         late = f"RDY {1e12 * (ready[-1] - start - timeout):.0f} ps after it" if len(ready) else "no RDY"
         print(f"errors: the balance point reached the time-out of TM = 11 at {1e6 * CHECK_IBIAS:g} uA,"
               f" {1e9 * timeout:.4f} ns, before RDY, {late}", flush=True)
-        parameters["balance_errors"] = 0
+        parameters["balance_timed_out"] = True
     else:
         first = f"{1e9 * (ready[0] - start):.4f} ns after CLKC" if len(ready) else "at an unknown time"
         print(f"errors: the run at the balance point decided before the time-out of TM = 11"
               f" at {1e6 * CHECK_IBIAS:g} uA, RDY {first}", flush=True)
-        parameters["balance_errors"] = 1
+        parameters["balance_timed_out"] = False
 
     # regeneration from the latch nodes
     time, signals = read_wrdata(Path(folder) / "fit.txt", ["clkc", "rdy", "outp", "outn", "fp", "fn"])
@@ -693,6 +746,17 @@ def measure_core(folder, header, netlist, ibias, half):
         time, signals = read_wrdata(Path(folder) / f"decision_{index}.txt", ["clkc", "rdy", "bp", "bn", "tout"])
         decisions.append(decision_time(time, signals, half))
         print(f"errors: {1e6 * offset:g} uV above balance, decision {1e9 * decisions[-1]:.4f} ns", flush=True)
+
+    # polarity about the balance point
+    polarity = []
+    for index, name in enumerate(["above", "below", "at"]):
+        time, signals = read_wrdata(Path(folder) / f"polarity_{index}.txt", ["clkc", "rdy", "bp", "bn"])
+        polarity.append(polarity_decision(time, signals, half))
+        side, decided = polarity[-1]
+        text = "no RDY" if decided is None else f"side {side:+d} after {1e9 * decided:.4f} ns"
+        label = "at the balance point" if name == "at" else f"{1e9 * POLARITY_OFFSET:g} nV {name} the balance point"
+        print(f"errors: {label}, {text}", flush=True)
+    parameters["polarity"] = polarity
     return parameters, balance, decisions
 
 
@@ -805,7 +869,7 @@ def measure_noise(folder, header, netlist):
 
 
 def call_model(folder, parameters, balance, decisions):
-    """Writes the parameters, runs the model on them and prints its figures."""
+    """Writes the parameters, runs the model on them, prints its figures and returns the checked parameters."""
     path = Path(folder) / "parameters.json"
     path.write_text(json.dumps(parameters, indent=2) + "\n")
     status = sar_errors.main(["sar_errors", str(path)])
@@ -822,6 +886,18 @@ def call_model(folder, parameters, balance, decisions):
     print(f"decision_error_pct = {agreement:.4g}")
     print(f"regeneration_error_pct = {regeneration_error_pct(checked, AGREEMENT_OFFSETS, decisions):.4g}")
     print(f"balance_uv = {1e6 * balance:.6g}")
+    return checked
+
+
+def judge_balance(checked, core, decisions):
+    """Prints the balance point's checks."""
+    above, below, at = core["polarity"]
+    failures = balance_checks(checked, above, below, at)
+    if not core["balance_timed_out"]:
+        failures.append(f"the balance point decided before the time-out of TM = 11 at {1e6 * CHECK_IBIAS:g} uA")
+    for failure in failures:
+        print(f"errors: balance check failed, {failure}", flush=True)
+    print(f"balance_errors = {len(failures)}")
 
 
 def main():
@@ -865,8 +941,8 @@ def main():
                       "t_capture_edge": t_capture_edge, "t_weak_window": t_weak_window,
                       "t_capture_delay": t_capture_delay,
                       "noise_rms": noise_rms, "taps": core["taps"]}
-        call_model(folder, parameters, balance, decisions)
-        print(f"balance_errors = {core['balance_errors']}")
+        checked = call_model(folder, parameters, balance, decisions)
+        judge_balance(checked, core, decisions)
     except (BenchError, sar_errors.ParameterError) as error:
         print(f"errors: failed, {error}", file=sys.stderr)
         return 1

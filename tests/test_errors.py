@@ -104,6 +104,40 @@ def test_balance_run_must_reach_the_time_out_before_ready():
     assert not errors.balance_timed_out(time, never, HALF)
 
 
+# Polarity about the balance point
+def test_polarity_decision_known_answers():
+    time = np.linspace(0, 5e-9, 5001)
+    above = errors.polarity_decision(time, decision_signals(time, 2.4e-9), HALF)
+    below = errors.polarity_decision(time, decision_signals(time, 2.6e-9, bp_set=False), HALF)
+    print(f"BP after {above[1] * 1e9:.3f} ns, BN after {below[1] * 1e9:.3f} ns, expected 1.4 and 1.6")
+    assert above[0] == 1 and above[1] == pytest.approx(1.4e-9, abs=2e-12)
+    assert below[0] == -1 and below[1] == pytest.approx(1.6e-9, abs=2e-12)
+    both = decision_signals(time, 2.4e-9)
+    both["bn"] = both["bp"]
+    assert errors.polarity_decision(time, both, HALF)[0] == 0
+    never = decision_signals(time, 2.4e-9)
+    never["rdy"] = np.zeros_like(time)
+    assert errors.polarity_decision(time, never, HALF) == (0, None)
+
+
+MODEL = {"t_pre": 1.7e-9, "tau_reg": 50e-12, "a_total": 20.0, "v_ready": 1.6}
+
+
+def test_balance_checks_pass_and_fail():
+    # model at 10 nV: 1.7 ns + 50 ps ln(1.6 / (20 x 1e-8)) = 1.7 ns + 50 ps x 15.895 = 2.4947 ns
+    latest = errors.sar_errors.decision_time(MODEL, 10e-9)
+    print(f"model at 10 nV {latest * 1e9:.4f} ns, by hand 2.4947")
+    assert latest == pytest.approx(2.4947e-9, abs=1e-13)
+    assert errors.balance_checks(MODEL, (1, 2.49e-9), (-1, 2.50e-9), (0, None)) == []
+    assert errors.balance_checks(MODEL, (1, 2.49e-9), (-1, 2.50e-9), (1, 2.60e-9)) == []
+    # a balance point that decides before the model's 10 nV, or a polarity on the wrong side or none
+    early = errors.balance_checks(MODEL, (1, 2.49e-9), (-1, 2.50e-9), (1, 2.40e-9))
+    swapped = errors.balance_checks(MODEL, (-1, 2.49e-9), (1, 2.50e-9), (0, None))
+    missing = errors.balance_checks(MODEL, (0, None), (0, None), (0, None))
+    print(f"early: {early}; swapped: {swapped}; missing: {missing}")
+    assert len(early) == 1 and len(swapped) == 2 and len(missing) == 2
+
+
 # Regeneration
 def latch_run(tau, gain, difference, start=1e-9, integration=0.45e-9, ready_delay=60e-12):
     """Latch nodes growing as gain * difference * exp(t / tau) from the end of integration."""
