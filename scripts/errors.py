@@ -191,13 +191,19 @@ echo "bisection_failed = $failed"
 alterparam dv = $base
 delete all
 
-* latch nodes just above the balance point, timer idle, until RDY is high
-let shifted = $balance_fine + {fit_offset}
-alterparam fine = $&shifted
-reset
-stop when v(rdy) > {ready_stop}
-tran 5p $decide_stop 0 5p
-wrdata fit.txt v(xdut.clkc) v(rdy) v(xdut.outp) v(xdut.outn) v(xdut.xcmp.fp) v(xdut.xcmp.fn)
+* latch nodes just above and just below the balance point, timer idle, until RDY is high
+set index = 0
+foreach offset {fit_offset} -{fit_offset}
+  let shifted = $balance_fine + $offset
+  alterparam fine = $&shifted
+  reset
+  delete all
+  stop when v(rdy) > {ready_stop}
+  tran 5p $decide_stop 0 5p
+  wrdata fit_{{$index}}.txt v(xdut.clkc) v(rdy) v(xdut.outp) v(xdut.outn) v(xdut.xcmp.fp) v(xdut.xcmp.fn)
+  let next = $index + 1
+  set index = "$&next"
+end
 
 * decision times above the balance point, timer idle, until RDY is high
 set index = 0
@@ -486,6 +492,24 @@ def balance_checks(parameters, above, below, balance, offset=POLARITY_OFFSET):
     return failures
 
 
+def regeneration_fast_pct(parameters, differences, measured):
+    """Largest shortfall of the model's regeneration time t_d - t_pre against the transistors', in % of theirs.
+
+    The error model rests on the model deciding no sooner than the transistors, so only a model
+    that is faster counts, and a model slower at every point gives 0.
+    """
+    if len(measured) == 0 or len(measured) != len(differences):
+        raise BenchError("no decision times to compare")
+    worst = 0.0
+    for dv, t_sim in zip(differences, measured):
+        if t_sim is None or not t_sim > parameters["t_pre"]:
+            raise BenchError(f"decision time {t_sim} is not beyond t_pre {parameters['t_pre']}")
+        regeneration = t_sim - parameters["t_pre"]
+        model = sar_errors.decision_time(parameters, dv) - parameters["t_pre"]
+        worst = max(worst, 100 * (regeneration - model) / regeneration)
+    return worst
+
+
 def latch_fit(time, signals, half, difference, low=FIT_LOW, high=FIT_HIGH):
     """Regeneration parameters from the latch nodes of one run at a small difference from balance.
 
@@ -519,6 +543,18 @@ def latch_fit(time, signals, half, difference, low=FIT_LOW, high=FIT_HIGH):
     t_pre = (integrated - start) + (ready - arrival)
     return {"tau_reg": tau, "a_total": a_total, "t_pre": t_pre, "v_ready": v_ready,
             "t_integration": integrated - start}
+
+
+def fit_decision(fit, difference):
+    """Decision time that a latch fit gives at difference, which is its own run's RDY at the fit's difference."""
+    return fit["t_pre"] + fit["tau_reg"] * math.log(fit["v_ready"] / (fit["a_total"] * abs(difference)))
+
+
+def slower_fit(fits, difference):
+    """The latch fit of the side that decides later, so that the model errs slow on both sides of a threshold."""
+    if not fits:
+        raise BenchError("no latch fit to choose from")
+    return max(fits, key=lambda fit: fit_decision(fit, difference))
 
 
 def regeneration_error_pct(parameters, differences, measured):
@@ -734,9 +770,15 @@ def measure_core(folder, header, netlist, ibias, half):
               f" at {1e6 * CHECK_IBIAS:g} uA, RDY {first}", flush=True)
         parameters["balance_timed_out"] = False
 
-    # regeneration from the latch nodes
-    time, signals = read_wrdata(Path(folder) / "fit.txt", ["clkc", "rdy", "outp", "outn", "fp", "fn"])
-    fit = latch_fit(time, signals, half, FIT_OFFSET)
+    # regeneration from the latch nodes on both sides
+    fits = []
+    for index, side in enumerate(["above", "below"]):
+        time, signals = read_wrdata(Path(folder) / f"fit_{index}.txt", ["clkc", "rdy", "outp", "outn", "fp", "fn"])
+        fits.append(latch_fit(time, signals, half, FIT_OFFSET))
+        print(f"errors: {1e6 * FIT_OFFSET:g} uV {side} the balance point, tau_reg {1e12 * fits[-1]['tau_reg']:.2f} ps,"
+              f" t_pre {1e9 * fits[-1]['t_pre']:.4f} ns, decision {1e9 * fit_decision(fits[-1], FIT_OFFSET):.4f} ns",
+              flush=True)
+    fit = dict(slower_fit(fits, FIT_OFFSET))
     print(f"errors: end of integration {1e9 * fit.pop('t_integration'):.4f} ns after CLKC", flush=True)
     parameters.update(fit)
 
@@ -890,7 +932,7 @@ def call_model(folder, parameters, balance, decisions):
 
 
 def judge_balance(checked, core, decisions):
-    """Prints the balance point's checks."""
+    """Prints the balance point's checks and the regeneration against the transistors down to the polarity runs."""
     above, below, at = core["polarity"]
     failures = balance_checks(checked, above, below, at)
     if not core["balance_timed_out"]:
@@ -898,6 +940,17 @@ def judge_balance(checked, core, decisions):
     for failure in failures:
         print(f"errors: balance check failed, {failure}", flush=True)
     print(f"balance_errors = {len(failures)}")
+
+    # The polarity runs are points of the comparison only where they decided on their own side.
+    if above[0] != 1 or below[0] != -1:
+        print("errors: no regeneration_fast_pct, since a polarity run did not decide on its side", flush=True)
+        return
+    model = sar_errors.decision_time(checked, POLARITY_OFFSET)
+    print(f"errors: {1e9 * POLARITY_OFFSET:g} nV, transistors {1e9 * above[1]:.4f} ns above and {1e9 * below[1]:.4f} ns"
+          f" below the balance point, model {1e9 * model:.4f} ns after"
+          f" {(model - checked['t_pre']) / checked['tau_reg']:.1f} tau_reg of regeneration", flush=True)
+    differences = AGREEMENT_OFFSETS + [POLARITY_OFFSET, -POLARITY_OFFSET]
+    print(f"regeneration_fast_pct = {regeneration_fast_pct(checked, differences, decisions + [above[1], below[1]]):.4g}")
 
 
 def main():

@@ -138,6 +138,36 @@ def test_balance_checks_pass_and_fail():
     assert len(early) == 1 and len(swapped) == 2 and len(missing) == 2
 
 
+# Regeneration against the model
+def test_regeneration_fast_known_answer_in_both_orders():
+    differences = [1e-5, 1e-3, 1e-8]
+    exact = [errors.sar_errors.decision_time(MODEL, dv) for dv in differences]
+    # the transistors 10% slower in regeneration at 1 mV and 20% slower at 10 nV, the model faster there
+    slower = [exact[0], MODEL["t_pre"] + 1.1 * (exact[1] - MODEL["t_pre"]), MODEL["t_pre"] + 1.2 * (exact[2] - MODEL["t_pre"])]
+    worst = errors.regeneration_fast_pct(MODEL, differences, slower)
+    reverse = errors.regeneration_fast_pct(MODEL, differences[::-1], slower[::-1])
+    # the transistors faster everywhere: the model errs slow and counts nothing
+    faster = [MODEL["t_pre"] + 0.5 * (t - MODEL["t_pre"]) for t in exact]
+    print(f"model 1/1.2 short at 10 nV reads {worst:.3f}%, reversed {reverse:.3f}%, by hand 16.667%;"
+          f" model slow reads {errors.regeneration_fast_pct(MODEL, differences, faster):g}%")
+    assert worst == pytest.approx(100 * 0.2 / 1.2, rel=1e-6)
+    assert reverse == worst
+    assert errors.regeneration_fast_pct(MODEL, differences, faster) == 0
+    # a negative difference is judged by its size
+    assert errors.regeneration_fast_pct(MODEL, [-1e-8], [slower[2]]) == pytest.approx(worst, rel=1e-9)
+
+
+def test_regeneration_fast_refuses_missing_times():
+    with pytest.raises(BenchError):
+        errors.regeneration_fast_pct(MODEL, [1e-8], [None])
+    with pytest.raises(BenchError):
+        errors.regeneration_fast_pct(MODEL, [1e-8], [1.0e-9])
+    with pytest.raises(BenchError):
+        errors.regeneration_fast_pct(MODEL, [], [])
+    with pytest.raises(BenchError):
+        errors.regeneration_fast_pct(MODEL, [1e-8, 1e-5], [2.5e-9])
+
+
 # Regeneration
 def latch_run(tau, gain, difference, start=1e-9, integration=0.45e-9, ready_delay=60e-12):
     """Latch nodes growing as gain * difference * exp(t / tau) from the end of integration."""
@@ -178,6 +208,19 @@ def test_latch_fit_of_a_starved_latch_ends_at_ready():
     assert fit["t_pre"] == pytest.approx(0.45e-9, abs=1e-12)
     assert fit["v_ready"] < VDD
     assert predicted == pytest.approx(decision, abs=2e-12)
+
+
+def test_slower_fit_in_both_orders():
+    # the same latch, one side 42 ps later through its ready path
+    quick = {"tau_reg": 50e-12, "a_total": 20.0, "t_pre": 1.70e-9, "v_ready": 1.6}
+    slow = dict(quick, t_pre=1.742e-9)
+    # 1.742 ns + 50 ps ln(1.6 / (20 x 3e-6)) = 1.742 ns + 50 ps x 10.191 = 2.2515 ns
+    print(f"slower side decides after {errors.fit_decision(slow, 3e-6) * 1e9:.4f} ns, by hand 2.2515")
+    assert errors.fit_decision(slow, -3e-6) == pytest.approx(2.2515e-9, abs=1e-13)
+    assert errors.slower_fit([quick, slow], 3e-6) is slow
+    assert errors.slower_fit([slow, quick], 3e-6) is slow
+    with pytest.raises(BenchError):
+        errors.slower_fit([], 3e-6)
 
 
 def test_latch_fit_refuses_a_ready_inside_the_window():
