@@ -367,9 +367,7 @@ def bit_cases(parameters):
         # case 3, strongly on
         # (14) does not hold here either. The largest error comes from the latest full capture, and
         # the case counts the captures whose step is still unsettled by more than SETTLED_LSB.
-        strong_error = 0.0
-        if comparison < p["bits"]:
-            strong_error = settling_error_lsb(p, comparison, dac_time(p, latest_full_capture(p)), p["tau_dac_strong"])
+        strong_error = settling_error_lsb(p, comparison, dac_time(p, latest_full_capture(p)), p["tau_dac_strong"])
         rows.append({"comparison": comparison, "bit": bit, "case": "strongly_on", "error_lsb": strong_error,
                      "errors": [(strong_error, 1.0)],
                      "probability": strong_probability(p, comparison, SETTLED_LSB)})
