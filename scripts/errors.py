@@ -458,27 +458,28 @@ def balance_timed_out(time, signals, half):
 
 
 def polarity_decision(time, signals, half):
-    """Side and time of a decision with the timer idle, from CLKC rising to RDY rising.
+    """Side, decision time and length of a run with the timer idle, both times from CLKC rising.
 
     The side is +1 for BP alone at RDY, -1 for BN alone and 0 for both or neither. A run without
-    RDY gives side 0 and no time.
+    RDY gives side 0 and no decision time.
     """
     start = first_after(crossings(time, signals["clkc"], half, rising=True), 0.0)
+    length = float(time[-1] - start)
     ready = crossings(time, signals["rdy"], half, rising=True)
     ready = ready[ready > start]
     if len(ready) == 0:
-        return 0, None
+        return 0, None, length
     bp = sample(time, signals["bp"], ready[0]) > half
     bn = sample(time, signals["bn"], ready[0]) > half
     side = 1 if bp and not bn else -1 if bn and not bp else 0
-    return side, float(ready[0] - start)
+    return side, float(ready[0] - start), length
 
 
 def balance_checks(parameters, above, below, balance, offset=POLARITY_OFFSET):
-    """Failed checks of the balance point with the timer idle, each a (side, time) of polarity_decision.
+    """Failed checks of the balance point with the timer idle, each run a (side, time, length) of polarity_decision.
 
     offset above it must set BP, offset below it BN, and at the balance point itself no RDY may come
-    before the model's decision time at offset.
+    before the model's decision time at offset. A run there without RDY must outlast that time.
     """
     failures = []
     if above[0] != 1:
@@ -489,6 +490,9 @@ def balance_checks(parameters, above, below, balance, offset=POLARITY_OFFSET):
     if balance[1] is not None and not balance[1] > latest:
         failures.append(f"the balance point decided {1e9 * balance[1]:.4f} ns after CLKC, not later than the"
                         f" model at {1e9 * offset:g} nV, {1e9 * latest:.4f} ns")
+    if balance[1] is None and not balance[2] > latest:
+        failures.append(f"the run at the balance point ended {1e9 * balance[2]:.4f} ns after CLKC without RDY,"
+                        f" before the model's decision at {1e9 * offset:g} nV, {1e9 * latest:.4f} ns")
     return failures
 
 
@@ -794,7 +798,7 @@ def measure_core(folder, header, netlist, ibias, half):
     for index, name in enumerate(["above", "below", "at"]):
         time, signals = read_wrdata(Path(folder) / f"polarity_{index}.txt", ["clkc", "rdy", "bp", "bn"])
         polarity.append(polarity_decision(time, signals, half))
-        side, decided = polarity[-1]
+        side, decided, _ = polarity[-1]
         text = "no RDY" if decided is None else f"side {side:+d} after {1e9 * decided:.4f} ns"
         label = "at the balance point" if name == "at" else f"{1e9 * POLARITY_OFFSET:g} nV {name} the balance point"
         print(f"errors: {label}, {text}", flush=True)

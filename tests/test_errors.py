@@ -112,12 +112,14 @@ def test_polarity_decision_known_answers():
     print(f"BP after {above[1] * 1e9:.3f} ns, BN after {below[1] * 1e9:.3f} ns, expected 1.4 and 1.6")
     assert above[0] == 1 and above[1] == pytest.approx(1.4e-9, abs=2e-12)
     assert below[0] == -1 and below[1] == pytest.approx(1.6e-9, abs=2e-12)
+    assert above[2] == pytest.approx(4e-9, abs=2e-12)
     both = decision_signals(time, 2.4e-9)
     both["bn"] = both["bp"]
     assert errors.polarity_decision(time, both, HALF)[0] == 0
     never = decision_signals(time, 2.4e-9)
     never["rdy"] = np.zeros_like(time)
-    assert errors.polarity_decision(time, never, HALF) == (0, None)
+    side, decided, length = errors.polarity_decision(time, never, HALF)
+    assert (side, decided) == (0, None) and length == pytest.approx(4e-9, abs=2e-12)
 
 
 MODEL = {"t_pre": 1.7e-9, "tau_reg": 50e-12, "a_total": 20.0, "v_ready": 1.6}
@@ -128,14 +130,15 @@ def test_balance_checks_pass_and_fail():
     latest = errors.sar_errors.decision_time(MODEL, 10e-9)
     print(f"model at 10 nV {latest * 1e9:.4f} ns, by hand 2.4947")
     assert latest == pytest.approx(2.4947e-9, abs=1e-13)
-    assert errors.balance_checks(MODEL, (1, 2.49e-9), (-1, 2.50e-9), (0, None)) == []
-    assert errors.balance_checks(MODEL, (1, 2.49e-9), (-1, 2.50e-9), (1, 2.60e-9)) == []
-    # a balance point that decides before the model's 10 nV, or a polarity on the wrong side or none
-    early = errors.balance_checks(MODEL, (1, 2.49e-9), (-1, 2.50e-9), (1, 2.40e-9))
-    swapped = errors.balance_checks(MODEL, (-1, 2.49e-9), (1, 2.50e-9), (0, None))
-    missing = errors.balance_checks(MODEL, (0, None), (0, None), (0, None))
-    print(f"early: {early}; swapped: {swapped}; missing: {missing}")
-    assert len(early) == 1 and len(swapped) == 2 and len(missing) == 2
+    assert errors.balance_checks(MODEL, (1, 2.49e-9, 2.5e-9), (-1, 2.50e-9, 2.5e-9), (0, None, 15e-9)) == []
+    assert errors.balance_checks(MODEL, (1, 2.49e-9, 2.5e-9), (-1, 2.50e-9, 2.5e-9), (1, 2.60e-9, 2.6e-9)) == []
+    # a balance point that decides before the model's 10 nV or stops short, or a polarity on the wrong side or none
+    early = errors.balance_checks(MODEL, (1, 2.49e-9, 2.5e-9), (-1, 2.50e-9, 2.5e-9), (1, 2.40e-9, 2.4e-9))
+    short = errors.balance_checks(MODEL, (1, 2.49e-9, 2.5e-9), (-1, 2.50e-9, 2.5e-9), (0, None, 2.0e-9))
+    swapped = errors.balance_checks(MODEL, (-1, 2.49e-9, 2.5e-9), (1, 2.50e-9, 2.5e-9), (0, None, 15e-9))
+    missing = errors.balance_checks(MODEL, (0, None, 15e-9), (0, None, 15e-9), (0, None, 15e-9))
+    print(f"early: {early}; short: {short}; swapped: {swapped}; missing: {missing}")
+    assert len(early) == 1 and len(short) == 1 and len(swapped) == 2 and len(missing) == 2
 
 
 # Regeneration against the model
