@@ -500,17 +500,21 @@ def regeneration_fast_pct(parameters, differences, measured):
     """Largest shortfall of the model's regeneration time t_d - t_pre against the transistors', in % of theirs.
 
     The error model rests on the model deciding no sooner than the transistors, so only a model
-    that is faster counts, and a model slower at every point gives 0.
+    that is faster counts, and a model slower at every point gives 0. A decision at or before t_pre,
+    which a large input can give, has no regeneration to compare, and a model sooner still counts 100%.
     """
     if len(measured) == 0 or len(measured) != len(differences):
         raise BenchError("no decision times to compare")
     worst = 0.0
     for dv, t_sim in zip(differences, measured):
-        if t_sim is None or not t_sim > parameters["t_pre"]:
-            raise BenchError(f"decision time {t_sim} is not beyond t_pre {parameters['t_pre']}")
+        if t_sim is None or not (math.isfinite(t_sim) and t_sim > 0):
+            raise BenchError(f"decision time {t_sim} at {dv:g} V is not a positive number")
+        model = sar_errors.decision_time(parameters, dv)
+        if t_sim <= parameters["t_pre"]:
+            worst = max(worst, 100.0 if model < t_sim else 0.0)
+            continue
         regeneration = t_sim - parameters["t_pre"]
-        model = sar_errors.decision_time(parameters, dv) - parameters["t_pre"]
-        worst = max(worst, 100 * (regeneration - model) / regeneration)
+        worst = max(worst, 100 * (t_sim - model) / regeneration)
     return worst
 
 
@@ -930,7 +934,11 @@ def call_model(folder, parameters, balance, decisions):
         model = sar_errors.decision_time(checked, offset)
         print(f"errors: {1e6 * offset:g} uV, transistors {1e9 * measured:.4f} ns, model {1e9 * model:.4f} ns", flush=True)
     print(f"decision_error_pct = {agreement:.4g}")
-    print(f"regeneration_error_pct = {regeneration_error_pct(checked, AGREEMENT_OFFSETS, decisions):.4g}")
+    # printed alone, and not where a large input decides before t_pre
+    try:
+        print(f"regeneration_error_pct = {regeneration_error_pct(checked, AGREEMENT_OFFSETS, decisions):.4g}")
+    except BenchError as error:
+        print(f"errors: no regeneration_error_pct, {error}", flush=True)
     print(f"balance_uv = {1e6 * balance:.6g}")
     return checked
 

@@ -160,11 +160,21 @@ def test_regeneration_fast_known_answer_in_both_orders():
     assert errors.regeneration_fast_pct(MODEL, [-1e-8], [slower[2]]) == pytest.approx(worst, rel=1e-9)
 
 
+def test_regeneration_fast_before_t_pre():
+    # At 0.1 V the model decides 1.7 ns + 50 ps ln(1.6 / 2) = 1.6888 ns, before t_pre itself.
+    print("transistors before t_pre: the model later counts 0, the model sooner 100%")
+    assert errors.regeneration_fast_pct(MODEL, [1e-3], [1.69e-9]) == 0
+    assert errors.regeneration_fast_pct(MODEL, [0.1], [1.695e-9]) == 100
+    assert errors.regeneration_fast_pct(MODEL, [0.1], [1.685e-9]) == 0
+
+
 def test_regeneration_fast_refuses_missing_times():
     with pytest.raises(BenchError):
         errors.regeneration_fast_pct(MODEL, [1e-8], [None])
     with pytest.raises(BenchError):
-        errors.regeneration_fast_pct(MODEL, [1e-8], [1.0e-9])
+        errors.regeneration_fast_pct(MODEL, [1e-8], [float("nan")])
+    with pytest.raises(BenchError):
+        errors.regeneration_fast_pct(MODEL, [1e-8], [-1.0e-9])
     with pytest.raises(BenchError):
         errors.regeneration_fast_pct(MODEL, [], [])
     with pytest.raises(BenchError):
