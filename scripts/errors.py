@@ -33,6 +33,9 @@ CHECK_IBIAS = 8e-6
 AGREEMENT_OFFSETS = [1e-5, 5.62e-5, 3.16e-4, 1.78e-3, 1e-2]
 # The latch-node fit takes a smaller difference than any agreement point, so that none of them is fitted.
 FIT_OFFSET = 3e-6
+# Polarity about the balance point, beyond the bisection's last bracket of 1.9 nV. a_total is fitted
+# 3 uV from the balance point, so a balance point 10 nV off moves it by 0.3%.
+POLARITY_OFFSET = 10e-9
 # Window of the latch-node difference in which the regeneration is a clean exponential
 FIT_LOW = 3e-3
 FIT_HIGH = 30e-3
@@ -188,13 +191,19 @@ echo "bisection_failed = $failed"
 alterparam dv = $base
 delete all
 
-* latch nodes just above the balance point, timer idle, until RDY is high
-let shifted = $balance_fine + {fit_offset}
-alterparam fine = $&shifted
-reset
-stop when v(rdy) > {ready_stop}
-tran 5p $decide_stop 0 5p
-wrdata fit.txt v(xdut.clkc) v(rdy) v(xdut.outp) v(xdut.outn) v(xdut.xcmp.fp) v(xdut.xcmp.fn)
+* latch nodes just above and just below the balance point, timer idle, until RDY is high
+set index = 0
+foreach offset {fit_offset} -{fit_offset}
+  let shifted = $balance_fine + $offset
+  alterparam fine = $&shifted
+  reset
+  delete all
+  stop when v(rdy) > {ready_stop}
+  tran 5p $decide_stop 0 5p
+  wrdata fit_{{$index}}.txt v(xdut.clkc) v(rdy) v(xdut.outp) v(xdut.outn) v(xdut.xcmp.fp) v(xdut.xcmp.fn)
+  let next = $index + 1
+  set index = "$&next"
+end
 
 * decision times above the balance point, timer idle, until RDY is high
 set index = 0
@@ -206,6 +215,20 @@ foreach offset {offsets}
   stop when v(rdy) > {ready_stop}
   tran 10p $decide_stop 0 10p
   wrdata decision_{{$index}}.txt v(xdut.clkc) v(rdy) v(bp) v(bn) v(tout)
+  let next = $index + 1
+  set index = "$&next"
+end
+
+* polarity on either side of the balance point and the balance point itself, timer idle, until RDY is high
+set index = 0
+foreach offset {polarity} -{polarity} 0
+  let shifted = $balance_fine + $offset
+  alterparam fine = $&shifted
+  reset
+  delete all
+  stop when v(rdy) > {ready_stop}
+  tran 10p $decide_stop 0 10p
+  wrdata polarity_{{$index}}.txt v(xdut.clkc) v(rdy) v(bp) v(bn)
   let next = $index + 1
   set index = "$&next"
 end
@@ -434,6 +457,67 @@ def balance_timed_out(time, signals, half):
     return not bool(np.any((ready > start) & (ready < expired[0])))
 
 
+def polarity_decision(time, signals, half):
+    """Side, decision time and length of a run with the timer idle, both times from CLKC rising.
+
+    The side is +1 for BP alone at RDY, -1 for BN alone and 0 for both or neither. A run without
+    RDY gives side 0 and no decision time.
+    """
+    start = first_after(crossings(time, signals["clkc"], half, rising=True), 0.0)
+    length = float(time[-1] - start)
+    ready = crossings(time, signals["rdy"], half, rising=True)
+    ready = ready[ready > start]
+    if len(ready) == 0:
+        return 0, None, length
+    bp = sample(time, signals["bp"], ready[0]) > half
+    bn = sample(time, signals["bn"], ready[0]) > half
+    side = 1 if bp and not bn else -1 if bn and not bp else 0
+    return side, float(ready[0] - start), length
+
+
+def balance_checks(parameters, above, below, balance, offset=POLARITY_OFFSET):
+    """Failed checks of the balance point with the timer idle, each run a (side, time, length) of polarity_decision.
+
+    offset above it must set BP, offset below it BN, and at the balance point itself no RDY may come
+    before the model's decision time at offset. A run there without RDY must outlast that time.
+    """
+    failures = []
+    if above[0] != 1:
+        failures.append(f"{1e9 * offset:g} nV above the balance point did not set BP alone")
+    if below[0] != -1:
+        failures.append(f"{1e9 * offset:g} nV below the balance point did not set BN alone")
+    latest = sar_errors.decision_time(parameters, offset)
+    if balance[1] is not None and not balance[1] > latest:
+        failures.append(f"the balance point decided {1e9 * balance[1]:.4f} ns after CLKC, not later than the"
+                        f" model at {1e9 * offset:g} nV, {1e9 * latest:.4f} ns")
+    if balance[1] is None and not balance[2] > latest:
+        failures.append(f"the run at the balance point ended {1e9 * balance[2]:.4f} ns after CLKC without RDY,"
+                        f" before the model's decision at {1e9 * offset:g} nV, {1e9 * latest:.4f} ns")
+    return failures
+
+
+def regeneration_fast_pct(parameters, differences, measured):
+    """Largest shortfall of the model's regeneration time t_d - t_pre against the transistors', in % of theirs.
+
+    The error model rests on the model deciding no sooner than the transistors, so only a model
+    that is faster counts, and a model slower at every point gives 0. A decision at or before t_pre,
+    which a large input can give, has no regeneration to compare, and a model sooner still counts 100%.
+    """
+    if len(measured) == 0 or len(measured) != len(differences):
+        raise BenchError("no decision times to compare")
+    worst = 0.0
+    for dv, t_sim in zip(differences, measured):
+        if t_sim is None or not (math.isfinite(t_sim) and t_sim > 0):
+            raise BenchError(f"decision time {t_sim} at {dv:g} V is not a positive number")
+        model = sar_errors.decision_time(parameters, dv)
+        if t_sim <= parameters["t_pre"]:
+            worst = max(worst, 100.0 if model < t_sim else 0.0)
+            continue
+        regeneration = t_sim - parameters["t_pre"]
+        worst = max(worst, 100 * (t_sim - model) / regeneration)
+    return worst
+
+
 def latch_fit(time, signals, half, difference, low=FIT_LOW, high=FIT_HIGH):
     """Regeneration parameters from the latch nodes of one run at a small difference from balance.
 
@@ -467,6 +551,18 @@ def latch_fit(time, signals, half, difference, low=FIT_LOW, high=FIT_HIGH):
     t_pre = (integrated - start) + (ready - arrival)
     return {"tau_reg": tau, "a_total": a_total, "t_pre": t_pre, "v_ready": v_ready,
             "t_integration": integrated - start}
+
+
+def fit_decision(fit, difference):
+    """Decision time that a latch fit gives at difference, which is its own run's RDY at the fit's difference."""
+    return fit["t_pre"] + fit["tau_reg"] * math.log(fit["v_ready"] / (fit["a_total"] * abs(difference)))
+
+
+def slower_fit(fits, difference):
+    """The latch fit of the side that decides later, so that the model errs slow on both sides of a threshold."""
+    if not fits:
+        raise BenchError("no latch fit to choose from")
+    return max(fits, key=lambda fit: fit_decision(fit, difference))
 
 
 def regeneration_error_pct(parameters, differences, measured):
@@ -598,6 +694,14 @@ def race_outcome(time, signals, vdd, capture_delay=None):
     return result
 
 
+def slowest_capture(outcomes):
+    """Longest delay from RDY to P at 90% of the full captures, which starts the DAC step latest."""
+    delays = [outcome["capture_delay"] for outcome in outcomes if outcome["kind"] == "full"]
+    if not delays:
+        raise BenchError("no full capture to take the capture delay from")
+    return max(delays)
+
+
 def next_release(low, high, runts):
     """Next release of the bisection, the middle of the wider gap beside the runts seen so far."""
     if not runts:
@@ -628,7 +732,8 @@ def measure_core(folder, header, netlist, ibias, half):
                             steps=BISECTION_STEPS, fit_offset=f"{FIT_OFFSET:g}", check_tap=CHECK_TAP,
                             shift=f"{CHECK_SHIFT:g}", check_steps=CHECK_STEPS,
                             check_ibias=f"{CHECK_IBIAS:g}", ready_stop=f"{1.8 * half:.4g}",
-                            offsets=" ".join(f"{offset:g}" for offset in AGREEMENT_OFFSETS))
+                            offsets=" ".join(f"{offset:g}" for offset in AGREEMENT_OFFSETS),
+                            polarity=f"{POLARITY_OFFSET:g}")
     log = run_ngspice(deck, folder, "core")
     if read_value(log, "bisection_failed") != 0:
         raise BenchError("the balance search saw a wrong polarity at its ends")
@@ -666,16 +771,22 @@ def measure_core(folder, header, netlist, ibias, half):
         late = f"RDY {1e12 * (ready[-1] - start - timeout):.0f} ps after it" if len(ready) else "no RDY"
         print(f"errors: the balance point reached the time-out of TM = 11 at {1e6 * CHECK_IBIAS:g} uA,"
               f" {1e9 * timeout:.4f} ns, before RDY, {late}", flush=True)
-        parameters["balance_errors"] = 0
+        parameters["balance_timed_out"] = True
     else:
         first = f"{1e9 * (ready[0] - start):.4f} ns after CLKC" if len(ready) else "at an unknown time"
         print(f"errors: the run at the balance point decided before the time-out of TM = 11"
               f" at {1e6 * CHECK_IBIAS:g} uA, RDY {first}", flush=True)
-        parameters["balance_errors"] = 1
+        parameters["balance_timed_out"] = False
 
-    # regeneration from the latch nodes
-    time, signals = read_wrdata(Path(folder) / "fit.txt", ["clkc", "rdy", "outp", "outn", "fp", "fn"])
-    fit = latch_fit(time, signals, half, FIT_OFFSET)
+    # regeneration from the latch nodes on both sides
+    fits = []
+    for index, side in enumerate(["above", "below"]):
+        time, signals = read_wrdata(Path(folder) / f"fit_{index}.txt", ["clkc", "rdy", "outp", "outn", "fp", "fn"])
+        fits.append(latch_fit(time, signals, half, FIT_OFFSET))
+        print(f"errors: {1e6 * FIT_OFFSET:g} uV {side} the balance point, tau_reg {1e12 * fits[-1]['tau_reg']:.2f} ps,"
+              f" t_pre {1e9 * fits[-1]['t_pre']:.4f} ns, decision {1e9 * fit_decision(fits[-1], FIT_OFFSET):.4f} ns",
+              flush=True)
+    fit = dict(slower_fit(fits, FIT_OFFSET))
     print(f"errors: end of integration {1e9 * fit.pop('t_integration'):.4f} ns after CLKC", flush=True)
     parameters.update(fit)
 
@@ -685,6 +796,17 @@ def measure_core(folder, header, netlist, ibias, half):
         time, signals = read_wrdata(Path(folder) / f"decision_{index}.txt", ["clkc", "rdy", "bp", "bn", "tout"])
         decisions.append(decision_time(time, signals, half))
         print(f"errors: {1e6 * offset:g} uV above balance, decision {1e9 * decisions[-1]:.4f} ns", flush=True)
+
+    # polarity about the balance point
+    polarity = []
+    for index, name in enumerate(["above", "below", "at"]):
+        time, signals = read_wrdata(Path(folder) / f"polarity_{index}.txt", ["clkc", "rdy", "bp", "bn"])
+        polarity.append(polarity_decision(time, signals, half))
+        side, decided, _ = polarity[-1]
+        text = "no RDY" if decided is None else f"side {side:+d} after {1e9 * decided:.4f} ns"
+        label = "at the balance point" if name == "at" else f"{1e9 * POLARITY_OFFSET:g} nV {name} the balance point"
+        print(f"errors: {label}, {text}", flush=True)
+    parameters["polarity"] = polarity
     return parameters, balance, decisions
 
 
@@ -746,6 +868,7 @@ def measure_race(folder, header, netlist, ibias, vdd, core):
     delay = clean["rdy"] - release
     print(f"errors: race release to RDY {1e12 * delay:.1f} ps, RDY to P9 at 90% {1e12 * clean['capture_delay']:.1f} ps",
           flush=True)
+    outcomes = [clean]
 
     # bisection around the edge
     low, high = tout_estimate - delay - RACE_BELOW, tout_estimate - delay + RACE_ABOVE
@@ -755,6 +878,7 @@ def measure_race(folder, header, netlist, ibias, vdd, core):
         time, signals = run(release)
         outcome = race_outcome(time, signals, vdd, clean["capture_delay"])
         seen.add(outcome["kind"])
+        outcomes.append(outcome)
         if outcome["tout"] is not None:
             tout = outcome["tout"]
         if outcome["kind"] == "full":
@@ -764,6 +888,8 @@ def measure_race(folder, header, netlist, ibias, vdd, core):
         else:
             runts.append(release)
         rdy_text = "no RDY" if outcome["rdy"] is None else f"RDY {1e12 * (outcome['rdy'] - tout_estimate):+.1f} ps"
+        if outcome["kind"] == "full":
+            rdy_text += f", P9 at 90% {1e12 * outcome['capture_delay']:.1f} ps after it"
         print(f"errors: race release {1e12 * (release - tout_estimate):+.1f} ps from the time-out, {rdy_text},"
               f" {outcome['kind']}", flush=True)
     if "full" not in seen or "refused" not in seen or tout is None:
@@ -771,7 +897,9 @@ def measure_race(folder, header, netlist, ibias, vdd, core):
     edge, window = capture_edge(low, high, ready_low, tout)
     print(f"errors: capture edge {1e12 * edge:+.1f} ps from TOUT, runt window {1e12 * window:.1f} ps,"
           f" {len(runts)} runts seen", flush=True)
-    return edge, window
+    capture = slowest_capture(outcomes)
+    print(f"errors: slowest full capture, P9 at 90% {1e12 * capture:.1f} ps after RDY", flush=True)
+    return edge, window, capture
 
 
 def measure_noise(folder, header, netlist):
@@ -791,7 +919,7 @@ def measure_noise(folder, header, netlist):
 
 
 def call_model(folder, parameters, balance, decisions):
-    """Writes the parameters, runs the model on them and prints its figures."""
+    """Writes the parameters, runs the model on them, prints its figures and returns the checked parameters."""
     path = Path(folder) / "parameters.json"
     path.write_text(json.dumps(parameters, indent=2) + "\n")
     status = sar_errors.main(["sar_errors", str(path)])
@@ -806,8 +934,35 @@ def call_model(folder, parameters, balance, decisions):
         model = sar_errors.decision_time(checked, offset)
         print(f"errors: {1e6 * offset:g} uV, transistors {1e9 * measured:.4f} ns, model {1e9 * model:.4f} ns", flush=True)
     print(f"decision_error_pct = {agreement:.4g}")
-    print(f"regeneration_error_pct = {regeneration_error_pct(checked, AGREEMENT_OFFSETS, decisions):.4g}")
+    # printed alone, and not where a large input decides before t_pre
+    try:
+        print(f"regeneration_error_pct = {regeneration_error_pct(checked, AGREEMENT_OFFSETS, decisions):.4g}")
+    except BenchError as error:
+        print(f"errors: no regeneration_error_pct, {error}", flush=True)
     print(f"balance_uv = {1e6 * balance:.6g}")
+    return checked
+
+
+def judge_balance(checked, core, decisions):
+    """Prints the balance point's checks and the regeneration against the transistors down to the polarity runs."""
+    above, below, at = core["polarity"]
+    failures = balance_checks(checked, above, below, at)
+    if not core["balance_timed_out"]:
+        failures.append(f"the balance point decided before the time-out of TM = 11 at {1e6 * CHECK_IBIAS:g} uA")
+    for failure in failures:
+        print(f"errors: balance check failed, {failure}", flush=True)
+    print(f"balance_errors = {len(failures)}")
+
+    # The polarity runs are points of the comparison only where they decided on their own side.
+    if above[0] != 1 or below[0] != -1:
+        print("errors: no regeneration_fast_pct, since a polarity run did not decide on its side", flush=True)
+        return
+    model = sar_errors.decision_time(checked, POLARITY_OFFSET)
+    print(f"errors: {1e9 * POLARITY_OFFSET:g} nV, transistors {1e9 * above[1]:.4f} ns above and {1e9 * below[1]:.4f} ns"
+          f" below the balance point, model {1e9 * model:.4f} ns after"
+          f" {(model - checked['t_pre']) / checked['tau_reg']:.1f} tau_reg of regeneration", flush=True)
+    differences = AGREEMENT_OFFSETS + [POLARITY_OFFSET, -POLARITY_OFFSET]
+    print(f"regeneration_fast_pct = {regeneration_fast_pct(checked, differences, decisions + [above[1], below[1]]):.4g}")
 
 
 def main():
@@ -827,10 +982,6 @@ def main():
         return 2
     half = vdd / 2
 
-    # one thread for every ngspice run of this folder
-    startup = Path(folder) / ".spiceinit"
-    if not startup.exists():
-        startup.write_text("set num_threads=1\nset norefvalue\n")
     print(f"errors: corner {corner}, VDD {vdd:g} V, IBIAS {1e6 * ibias:g} uA", flush=True)
 
     try:
@@ -842,7 +993,7 @@ def main():
         tau_dac_strong, tau_dac_weak = measure_dac(folder, header, netlist, vdd, v_off, v_on)
 
         # capture edge against the time-out
-        t_capture_edge, t_weak_window = measure_race(folder, header, netlist, ibias, vdd, core)
+        t_capture_edge, t_weak_window, t_capture_delay = measure_race(folder, header, netlist, ibias, vdd, core)
 
         # comparator noise
         noise_rms = measure_noise(folder, header, netlist)
@@ -853,9 +1004,10 @@ def main():
                       "tau_dac_weak": tau_dac_weak, "tau_dac_strong": tau_dac_strong,
                       "t_timeout": core["t_timeout"], "t_settle": core["t_settle"],
                       "t_capture_edge": t_capture_edge, "t_weak_window": t_weak_window,
+                      "t_capture_delay": t_capture_delay,
                       "noise_rms": noise_rms, "taps": core["taps"]}
-        call_model(folder, parameters, balance, decisions)
-        print(f"balance_errors = {core['balance_errors']}")
+        checked = call_model(folder, parameters, balance, decisions)
+        judge_balance(checked, core, decisions)
     except (BenchError, sar_errors.ParameterError) as error:
         print(f"errors: failed, {error}", file=sys.stderr)
         return 1

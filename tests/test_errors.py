@@ -104,6 +104,83 @@ def test_balance_run_must_reach_the_time_out_before_ready():
     assert not errors.balance_timed_out(time, never, HALF)
 
 
+# Polarity about the balance point
+def test_polarity_decision_known_answers():
+    time = np.linspace(0, 5e-9, 5001)
+    above = errors.polarity_decision(time, decision_signals(time, 2.4e-9), HALF)
+    below = errors.polarity_decision(time, decision_signals(time, 2.6e-9, bp_set=False), HALF)
+    print(f"BP after {above[1] * 1e9:.3f} ns, BN after {below[1] * 1e9:.3f} ns, expected 1.4 and 1.6")
+    assert above[0] == 1 and above[1] == pytest.approx(1.4e-9, abs=2e-12)
+    assert below[0] == -1 and below[1] == pytest.approx(1.6e-9, abs=2e-12)
+    assert above[2] == pytest.approx(4e-9, abs=2e-12)
+    both = decision_signals(time, 2.4e-9)
+    both["bn"] = both["bp"]
+    assert errors.polarity_decision(time, both, HALF)[0] == 0
+    never = decision_signals(time, 2.4e-9)
+    never["rdy"] = np.zeros_like(time)
+    side, decided, length = errors.polarity_decision(time, never, HALF)
+    assert (side, decided) == (0, None) and length == pytest.approx(4e-9, abs=2e-12)
+
+
+MODEL = {"t_pre": 1.7e-9, "tau_reg": 50e-12, "a_total": 20.0, "v_ready": 1.6}
+
+
+def test_balance_checks_pass_and_fail():
+    # model at 10 nV: 1.7 ns + 50 ps ln(1.6 / (20 x 1e-8)) = 1.7 ns + 50 ps x 15.895 = 2.4947 ns
+    latest = errors.sar_errors.decision_time(MODEL, 10e-9)
+    print(f"model at 10 nV {latest * 1e9:.4f} ns, by hand 2.4947")
+    assert latest == pytest.approx(2.4947e-9, abs=1e-13)
+    assert errors.balance_checks(MODEL, (1, 2.49e-9, 2.5e-9), (-1, 2.50e-9, 2.5e-9), (0, None, 15e-9)) == []
+    assert errors.balance_checks(MODEL, (1, 2.49e-9, 2.5e-9), (-1, 2.50e-9, 2.5e-9), (1, 2.60e-9, 2.6e-9)) == []
+    # a balance point that decides before the model's 10 nV or stops short, or a polarity on the wrong side or none
+    early = errors.balance_checks(MODEL, (1, 2.49e-9, 2.5e-9), (-1, 2.50e-9, 2.5e-9), (1, 2.40e-9, 2.4e-9))
+    short = errors.balance_checks(MODEL, (1, 2.49e-9, 2.5e-9), (-1, 2.50e-9, 2.5e-9), (0, None, 2.0e-9))
+    swapped = errors.balance_checks(MODEL, (-1, 2.49e-9, 2.5e-9), (1, 2.50e-9, 2.5e-9), (0, None, 15e-9))
+    missing = errors.balance_checks(MODEL, (0, None, 15e-9), (0, None, 15e-9), (0, None, 15e-9))
+    print(f"early: {early}; short: {short}; swapped: {swapped}; missing: {missing}")
+    assert len(early) == 1 and len(short) == 1 and len(swapped) == 2 and len(missing) == 2
+
+
+# Regeneration against the model
+def test_regeneration_fast_known_answer_in_both_orders():
+    differences = [1e-5, 1e-3, 1e-8]
+    exact = [errors.sar_errors.decision_time(MODEL, dv) for dv in differences]
+    # the transistors 10% slower in regeneration at 1 mV and 20% slower at 10 nV, the model faster there
+    slower = [exact[0], MODEL["t_pre"] + 1.1 * (exact[1] - MODEL["t_pre"]), MODEL["t_pre"] + 1.2 * (exact[2] - MODEL["t_pre"])]
+    worst = errors.regeneration_fast_pct(MODEL, differences, slower)
+    reverse = errors.regeneration_fast_pct(MODEL, differences[::-1], slower[::-1])
+    # the transistors faster everywhere: the model errs slow and counts nothing
+    faster = [MODEL["t_pre"] + 0.5 * (t - MODEL["t_pre"]) for t in exact]
+    print(f"model 1/1.2 short at 10 nV reads {worst:.3f}%, reversed {reverse:.3f}%, by hand 16.667%;"
+          f" model slow reads {errors.regeneration_fast_pct(MODEL, differences, faster):g}%")
+    assert worst == pytest.approx(100 * 0.2 / 1.2, rel=1e-6)
+    assert reverse == worst
+    assert errors.regeneration_fast_pct(MODEL, differences, faster) == 0
+    # a negative difference is judged by its size
+    assert errors.regeneration_fast_pct(MODEL, [-1e-8], [slower[2]]) == pytest.approx(worst, rel=1e-9)
+
+
+def test_regeneration_fast_before_t_pre():
+    # At 0.1 V the model decides 1.7 ns + 50 ps ln(1.6 / 2) = 1.6888 ns, before t_pre itself.
+    print("transistors before t_pre: the model later counts 0, the model sooner 100%")
+    assert errors.regeneration_fast_pct(MODEL, [1e-3], [1.69e-9]) == 0
+    assert errors.regeneration_fast_pct(MODEL, [0.1], [1.695e-9]) == 100
+    assert errors.regeneration_fast_pct(MODEL, [0.1], [1.685e-9]) == 0
+
+
+def test_regeneration_fast_refuses_missing_times():
+    with pytest.raises(BenchError):
+        errors.regeneration_fast_pct(MODEL, [1e-8], [None])
+    with pytest.raises(BenchError):
+        errors.regeneration_fast_pct(MODEL, [1e-8], [float("nan")])
+    with pytest.raises(BenchError):
+        errors.regeneration_fast_pct(MODEL, [1e-8], [-1.0e-9])
+    with pytest.raises(BenchError):
+        errors.regeneration_fast_pct(MODEL, [], [])
+    with pytest.raises(BenchError):
+        errors.regeneration_fast_pct(MODEL, [1e-8, 1e-5], [2.5e-9])
+
+
 # Regeneration
 def latch_run(tau, gain, difference, start=1e-9, integration=0.45e-9, ready_delay=60e-12):
     """Latch nodes growing as gain * difference * exp(t / tau) from the end of integration."""
@@ -144,6 +221,19 @@ def test_latch_fit_of_a_starved_latch_ends_at_ready():
     assert fit["t_pre"] == pytest.approx(0.45e-9, abs=1e-12)
     assert fit["v_ready"] < VDD
     assert predicted == pytest.approx(decision, abs=2e-12)
+
+
+def test_slower_fit_in_both_orders():
+    # the same latch, one side 42 ps later through its ready path
+    quick = {"tau_reg": 50e-12, "a_total": 20.0, "t_pre": 1.70e-9, "v_ready": 1.6}
+    slow = dict(quick, t_pre=1.742e-9)
+    # 1.742 ns + 50 ps ln(1.6 / (20 x 3e-6)) = 1.742 ns + 50 ps x 10.191 = 2.2515 ns
+    print(f"slower side decides after {errors.fit_decision(slow, 3e-6) * 1e9:.4f} ns, by hand 2.2515")
+    assert errors.fit_decision(slow, -3e-6) == pytest.approx(2.2515e-9, abs=1e-13)
+    assert errors.slower_fit([quick, slow], 3e-6) is slow
+    assert errors.slower_fit([slow, quick], 3e-6) is slow
+    with pytest.raises(BenchError):
+        errors.slower_fit([], 3e-6)
 
 
 def test_latch_fit_refuses_a_ready_inside_the_window():
@@ -303,6 +393,17 @@ def test_race_outcome_refuses_wrong_side_and_short_runs():
     time, signals = race_run(ready=3.9e-9, set_at=4.2e-9, second=None)
     with pytest.raises(BenchError):
         errors.race_outcome(time, signals, VDD)
+
+
+def test_slowest_capture_in_both_orders():
+    outcomes = [{"kind": "full", "capture_delay": 0.55e-9}, {"kind": "runt"}, {"kind": "full", "capture_delay": 0.44e-9},
+                {"kind": "refused"}]
+    print(f"capture delays 550 and 440 ps: {errors.slowest_capture(outcomes) * 1e12:.0f} ps,"
+          f" reversed {errors.slowest_capture(outcomes[::-1]) * 1e12:.0f} ps")
+    assert errors.slowest_capture(outcomes) == 0.55e-9
+    assert errors.slowest_capture(outcomes[::-1]) == 0.55e-9
+    with pytest.raises(BenchError):
+        errors.slowest_capture([{"kind": "runt"}, {"kind": "refused"}])
 
 
 def test_next_release_bisects_the_wider_gap():
