@@ -48,10 +48,12 @@ XMTP RAMPT CLKC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.
 * The ramp stops just past the detector's trip, so the precharge has less to restore.
 XMTS RAMPT CLKC MIDT VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMTE MIDT EXPIREDB LEGT VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 1.9 by 1.9 um here and the wiring of the drawn timer set the time-out, 3.8 ns at ss, 125 C and 5 uA,
-* about 3.55 ns at 5.5 uA, on the extracted timer. With a decision time at 10 mV of 1.6 ns there,
-* T_g = 3.55 - 1.6 = 1.95 ns = 37 x 52 ps, the extracted tau_reg at ss_hot.
-XCT RAMPT VSS sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9
+* 1.75 by 1.75 um here and the wiring of the drawn timer set the time-out, 3.67 ns at ss, 125 C and 5 uA,
+* about 3.35 ns at 5.5 uA, on the extracted timer. With a decision time at 10 mV of 1.6 ns there,
+* T_g = 3.35 - 1.6 = 1.75 ns = 34 x 52 ps, the extracted tau_reg at ss_hot.
+* The wiring is about half of the ramp and does not follow the corners, so the capacitor leaves the
+* cycle room for 15% more wiring at ss_cold.
+XCT RAMPT VSS sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75
 
 * tap leg runs only in test mode
 * With TM = 00 all its switches stay off, so it draws nothing and never kicks the shared gate.
@@ -133,13 +135,13 @@ XMT3N TOUT EXPIREDB VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.
 XMT3P TOUT EXPIREDB VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
 
 * settle ramp, starved fall on CLKC falling
-* 1.77 by 1.77 um here, the devices and the wiring at 10 uA give a window of about 4.9 ns from TOUT to the next
-* CLKC at ss, 125 C on the extracted timer, about 1.5 ns above the slowest DAC step
+* 1.65 by 1.65 um here, the devices and the wiring at 10 uA give a window of about 4.85 ns from TOUT to the next
+* CLKC at ss, 125 C on the extracted timer, about 1.4 ns above the slowest DAC step
 XMSP RAMPS CLKCB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * the ramp stops once SWAIT falls, as the time-out ramp does
 XMSS RAMPS CLKCB MIDS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSE MIDS SWAIT SLEG VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCS RAMPS VSS sky130_fd_pr__cap_mim_m3_1 w=1.77 l=1.77
+XCS RAMPS VSS sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65
 
 * settle detect
 * low-threshold PMOS as in the time-out detector, so the settle delay does not grow at -40 C

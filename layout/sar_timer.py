@@ -81,8 +81,8 @@ MIRROR = [
 CAPACITORS = [
     ("XCQA", 1.7, 1.7, "RAMPQ", "CAPA"),
     ("XCQB", 2.0, 2.0, "RAMPQ", "CAPB"),
-    ("XCT", 1.9, 1.9, "RAMPT", "VSS"),
-    ("XCS", 1.77, 1.77, "RAMPS", "VSS"),
+    ("XCT", 1.75, 1.75, "RAMPT", "VSS"),
+    ("XCS", 1.65, 1.65, "RAMPS", "VSS"),
 ]
 RAMP_COLUMNS = 16
 PORTS = ["CLKC", "TM1", "TM0", "IBIAS", "TOUT", "SETTLED"]
