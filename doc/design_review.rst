@@ -21,7 +21,7 @@ The plan of the converter was reviewed before design work by reviewers who had n
      - serious
      - Cells capturing raw comparator outputs set both P and N in a close decision, and a weak level frozen by the time-out is read differently by D, the keeper and the driver.
      - RDY enables the capture. High-trip buffers (a half Schmitt trigger tripping near 0.84 VDD) feed an exclusive capture stage whose cross-coupled pair makes both-set unstable, and its buffered output alone drives the driver and D.
-     - Capture bench, core and register cell at ±0.05 LSB about their own balance point (row ``capture_exclusive``), and the register bench (row ``register_sequence``). The planted layout fault ``integrating_track`` leaves the drawn comparator 0.46 mV off balance, beyond the bench's ±0.25 mV search, and fails that row. In place of a sweep of RDY against TOUT in fixed steps, the race bench (rows ``race`` and ``race_short_tap``) bisects the release of TFORCE across the capture edge and checks D against the driver in every run.
+     - Capture bench, core and register cell at ±0.05 LSB about their own balance point (row ``capture_exclusive``), and the register bench (row ``register_sequence``). In place of a sweep of RDY against TOUT in fixed steps, the race bench (rows ``race`` and ``race_short_tap``) bisects the release of TFORCE across the capture edge and checks D against the driver in every run.
    * - DR3
      - serious
      - A starved delay line started by CLKC cuts the next comparison short, and a time-out flags the next bit too.
@@ -142,6 +142,26 @@ The plan of the converter was reviewed before design work by reviewers who had n
      - The convert bench took its operating point with CLK low, which left every register cell balanced with P and N both set at ff_cold and ss_hot. The drivers then joined VREFP to VREFN, the references recovered over about 400 ns, and the first conversion missed the row ``conversion`` at ff_cold with 1.55 LSB (CI run of commit bb0484f).
      - No real cell holds this state, so the circuit was not changed. The convert bench starts in a sampling phase, as every conversion does, so its operating point has the cells cleared.
      - Row ``conversion`` at all five corners, and ``hold_droop_mv`` of the convert bench, which showed the recovery as a 3.44 mV droop.
+   * - R17
+     - moderate
+     - A skipped comparison is off by 2^(9-i) ± 1 LSB, because the next comparison sees the same threshold with a residue of about 1e-19 V beside 260 uV of noise and decides at random. For a skipped D3 a quarter of its band gives 5 LSB, which the model counted as 4, and a test asserted 4 (errors bench, CI run of commit c005765).
+     - The model gives a skip 2^(9-i) - 1, 2^(9-i) and 2^(9-i) + 1 LSB for a quarter, a half and a quarter of its band and counts the share above 4 LSB, which adds a quarter of D3's bands. A full capture counts from a step of 3 LSB, since the comparisons after it can add 1 LSB as well. The README and the datasheet give the error as 2^(9-i) ± 1.
+     - Unit tests work a skipped D3 at 520 LSB by hand and compare the model's errors with an ideal converter with one comparison skipped, for comparisons 1 to 9. Rows ``error_probability`` and ``bias_error_probability``.
+   * - R18
+     - moderate
+     - The weakly-on case did not follow the register cell. A runt can resolve to a refusal and the full skip error, and the DAC step starts when P9 has risen, 0.44 to 0.57 ns after RDY at ss_hot, not at RDY. The weakly-on step holds its full 264 LSB for about 3 ns, so the exponential fitted from its start read about 10 LSB where the run showed 21 LSB (errors bench, CI run of commit c005765).
+     - A runt counts at the skip's own errors. The race of the errors bench gives the delay from RDY to P9 at 90% of its slowest full capture, and the DAC time of a full capture starts there. On the parameters of commit c005765 at ss_hot and 5 uA the model gives 2.8e-17 against 1.65e-17 before.
+     - Unit tests of the runt band by hand, of a step that starts 0.5 ns after RDY, and of the slowest capture in both orders. Rows ``error_probability`` and ``bias_error_probability`` (errors bench).
+   * - R19
+     - serious
+     - Row ``balance_timeout`` could not fail for a balance point off by up to about 200 uV. At ss_hot, TM = 11 and 8 uA the time-out of 1.993 ns lies where the transistors decide 316 uV, so the run at the balance point timed out whether or not the balance point was right, while a_total is fitted 3 uV from the balance point and P scales as 1/a_total (errors bench, CI run of commit c005765).
+     - With the timer idle the bench runs 10 nV above and below the balance point, which must set BP and BN alone, and the balance point itself, which must not raise RDY before the model's decision time at 10 nV, or must run past it. The time-out run at TM = 11 and 8 uA stays.
+     - Row ``balance_timeout`` (errors bench), which counts each failed check. Unit tests of the polarity reading and of each check, which fails on a swapped side, a missing decision, an early decision and a run that stops short.
+   * - R20
+     - serious
+     - Row ``model_agreement`` is judged on the whole decision time, of which t_pre is 1.70 ns at ss_hot. The regeneration part alone was 16% off, the five points reach 8.9 tau_reg, and P rests on the model at 40 tau_reg (errors bench, CI run of commit c005765).
+     - Row ``model_agreement`` stays as the specification states it. An own row holds the model's t_d - t_pre no more than 5% shorter than the transistors' at the five points and at 10 nV on either side of the balance point, about 16 tau_reg. Its first run read 16.2% at ss_hot, because a BN decision came 42 to 45 ps after a BP one at every input, so the bench now fits the latch 3 uV on both sides and takes the side that decides later (failure note "Error model decided sooner than the transistors below the balance point"). That raised p_error by 2.6 to 40 times at the five corners.
+     - Row ``regeneration_agreement`` (errors bench). Unit tests of the shortfall in both orders, of a model that errs slow, of a decision before t_pre, of missing times, and of the slower fit in both orders.
    * - R21
      - moderate
      - The race bench judged its two sides as one. The runs with the input below reused the release-to-RDY delay and the capture edge found above, the closest RDY was taken over both sides, and the latest capture was printed but judged by nothing.
@@ -152,8 +172,18 @@ The plan of the converter was reviewed before design work by reviewers who had n
      - Row ``race_short_tap`` left out ss_hot, which has the thinnest settle window, while the production test may run 8 uA on any die.
      - ss_hot runs the race at TM = 11 and 8 uA as well as at TM = 01 and 5 uA.
      - Row ``race_short_tap`` at all five corners.
+   * - R23
+     - moderate
+     - The planted fault ``integrating_track`` moved the comparator's balance point by 0.46 mV, which costs no figure. It failed ``capture_exclusive`` only because the capture bench stops its balance search at ±250 uV.
+     - It is replaced by ``long_ramp_track``, which leaves the time-out ramp's met2 track running on to the right end of the timer's rails. DRC and LVS pass. The track adds 12.1 fF to RAMPT and lengthens the time-out by 0.95 ns at ss_cold and 0.85 ns at ss_hot (extraction with the patch).
+     - Row ``timer_cycle_mismatch``, which the fault failed at ss_cold with 10.71 ns against 9.9, all 30 samples outside (signoff's fault stage on commit 42dabf5, before the timer's ramp capacitors were cut).
    * - R24
      - moderate
      - The linearity rows hold only under the combined MIM models (0.47 %·um). The libs.ref models (2.8 %·um) gave a worst DNL of -0.77 LSB in a run that left no record.
      - ``make yield`` runs the linearity bench over the same 30 samples under both figures and estimates the fraction of dies with a missing code. The datasheet quotes it: 0.15% under the libs.ref figure and below 1e-70 under the combined one. The drawn arrays take their unit from it.
      - ``make yield``, outside CI, and the unit tests of ``scripts/missing_codes.py`` (a known Gaussian tail, a wider spread, a missing, single or garbled sample).
+   * - R25
+     - serious
+     - The extracted netlists have the same wiring at every corner, and wiring is about half of each timer ramp's capacitance. With Magic's capacitors on the ramp nodes 15% higher at ss_cold, the timer cycle reached 10.04 ns over 30 samples, against 9.9.
+     - ``make wiring`` reruns the timer bench with the ramp wiring scaled by 1.15 at ss_cold and 0.85 at ff_hot. The time-out ramp's capacitor was cut from 1.9 to 1.75 um and the settle ramp's from 1.77 to 1.65 um, so the worst cycle is now 9.52 ns as extracted and 9.81 ns with the wiring high, and the shortest time-out at ff_hot with the wiring low is 3.32 ns (failure note "Timer cycle misses with the ramp wiring high").
+     - ``make wiring``, outside CI, recorded in the crossings document. Rows ``timer_timeout_mismatch``, ``timer_settle_mismatch`` and ``timer_cycle_mismatch`` as extracted.

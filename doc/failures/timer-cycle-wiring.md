@@ -2,7 +2,7 @@
 
 The extracted netlists carry the same wiring at every corner, and the wiring is about half of each timer ramp's capacitance. With Magic's capacitors on the ramp nodes scaled by 1.15 at ss_cold, the timer bench gave a cycle of 9.656 to 10.04 ns over 30 mismatch samples, against the row's 9.9 ns, and six samples exceeded it (`make wiring` on the working tree of commit 42dabf5, extracted). As extracted the worst cycle there is 9.745 ns. The time-out and the settle delay each grow by about 0.14 ns, so the cycle had too little room for the spread of the wiring.
 
-The proposed fix shortens both ramps by taking capacitance from their MIM capacitors, whose spread the corners model, so that the cycle at ss_cold keeps room for the wiring's.
+The fix shortens both ramps by taking capacitance from their MIM capacitors, whose spread the corners model, so that the cycle at ss_cold keeps room for the wiring's.
 
 | Change | Reason |
 | --- | --- |
@@ -18,4 +18,4 @@ Design-time runs of `scripts/wiring.py` with both changes in the schematic and t
 | ss_hot, as extracted | 3.566 to 3.846 ns | 4.727 to 5.001 ns | 8.429 to 8.756 ns |
 | ss_hot, ramp wiring x0.85 | 3.443 to 3.715 ns | 4.601 to 4.866 ns | 8.175 to 8.495 ns |
 
-The nominal time-out at ss_hot falls from 3.80 to 3.67 ns, about 2.5 tau_reg less of T_g, and the settle delay there from 4.94 to 4.85 ns, which takes about 0.1 ns from the settle margin of 1.55 ns at 5.5 uA. The change must still pass the whole sign-off, the budget, errors, race and time-out benches in particular, before it is made.
+The nominal time-out at ss_hot falls from 3.80 to 3.67 ns, about 2.5 tau_reg less of T_g, and the settle delay there from 4.94 to 4.85 ns, which takes about 0.1 ns from the settle margin of 1.55 ns at 5.5 uA. The change is in commit c49c9b6. `make wiring` on it gave a worst cycle of 9.812 ns at ss_cold with the wiring 15% higher, and the timer rows at ss_hot and ss_cold as extracted gave a worst cycle of 9.520 ns and a shortest time-out of 3.566 ns (`signoff sim` timer, 30 samples).
