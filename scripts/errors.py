@@ -358,6 +358,10 @@ RACE_DECK = """Capture against the time-out, release at {release:.6g} s
 .param ibias={ibias}
 .include "{root}/benches/errors_race.inc"
 
+* Gear integration, because under the trapezoidal rule a release near the capture edge at ss_hot and
+* 4.5 uA took 321 s, where Gear took 5 s.
+.options method=gear
+
 .control
 save v(rdy) v(tout) v(xcore.clkc) v(p9) v(n9) v(xcell9.px) v(xcell9.nx)
 tran 20p {stop:.6g} 0 20p

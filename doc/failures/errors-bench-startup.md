@@ -21,4 +21,4 @@ The bench writes no start-up file. Its decks and the noise decks run in sign-off
 
 With sign-off's start-up file one race run of the errors bench at ss_hot and 4.5 uA took 321 s against 7 s before. It was the last bisection step, released 544 ps before the time-out, and it ended refused with the cell at its rails, as it did before. ngspice kept 9,798 points against 632 for the step before it, with steps of about 0.3 ps from 7.7 ns to the end of the run, while no node moved faster than the settle ramp. The same deck took 11 s with sign-off's start-up file less `ngbehavior=hsa`, and more than 260 s less `skywaterpdk` alone, when it was stopped (standalone ngspice runs of the deck that the bench wrote, ss_hot, 4.5 uA, working tree of commit a916fef). The other race runs at ss_hot, 5 and 5.5 uA, took 6 to 25 s, and at ff_cold 7 s.
 
-This is open. The compatibility mode is sign-off's own setting for every bench, so the bench keeps it, and the extra time counts against the CI time.
+The race decks of the errors bench now integrate with Gear, as the race bench does for the same kind of stall. The same deck then took 5 s against 391 s with the trapezoidal rule, and both ended refused with RDY 1.4 ps apart (standalone ngspice runs with sign-off's start-up file, side by side). `signoff sim` errors at ss_hot on the working tree of this change gave a capture edge 40.2 ps before TOUT at every current and met every row of the bench there.
