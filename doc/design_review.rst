@@ -166,7 +166,7 @@ The plan of the converter was reviewed before design work by reviewers who had n
      - moderate
      - The race bench judged its two sides as one. The runs with the input below reused the release-to-RDY delay and the capture edge found above, the closest RDY was taken over both sides, and the latest capture was printed but judged by nothing.
      - Each side, above and then below, finds its own release-to-RDY delay and bisects its own capture edge in four steps, and must reach a capture, a refusal and an RDY within 50 ps of TOUT. Each side prints its closest RDY, its latest capture and its bracket. A run that stops early fails the bench.
-     - Rows ``race`` and ``race_short_tap``. Design-time runs of the new bench (``signoff sim``, extracted core, other blocks schematic) at tt, ss_hot, ss_cold and ff_cold at TM = 11 and 8 uA and at ss_hot at TM = 01 and 5 uA gave 0 errors, with each side's closest RDY 1.2 to 7.8 ps from TOUT and its latest capture 27 to 63 ps before it. ff_hot was not run before CI.
+     - Rows ``race`` and ``race_short_tap``. A trial run of the whole CI on commit 9ea7002 (two cores, extracted core, other blocks schematic) gave 0 errors at every corner of both rows, with each side's closest RDY 1.2 to 15.9 ps from TOUT and its latest capture 27 to 63 ps before it.
    * - R22
      - moderate
      - Row ``race_short_tap`` left out ss_hot, which has the thinnest settle window, while the production test may run 8 uA on any die.
