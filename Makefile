@@ -12,7 +12,7 @@ PYTHON_EXE ?= python3
 # 79 minutes against 63 for commit f60205e with one a core.
 JOBS ?=
 
-.PHONY: all deps test unit signoff convert bench layout crossings taps plots clean
+.PHONY: all deps test unit signoff convert bench layout crossings taps supply plots clean
 
 all: convert
 
@@ -67,6 +67,10 @@ taps: deps layout
 	signoff sim $(CONFIG) timeout --corner tt --at tolerance=1e-4 -j 1 --out build/taps/run > build/taps/timeout.txt 2>&1 || status=$$?; \
 	cat build/taps/timeout.txt; \
 	exit $$status
+
+# Supply charge of each block over one conversion at one corner, outside CI
+supply: deps layout
+	signoff sim sweeps/supply.toml supply --corner $(CORNER) -j 1 --out build/supply
 
 # Datasheet plots from the last sign-off run, plot_conversion.py needs matplotlib
 plots:
