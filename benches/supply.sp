@@ -21,9 +21,10 @@ IBIAS vdd_bias ibias 5u
 * references
 .include references.inc
 
-* input through 100 ohm
-VINP srcp 0 {vcm+vd/2}
-VINN srcn 0 {vcm-vd/2}
+* input steps 1 ns into the sampling phase, so the operating point is that of the convert bench
+VINP srcp 0 pwl(0 {vcm} 1n {vcm} 2n {vcm+vd/2})
+VINN srcn 0 pwl(0 {vcm} 1n {vcm} 2n {vcm-vd/2})
+* through 100 ohm
 RINP srcp vinp 100
 RINN srcn vinn 100
 
@@ -92,7 +93,8 @@ C_WIRE_CLR clr 0 40f
 C_WIRE_SMP smp 0 50f
 
 * reltol as the convert bench
-.options klu reltol=1e-3
+* KLU found no operating point for this deck, with its 0 V sources, where the default solver finds one at once.
+.options reltol=1e-3
 .tran 0.1n 252n
 .control
 save v(clk) v(eoc) i(vdd) i(vscontrol) i(vssampler) i(vscomparator) i(vsready) i(vstimer)

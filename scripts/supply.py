@@ -1,5 +1,6 @@
 """Supply bench analysis"""
 
+import os
 import sys
 
 import numpy as np
@@ -12,6 +13,17 @@ PERIOD = 200e-9
 RATE = 5e6
 # the sum of the blocks must account for the whole supply
 SUM_TOLERANCE = 1e-3
+# ngspice's note when it gives up the operating point and starts from a ramp, which can leave latches metastable
+FAILED_OPERATING_POINT = "Transient op started"
+
+
+def check_log(path):
+    """Fail a run whose operating point fell back to a transient one."""
+    log = os.path.join(os.path.dirname(os.path.abspath(path)), "run.log")
+    if os.path.exists(log):
+        with open(log, errors="replace") as handle:
+            if FAILED_OPERATING_POINT in handle.read():
+                raise BenchError("the operating point failed and ngspice started from a transient one")
 
 
 def integrate(time, current, start, stop):
@@ -23,6 +35,7 @@ def integrate(time, current, start, stop):
 
 
 def analyse(path, vdd):
+    check_log(path)
     time, signals = read_wrdata(path, COLUMNS)
     half = vdd / 2
     start = first_after(crossings(time, signals["clk"], half, rising=False), 0.0)

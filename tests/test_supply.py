@@ -69,6 +69,14 @@ def test_missing_eoc_fails(tmp_path):
         supply.analyse(record(tmp_path, {"timer": 10e-6}, eoc_at=300e-9), VDD)
 
 
+def test_failed_operating_point_fails(tmp_path):
+    print("supply: a run whose operating point fell back to a transient one")
+    path = record(tmp_path, {"timer": 10e-6})
+    (tmp_path / "run.log").write_text("Warning: source stepping failed\nNote: Transient op started\n")
+    with pytest.raises(BenchError):
+        supply.analyse(path, VDD)
+
+
 def test_missing_and_garbled_records_fail(tmp_path):
     print("supply: missing and garbled records")
     with pytest.raises(BenchError):
