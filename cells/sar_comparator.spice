@@ -25,13 +25,15 @@ XMRP FP CLKC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 XMRN FN CLKC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Integrating capacitance
-* brings each node to about 50 fF for 300 uV noise at 125 C
-XCFP FP VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCFN FN VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* 2 by 2 um brings each node to about 40 fF. Every comparison discharges both nodes, and 3 by 3 um cost
+* 0.07 pC more a comparison for 15% less noise.
+XCFP FP VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCFN FN VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * Latch tail
-* wide so the latch keeps its headroom at 1.62 V
-XMT2 TAIL2 CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=4.64 pd=17.16 ps=34.32
+* The tail limits the current that the latch PMOS drive against XMDP and XMDN until FP and FN have
+* fallen. 4 um takes 0.19 pC a comparison less than 16 um, for 25% more regeneration time constant.
+XMT2 TAIL2 CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=1.16 pd=5.16 ps=10.32
 
 * Output reset and input devices
 * strong against the latch PMOS, which would otherwise set the offset

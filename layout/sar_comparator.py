@@ -35,7 +35,7 @@ NMOS = [
     ("nfet_01v8", 0.75, 0.15, 1, ["VSS", "CLKB"], "CLKC", False),        # XMCKN halves
 ]
 PMOS = [
-    ("pfet_01v8", 8, 0.15, 2, ["VDD", "TAIL2", "VDD"], "CLKB", False),   # XMT2 halves
+    ("pfet_01v8", 2, 0.15, 2, ["VDD", "TAIL2", "VDD"], "CLKB", False),   # XMT2 halves
     ("pfet_01v8_lvt", 8, 0.35, 2, ["TAIL2", "OUTP", "TAIL2"], "OUTN", True),  # XMLPP
     ("pfet_01v8", 2, 0.15, 1, ["VDD", "FP"], "CLKC", True),              # XMRP
     ("pfet_01v8", 1.5, 0.15, 1, ["VDD", "CLKB"], "CLKC", False),         # XMCKP halves
@@ -88,7 +88,7 @@ def build():
         dv.via1(cell, x2 - RING / 2, y)
 
     # integrating capacitors over the input pair, one met3 bottom plate on VSS
-    side = 3.0
+    side = 2.0
     cap_gap = 1.2
     cap_y = 1.2
     caps = {"FP": centre - cap_gap / 2 - side, "FN": centre + cap_gap / 2}
