@@ -41,8 +41,8 @@ XMDP OUTP FP VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=2 ad=1.16 as=2.32 pd=8
 XMDN OUTN FN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * Cross-coupled latch
-* Low-threshold devices keep the latch in strong inversion at ss, -40 C and 1.62 V. Regeneration takes
-* 31 to 35 ps on the schematic and 49 to 52 ps drawn, against the limit of 150 ps.
+* Low-threshold devices keep the latch in strong inversion at ss, -40 C and 1.62 V. Drawn, with the 4 um
+* tail, regeneration takes 58 ps at ss_cold and 65 ps at ss_hot, against the limit of 150 ps.
 XMLNP OUTP OUTN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMLNN OUTN OUTP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMLPP OUTP OUTN TAIL2 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
