@@ -4,7 +4,7 @@ The convert bench gave 287.1 uW at tt against the specification's 300 uW (CI run
 
 ## Attempt 1, comparator latch tail and integrating capacitors
 
-Each comparison took 0.66 pC in the comparator, and 0.41 pC of it came through the 16 um latch tail. When CLKC rises the latch PMOS drive against XMDP and XMDN until FP and FN have fallen, and the tail alone limits that current. The integrating capacitors of 3 by 3 um were discharged and recharged in every comparison as well. A 4 um tail and 2 by 2 um capacitors take the comparator from 7.29 to 5.03 pC a conversion. The convert bench gives 268.3 uW at tt, with the same codes (design-time `signoff sim` run, extracted core, other blocks schematic). The regeneration time constant rose from 52.1 to 64.6 ps at its worst corner and the noise from 269.8 to 290.0 uV at ff_hot and 125 C, against limits of 150 ps and 400 uV. This change is kept.
+Each comparison took 0.66 pC in the comparator, and 0.41 pC of it came through the 16 um latch tail. When CLKC rises the latch PMOS drive against XMDP and XMDN until FP and FN have fallen, and the tail alone limits that current. The integrating capacitors of 3 by 3 um were discharged and recharged in every comparison as well. A 4 um tail and 2 by 2 um capacitors take the comparator from 7.29 to 5.03 pC a conversion. The convert bench gives 268.3 uW at tt, with the same codes (design-time `signoff sim` run, extracted core, other blocks schematic). The regeneration time constant rose from 52.1 to 64.6 ps at its worst corner and the noise from 269.8 to 290.0 uV at ff_hot and 125 C, against limits of 150 ps and 400 uV. The offset sigma fell from 4.10 to 2.78 mV at tt over 30 samples. The decision starts later and regenerates more slowly, so the error model at ss_hot gives 1.3e-12 at 5 uA and 5.1e-11 at 5.5 uA, against 1.7e-17 and 1.5e-15 before and the limit of 1e-9, and misses the stretch goal of 1e-12 (errors bench, design-time `signoff sim` runs, extracted core). This change is kept.
 
 ## Attempt 2, timer legs idle after EOC
 
