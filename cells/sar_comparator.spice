@@ -32,8 +32,9 @@ XCFN FN VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * Latch tail
 * The tail limits the current that the latch PMOS drive against XMDP and XMDN until FP and FN have
-* fallen. 4 um takes 0.19 pC a comparison less than 16 um, for 25% more regeneration time constant.
-XMT2 TAIL2 CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=1.16 pd=5.16 ps=10.32
+* fallen. 8 um takes 0.09 pC a comparison less than 16 um. A 4 um tail delayed the decision so much that
+* no capture came before the shortest test tap at ff_hot and 8 uA.
+XMT2 TAIL2 CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=2.32 pd=9.16 ps=18.32
 
 * Output reset and input devices
 * strong against the latch PMOS, which would otherwise set the offset
@@ -41,8 +42,8 @@ XMDP OUTP FP VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=2 ad=1.16 as=2.32 pd=8
 XMDN OUTN FN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * Cross-coupled latch
-* Low-threshold devices keep the latch in strong inversion at ss, -40 C and 1.62 V. Drawn, with the 4 um
-* tail, regeneration takes 58 ps at ss_cold and 65 ps at ss_hot, against the limit of 150 ps.
+* Low-threshold devices keep the latch in strong inversion at ss, -40 C and 1.62 V. Drawn, regeneration
+* takes 51 ps at ss_cold and 57 ps at ss_hot, against the limit of 150 ps.
 XMLNP OUTP OUTN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMLNN OUTN OUTP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMLPP OUTP OUTN TAIL2 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16

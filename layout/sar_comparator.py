@@ -35,7 +35,7 @@ NMOS = [
     ("nfet_01v8", 0.75, 0.15, 1, ["VSS", "CLKB"], "CLKC", False),        # XMCKN halves
 ]
 PMOS = [
-    ("pfet_01v8", 2, 0.15, 2, ["VDD", "TAIL2", "VDD"], "CLKB", False),   # XMT2 halves
+    ("pfet_01v8", 4, 0.15, 2, ["VDD", "TAIL2", "VDD"], "CLKB", False),   # XMT2 halves
     ("pfet_01v8_lvt", 8, 0.35, 2, ["TAIL2", "OUTP", "TAIL2"], "OUTN", True),  # XMLPP
     ("pfet_01v8", 2, 0.15, 1, ["VDD", "FP"], "CLKC", True),              # XMRP
     ("pfet_01v8", 1.5, 0.15, 1, ["VDD", "CLKB"], "CLKC", False),         # XMCKP halves
