@@ -76,22 +76,22 @@ The performance table is in the README, from the CI run of commit f60205e (extra
 
 ## Supply charge
 
-The supply bench (`benches/supply.sp`, run by `make supply`) converts one input, code 768, at tt. Each block draws from VDD through its own 0 V source and IBIAS through another, and the bench integrates each current over one period of 200 ns from CLK falling. The period holds the conversion, the idle time after EOC, and the next sampling phase with its clear. The table gives what it printed (a run of `make supply` with the cells and benches of commit 865ef4b, extracted core, other blocks schematic). The power column is the charge at 1.8 V and 5 MS/s.
+The supply bench (`benches/supply.sp`, run by `make supply`) converts one input, code 768, at tt. Each block draws from VDD through its own 0 V source and IBIAS through another, and the bench integrates each current over one period of 200 ns from CLK falling. The period holds the conversion, the idle time after EOC, and the next sampling phase with its clear. The table gives what it printed (a run of `make supply` on commit 4d96980, extracted core, other blocks schematic). The power column is the charge at 1.8 V and 5 MS/s.
 
 | Block | Charge per conversion | Power at 5 MS/s | Share |
 | --- | --- | --- | --- |
-| Time-out and settle timer | 6.38 pC | 57.5 uW | 21.3% |
-| Loop gate | 5.25 pC | 47.3 uW | 17.5% |
-| Double-tail comparator | 5.03 pC | 45.2 uW | 16.8% |
-| Ready detector | 4.17 pC | 37.5 uW | 13.9% |
-| Register cells, ten | 4.00 pC | 36.0 uW | 13.4% |
-| Bottom-plate drivers, eighteen | 3.11 pC | 28.0 uW | 10.4% |
+| Time-out and settle timer | 6.36 pC | 57.3 uW | 20.9% |
+| Double-tail comparator | 5.70 pC | 51.3 uW | 18.7% |
+| Loop gate | 5.25 pC | 47.2 uW | 17.2% |
+| Ready detector | 4.10 pC | 36.9 uW | 13.4% |
+| Register cells, ten | 3.98 pC | 35.8 uW | 13.1% |
+| Bottom-plate drivers, eighteen | 3.10 pC | 27.9 uW | 10.2% |
 | IBIAS | 1.00 pC | 9.0 uW | 3.3% |
-| Start control and clear | 0.89 pC | 8.0 uW | 3.0% |
+| Start control and clear | 0.89 pC | 8.0 uW | 2.9% |
 | Sampler | 0.12 pC | 1.1 uW | 0.4% |
-| Total | 29.95 pC | 269.6 uW | |
+| Total | 30.50 pC | 274.5 uW | |
 
-The convert bench, which averages seven conversions of other codes, gives 268.3 uW at tt for the same cells (design-time `signoff sim` run, extracted core, other blocks schematic). The timer's two steered legs carry 20 uA whether the loop runs or not, so 4.0 pC of the timer's charge comes at any conversion rate, and IBIAS adds its own 1 pC. The loop gate and the ready detector drive CLKC, CYC, RDY, BP and BN, which switch once every bit cycle and load all ten register cells. The capacitor arrays draw their charge from VREFP, VREFN and VCM, which the reference interface above gives and this table leaves out.
+The convert bench, which averages seven conversions of other codes, gives 273.4 uW at tt for the same cells (design-time `signoff sim` run, extracted core, other blocks schematic). The timer's two steered legs carry 20 uA whether the loop runs or not, which is 4.0 pC of the timer's charge in each period of 200 ns, and IBIAS adds its own 1 pC. The loop gate and the ready detector drive CLKC, CYC, RDY, BP and BN, which switch once every bit cycle and load all ten register cells. The capacitor arrays draw their charge from VREFP, VREFN and VCM, which the reference interface above gives and this table leaves out.
 
 ## Linearity
 
