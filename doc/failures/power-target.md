@@ -8,7 +8,7 @@ Each comparison took 0.66 pC in the comparator, and 0.41 pC of it came through t
 
 A 4 um tail and 2 by 2 um capacitors took the comparator from 7.29 to 5.03 pC a conversion, and the convert bench gave 268.3 uW at tt with the same codes. The regeneration time constant rose from 52.1 to 64.6 ps at ss_hot, the noise from 269.8 to 290.0 uV at ff_hot and 125 C, and the offset sigma fell from 4.10 to 2.78 mV at tt. But the decision started later. The error model at ss_hot gave 1.3e-12 at 5 uA and 5.1e-11 at 5.5 uA, against 1.7e-17 and 1.5e-15 before, and at ff_hot with TM = 11 and 8 uA no capture came before the time-out, so the race bench failed row race_short_tap (design-time `signoff sim` runs, extracted core, other blocks schematic).
 
-An 8 um tail with the same capacitors takes the comparator to 5.70 pC a conversion, and the convert bench gives 273.4 uW at tt with the same codes. The regeneration time constant is 51.4 ps at ss_cold and 56.8 ps at ss_hot, the noise 288.2 uV at ff_hot and 125 C, the offset sigma 2.72 mV at tt, and at ff_hot with TM = 11 and 8 uA the last capture comes 36 ps before the time-out (design-time `signoff sim` runs, extracted core, other blocks schematic). This change is kept.
+An 8 um tail with the same capacitors takes the comparator to 5.70 pC a conversion, and the convert bench gives 273.4 uW at tt with the same codes. The regeneration time constant is 51.4 ps at ss_cold and 56.8 ps at ss_hot, the noise 288.2 uV at ff_hot and 125 C, the offset sigma 2.72 mV at tt, the error model at ss_hot gives 4.6e-16 at 5 uA and 3.0e-14 at 5.5 uA, and at ff_hot with TM = 11 and 8 uA the last capture comes 36 ps before the time-out (design-time `signoff sim` runs, extracted core, other blocks schematic). This change is kept.
 
 ## Attempt 2, timer legs idle after EOC
 
