@@ -15,7 +15,7 @@ export PYTHON_EXE = $(shell if $(PYTHON_WANTED) -c "import klayout.db" >/dev/nul
 # 79 minutes against 63 for commit f60205e with one a core.
 JOBS ?=
 
-.PHONY: all deps test unit signoff convert bench layout crossings taps yield wiring plots clean
+.PHONY: all deps test unit signoff convert bench layout crossings taps yield wiring supply plots clean
 
 all: convert
 
@@ -95,6 +95,10 @@ wiring: deps layout
 	python3 scripts/wiring.py ff_hot 0.85 build/wiring/ff_hot > build/wiring/ff_hot.txt 2>&1 || status=$$?; \
 	cat build/wiring/ff_hot.txt; \
 	exit $$status
+
+# Supply charge of each block over one conversion at one corner, outside CI
+supply: deps layout
+	signoff sim sweeps/supply.toml supply --corner $(CORNER) -j 1 --out build/supply
 
 # Datasheet plots from the last sign-off run, plot_conversion.py needs matplotlib
 plots:
