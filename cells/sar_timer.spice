@@ -48,9 +48,9 @@ XMTP RAMPT CLKC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.
 * The ramp stops just past the detector's trip, so the precharge has less to restore.
 XMTS RAMPT CLKC MIDT VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMTE MIDT EXPIREDB LEGT VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 1.75 by 1.75 um here and the wiring of the drawn timer set the time-out, 3.67 ns at ss, 125 C and 5 uA,
-* about 3.35 ns at 5.5 uA, on the extracted timer. With a decision time at 10 mV of 1.6 ns there,
-* T_g = 3.35 - 1.6 = 1.75 ns = 34 x 52 ps, the extracted tau_reg at ss_hot.
+* 1.75 by 1.75 um here and the wiring of the drawn timer set the time-out, 3.65 ns at ss, 125 C and 5 uA,
+* about 3.32 ns at 5.5 uA, on the extracted timer. With the comparator's t_pre of 1.69 ns there,
+* T_g = 3.32 - 1.69 = 1.63 ns = 30 x 54.6 ps, the extracted tau_reg at ss_hot.
 * The wiring is about half of the ramp and does not follow the corners, so the capacitor leaves the
 * cycle room for 15% more wiring at ss_cold.
 XCT RAMPT VSS sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75

@@ -187,3 +187,8 @@ The plan of the converter was reviewed before design work by reviewers who had n
      - The extracted netlists have the same wiring at every corner, and wiring is about half of each timer ramp's capacitance. With Magic's capacitors on the ramp nodes 15% higher at ss_cold, the timer cycle reached 10.04 ns over 30 samples, against 9.9.
      - ``make wiring`` reruns the timer bench with the ramp wiring scaled by 1.15 at ss_cold and 0.85 at ff_hot. The time-out ramp's capacitor was cut from 1.9 to 1.75 um and the settle ramp's from 1.77 to 1.65 um, so the worst cycle is now 9.52 ns as extracted and 9.81 ns with the wiring high, and the shortest time-out at ff_hot with the wiring low is 3.32 ns (failure note "Timer cycle misses with the ramp wiring high").
      - ``make wiring``, outside CI, recorded in the crossings document. Rows ``timer_timeout_mismatch``, ``timer_settle_mismatch`` and ``timer_cycle_mismatch`` as extracted.
+   * - R26
+     - moderate
+     - The power row had 4% margin, 287.1 uW at tt against 300 uW (convert bench, CI run of commit c005765). The converter drew 25.2 uA from VDD while idle or sampling, 5 uA of it IBIAS and about 20 uA in the timer's two steered legs, and no bench split the supply by block.
+     - The supply bench feeds each block through its own 0 V source and prints its charge per conversion, and the datasheet tables it. It showed that the comparator's 16 um latch tail let the latch PMOS drive against the output devices until the integrating nodes fell, 0.41 of 0.66 pC a comparison. The tail is now 8 um and the integrating capacitors 2 by 2 um, which takes the comparator from 7.29 to 5.70 pC a conversion and the power to 273.4 uW at tt in a design-time run. A 4 um tail gave no capture before the shortest test tap at ff_hot and 8 uA. Idle timer legs and a minimum register-cell clock buffer reached 252.1 uW in runs outside the design.
+     - Row ``power`` (convert bench), and ``make supply`` outside CI. *Open:* the 250 uW target, listed as ``power_target`` in ``signoff/pending`` with its three attempts (failure note "Power above 250 uW").

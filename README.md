@@ -69,7 +69,7 @@ Every other row of `signoff/sar.toml` was met at every corner in that run. The f
 
 ## Running it
 
-You need ngspice, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`), Python 3, the SKY130 PDK under `$PDK_ROOT`, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` (its `PYTHON_EXE` must import PyYAML), and the `signoff` command. The make targets install the Python packages of `requirements.txt` themselves. `signoff` is the project's sign-off tool and the project cannot be signed off without it. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of open items that CI prints.
+You need ngspice, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`), Python 3, the SKY130 PDK under `$PDK_ROOT`, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` (its `PYTHON_EXE` must import PyYAML), and the `signoff` command. `scripts/setup.sh` installs the Debian packages and Python packages that are missing, and stops with a message where a tool that no package provides is missing. `make convert`, `make test` and `.ci/run` all run it first. `signoff` is the project's sign-off tool and the project cannot be signed off without it. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of open items that CI prints.
 
 One conversion run at the typical corner, which prints each input, its code and the figures:
 
@@ -89,4 +89,4 @@ The tests, which are the unit tests of the measurement scripts followed by the w
 
 All of them exceed the aims of 40 minutes and 180 CPU-minutes, and the item stands in `signoff/pending`. Commit 982f76e reads the kit with ngspice's `skywaterpdk` switch, which takes about a third off the set-up of each whole-converter run, and gives the sampler bench a current tolerance of 100 pA, which took its run at ff_hot from 748 CPU-seconds in the run of 594c239 to 100 in the run of f60205e. Six simulations at once cost less CPU time each, since they share the cache, but signoff's fault stage then gives each of the four faults one core. The latch fault then ran its five error-model corners one after another for 24 minutes, against 12 minutes with eight, two at a time. `make test` therefore runs one simulation a core, and `make test JOBS=6` runs six. In the run of f60205e the ngspice processes used about 375 CPU-minutes, as a script outside the project read them from /proc every 4 seconds. The convert bench took 87 of them, the race bench 48, the errors bench 43 and 22 more under the latch fault, the time-out bench 43, the budget bench 33 and the loop bench 20. The whole-converter benches take up to twice as long at ff_cold as at the other corners, as the failure note on slow ff_cold runs describes. A whole-converter run alone took 0.64 of the CPU time that it took with eight at once, so a 2-core machine would need about 135 minutes for the same work, past CI's 120. That is an estimate that no run has checked.
 
-You can run one bench at one corner with `make bench BENCH=regen CORNER=ss_hot`, and draw the core with `make layout`. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges that no CI corner covers (`sweeps/crossings.toml`), and `doc/crossings.md` records what it gave. `make taps` runs the time-out bench at tt with reltol 1e-4, where its EOC differences read the production test's taps, and the datasheet gives what it printed. `make supply` runs the supply bench at tt, which feeds each block through its own source and prints its charge per conversion, and the datasheet tables what it printed.
+You can run one bench at one corner with `make bench BENCH=regen CORNER=ss_hot`, and draw the core with `make layout`. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges that no CI corner covers (`sweeps/crossings.toml`), and `doc/crossings.md` records what it gave. `make taps` runs the time-out bench at tt with reltol 1e-4, where its EOC differences read the production test's taps, and the datasheet gives what it printed. `make supply` runs the supply bench at tt, which feeds each block through its own source and prints its charge per conversion, and the datasheet tables what it printed. `make yield` runs the linearity bench over 30 mismatch samples under each of the kit's two MIM mismatch figures and estimates the fraction of dies with a missing code, and `make wiring` runs the timer bench with the extracted wiring of its ramps 15% higher at ss_cold and 15% lower at ff_hot. The datasheet and `doc/crossings.md` record what they gave.

@@ -42,12 +42,12 @@ The sampler and dacstep benches were not run at the two crossings of passives ag
 
 The extracted netlists have the same wiring capacitance at every corner, because a corner's `cap` setting moves only the kit's capacitor models. Wiring is about half of each timer ramp's capacitance, so `make wiring` runs the timer bench again with Magic's capacitors on RAMPT, RAMPS and RAMPQ scaled, 15% higher at ss_cold and 15% lower at ff_hot. It runs `signoff sim signoff/sar.toml timer` at the corner, then reruns each run's deck on its netlist with those capacitors scaled (`scripts/wiring.py`). The MIM capacitors and the devices keep the corner's models, and the other nets keep their extracted wiring. As extracted, the ramps carry 9.14 fF (RAMPT), 7.27 fF (RAMPS) and 10.06 fF (RAMPQ) of wiring.
 
-The first run, on the working tree of commit 42dabf5 with the script as committed in 6ef0076, found the cycle row missed at ss_cold with the wiring 15% higher. Six of the 30 samples exceeded 9.9 ns, and the worst was 10.04 ns, because the time-out and the settle delay each grew by about 0.14 ns while the cycle had 0.155 ns to spare. The time-out ramp's capacitor was then cut from 1.9 to 1.75 um and the settle ramp's from 1.77 to 1.65 um ([the failure note](failures/timer-cycle-wiring.md)). The figures below come from `make wiring` on the timer of commit c49c9b6, run on its working tree before the commit. They are from the extracted timer, with 30 mismatch samples and the nominal run at each corner. As extracted, the ramps now carry 9.01 fF (RAMPT), 7.26 fF (RAMPS) and 10.06 fF (RAMPQ) of wiring. The mismatch rows bind at ss_hot and ss_cold only, and their limits are given at ff_hot for comparison.
+The first run, on the working tree of commit 42dabf5 with the script as committed in 6ef0076, found the cycle row missed at ss_cold with the wiring 15% higher. Six of the 30 samples exceeded 9.9 ns, and the worst was 10.04 ns, because the time-out and the settle delay each grew by about 0.14 ns while the cycle had 0.155 ns to spare. The time-out ramp's capacitor was then cut from 1.9 to 1.75 um and the settle ramp's from 1.77 to 1.65 um ([the failure note](failures/timer-cycle-wiring.md)). The figures below come from `make wiring` on the timer of commit c49c9b6, run on its working tree before the commit. They are from the extracted timer, with 30 mismatch samples and the nominal run at each corner. As extracted, the ramps now carry 9.01 fF (RAMPT), 7.26 fF (RAMPS) and 10.06 fF (RAMPQ) of wiring. The mismatch rows bind at ss_hot and ss_cold only, and their limits are given at ff_hot for comparison. The time-out row was raised from 2.95 to 3.3 ns after this run, when the comparator's slower latch tail set tau_reg at 54.6 ps.
 
 | Figure | Limit | ss_cold, as extracted | ss_cold, ramp wiring x1.15 | ff_hot, as extracted | ff_hot, ramp wiring x0.85 |
 | --- | --- | --- | --- | --- | --- |
 | timeout_ns, nominal | | 4.028 | 4.170 | 3.768 | 3.611 |
-| timeout_ns, 30 samples | at least 2.95 | 3.886 to 4.180 | 4.023 to 4.327 | 3.468 to 4.079 | 3.319 to 3.911 |
+| timeout_ns, 30 samples | at least 3.3 | 3.886 to 4.180 | 4.023 to 4.327 | 3.468 to 4.079 | 3.319 to 3.911 |
 | settle_ns, nominal | | 5.238 | 5.381 | 4.212 | 4.065 |
 | settle_ns, 30 samples | at least 3.3 | 5.135 to 5.407 | 5.274 to 5.552 | 3.829 to 4.525 | 3.692 to 4.372 |
 | cycle_ns, nominal | | 9.265 | 9.551 | 7.980 | 7.676 |
