@@ -56,7 +56,7 @@ The plan of the converter was reviewed before design work by reviewers who had n
      - serious
      - Long whole-converter runs put sign-off far over the CI aim.
      - Eight conversions, offset by binary search, faults on short rows only.
-     - The README states the wall and CPU time of the whole CI run from its own log. *Open:* the CI run of commit f60205e took 63 minutes and 407 CPU-minutes, against the aims of 40 and 180, and the item is listed.
+     - The README states the wall and CPU time of the whole CI run from its own log. The CI run of commit 8acf9b0 took 27 minutes and 175 CPU-minutes on 8 cores, and 78 minutes and 148 CPU-minutes under ``taskset -c 0,1``, against the aims of 40 minutes on 8 cores, 100 on 2 and 180 CPU-minutes.
    * - DR10
      - moderate
      - A sampler sized for 2.3 pF leaves 2.8 LSB, and the full scale shrinks at cap low.
@@ -190,5 +190,5 @@ The plan of the converter was reviewed before design work by reviewers who had n
    * - R26
      - moderate
      - The power row had 4% margin, 287.1 uW at tt against 300 uW (convert bench, CI run of commit c005765). The converter drew 25.2 uA from VDD while idle or sampling, 5 uA of it IBIAS and about 20 uA in the timer's two steered legs, and no bench split the supply by block.
-     - The supply bench feeds each block through its own 0 V source and prints its charge per conversion, and the datasheet tables it. It showed that the comparator's 16 um latch tail let the latch PMOS drive against the output devices until the integrating nodes fell, 0.41 of 0.66 pC a comparison. The tail is now 8 um and the integrating capacitors 2 by 2 um, which takes the comparator from 7.29 to 5.70 pC a conversion and the power to 273.4 uW at tt in a design-time run. A 4 um tail gave no capture before the shortest test tap at ff_hot and 8 uA. Idle timer legs and a minimum register-cell clock buffer reached 252.1 uW in runs outside the design.
+     - The supply bench feeds each block through its own 0 V source and prints its charge per conversion, and the datasheet tables it. It showed that the comparator's 16 um latch tail let the latch PMOS drive against the output devices until the integrating nodes fell, 0.41 of 0.66 pC a comparison. The tail is now 8 um and the integrating capacitors 2 by 2 um, which takes the comparator from 7.29 to 5.70 pC a conversion and the power to 273.3 uW at tt (CI run of commit 8acf9b0). A 4 um tail gave no capture before the shortest test tap at ff_hot and 8 uA. Idle timer legs and a minimum register-cell clock buffer reached 252.1 uW in runs outside the design.
      - Row ``power`` (convert bench), and ``make supply`` outside CI. *Open:* the 250 uW target, listed as ``power_target`` in ``signoff/pending`` with its three attempts (failure note "Power above 250 uW").

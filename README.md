@@ -38,34 +38,45 @@ The ports, the operation and the production test are in the [datasheet](doc/data
 
 ## Results
 
-The last whole CI runs were `.ci/run` on commits 982f76e and f60205e, each in a clean clone with an empty HOME. The two commits differ only in how many simulations run at once, and their runs gave the same figures within 0.1%. Both ended in SIGNOFF PASS for the drawn core and for the converter, with every row met except the stretch row of comparator noise, and with the four planted faults caught. The figures below are from the run of f60205e (extracted core, other blocks schematic, the model where the row says so). Each of them is within 0.1% of the run of commit 594c239, and the time-out bench, which gave no value at two corners there, met its row at all five.
+The last whole CI run was `.ci/run` on commit 8acf9b0 in a clean clone with an empty HOME, on 8 cores. It ended in SIGNOFF PASS for the drawn core and for the converter, with every row met except the stretch row of comparator noise, and with the four planted faults caught. The figures below are from that run (extracted core, other blocks schematic, the model where the row says so). The same commit also ran under `taskset -c 0,1`, as the CI times below give.
 
 | Row | Limit | Worst | Where | Status |
 | --- | --- | --- | --- | --- |
-| Regeneration time constant, extracted comparator | at most 150 ps | 52.1 ps | ss_hot | met |
-| Comparator noise, .noise estimate | at most 400 uV | 269.8 uV | ff_hot, 125 C | met (stretch 250 uV missed) |
-| Comparator offset sigma, 30 samples | at most 6 mV | 4.10 mV | tt | met |
+| Regeneration time constant, extracted comparator | at most 150 ps | 56.8 ps | ss_hot | met |
+| Comparator noise, .noise estimate | at most 400 uV | 288.2 uV | ff_hot, 125 C | met (stretch 250 uV missed) |
+| Comparator offset sigma, 30 samples | at most 6 mV | 2.72 mV | tt | met |
 | Code error after the gain and offset fit, typical | at most 1 LSB | 0.05 LSB | tt | met |
-| Code error after the gain and offset fit, every corner | at most 1 LSB | 0.72 LSB | ff_cold | met |
-| Full scale | 1.6 to 1.66 V | 1.609 to 1.642 V | ff_hot, ss_cold | met |
-| Power at 5 MS/s | at most 300 uW | 287.1 uW | tt | met |
-| Conversion-time margin, ss_hot | at least 20 ns | 45.2 ns | ss_hot | met |
-| Conversion-time margin at 4.5 and 5.5 uA, ss_hot and ss_cold | at least 20 ns | 32.6 ns | ss_cold, 4.5 uA | met |
-| Settle margin, every corner and at 4.5 and 5.5 uA | at least 0 ns | 1.55 ns | ss_hot, 5.5 uA | met |
-| P(code error above 4 LSB), model | at most 1e-9 | 1.7e-17 | ss_hot | met (stretch 1e-12 met) |
-| P(code error above 4 LSB) at 4.5 and 5.5 uA, model | at most 1e-9 | 1.5e-15 | ss_hot, 5.5 uA | met |
-| Model decision time against the transistors | at most 10 % | 1.54 % | ss_cold | met |
-| Balance run at TM = 11 and 8 uA times out | 0 errors | 0 | every corner | met |
+| Code error after the gain and offset fit, every corner | at most 1 LSB | 0.86 LSB | ff_cold | met |
+| Full scale | 1.6 to 1.66 V | 1.608 to 1.642 V | ff_hot, ss_cold | met |
+| Power at 5 MS/s | at most 300 uW | 273.3 uW | tt | met |
+| Conversion-time margin, ss_hot | at least 20 ns | 47.2 ns | ss_hot | met |
+| Conversion-time margin at 4.5 and 5.5 uA, ss_hot and ss_cold | at least 20 ns | 35.1 ns | ss_cold, 4.5 uA | met |
+| Settle margin, every corner and at 4.5 and 5.5 uA | at least 0 ns | 1.46 ns | ss_hot, 5.5 uA | met |
+| P(code error above 4 LSB), model | at most 1e-9 | 1.5e-14 | ss_hot | met (stretch 1e-12 met) |
+| P(code error above 4 LSB) at 4.5 and 5.5 uA, model | at most 1e-9 | 8.1e-13 | ss_hot, 5.5 uA | met |
+| Model decision time against the transistors | at most 10 % | 4.08 % | ss_cold | met |
+| Model regeneration time shorter than the transistors' | at most 5 % | 0.72 % | ss_hot | met |
+| Balance point checks and the balance run at TM = 11 and 8 uA | 0 errors | 0 | every corner | met |
 | Taps in the count window for some IBIAS of 3 to 8 uA, model | 0 errors | 0 | every corner | met |
 | Forced time-outs at every TM code, whole converter | 0 errors | 0 | every corner | met |
-| Time-out change after an easy comparison | at most 5 % | 0.85 % | ff_cold | met |
-| Race at TM = 01 and at TM = 11 with 8 uA | 0 errors | 0 | every corner | met |
-| Timer cycle, 30 mismatch samples | at most 9.9 ns | 9.75 ns | ss_cold | met |
-| Timer ramp reset | at most 0.2 ns | 0.165 ns | ss_cold | met |
+| Time-out change after an easy comparison | at most 5 % | 0.77 % | ff_hot | met |
+| Race at TM = 01 and at TM = 11 with 8 uA, each side of the input | 0 errors | 0 | every corner | met |
+| Timer time-out, 30 mismatch samples | at least 3.3 ns | 3.57 ns | ss_hot | met |
+| Timer cycle, 30 mismatch samples | at most 9.9 ns | 9.52 ns | ss_cold | met |
+| Timer ramp reset | at most 0.2 ns | 0.161 ns | ss_cold | met |
 | Test logic bench and reset test | 0 | 0 | RTL | met |
 | Test logic setup and hold slack, 5% derate | at least 0 ns | 15.4 and 0.22 ns | slow and fast Liberty | met |
 
-Every other row of `signoff/sar.toml` was met at every corner in that run. The four planted faults `settle_capacitor`, `integrating_track`, `latch_threshold` and `wrapping_counter` were caught.
+Every other row of `signoff/sar.toml` was met at every corner in that run. The planted faults were caught for these reasons.
+
+| Fault | Slip | Caught by | Figure with the fault |
+| --- | --- | --- | --- |
+| settle_capacitor | settle ramp capacitor drawn 5 um square | timer_cycle_mismatch | 14.61 ns at ss_cold |
+| long_ramp_track | time-out ramp's met2 track run on over the mirror row, 12 fF that LVS cannot see | timer_cycle_mismatch | 10.49 ns at ss_cold |
+| latch_threshold | latch PMOS pair drawn without its low-threshold implant | error_probability | 0.039 at ss_cold |
+| wrapping_counter | time-out counters wrap in place of holding at full count | logic_bench | 328 failures |
+
+The error figures moved from the run of commit f60205e. The model now fits the latch on the slower side of the balance point, the timer's ramp capacitors were cut so that its cycle keeps room for 15% more wiring at ss_cold, and the comparator's latch tail was halved to take 14 uW from the power. The largest code error after the fit grew from 0.72 to 0.86 LSB at ff_cold, which is the thinnest margin of any row.
 
 ## Running it
 
@@ -79,14 +90,14 @@ The tests, which are the unit tests of the measurement scripts followed by the w
 
     make test
 
-`.ci/run` installs what is missing, runs `make test` with an empty HOME, prints the wall and CPU time that `make test` took, and prints the pending list. These are the times that its log printed for `make test` on 8 cores.
+`.ci/run` installs what is missing, runs `make test` with an empty HOME, prints the wall and CPU time that `make test` took, and prints the pending list. These are the times that its log printed for `make test`, each run in a clean clone on an idle machine. The run under `taskset -c 0,1` is the one that a 2-core machine would make.
 
-| Commit | Simulations at once | Wall time | CPU time | Last line |
+| Commit | Cores | Wall time | CPU time | Last line |
 | --- | --- | --- | --- | --- |
+| 8acf9b0 | 8 | 27 minutes | 175 CPU-minutes | SIGNOFF PASS |
+| 8acf9b0 | 2, `taskset -c 0,1` | 78 minutes | 148 CPU-minutes | SIGNOFF PASS |
 | f60205e | 8 | 63 minutes | 407 CPU-minutes | SIGNOFF PASS |
-| 982f76e | 6 | 79 minutes | 354 CPU-minutes | SIGNOFF PASS |
-| 594c239 | 8 | 77 minutes | 516 CPU-minutes | SIGNOFF FAIL, time-out bench at the wrong tolerance |
 
-All of them exceed the aims of 40 minutes and 180 CPU-minutes, and the item stands in `signoff/pending`. Commit 982f76e reads the kit with ngspice's `skywaterpdk` switch, which takes about a third off the set-up of each whole-converter run, and gives the sampler bench a current tolerance of 100 pA, which took its run at ff_hot from 748 CPU-seconds in the run of 594c239 to 100 in the run of f60205e. Six simulations at once cost less CPU time each, since they share the cache, but signoff's fault stage then gives each of the four faults one core. The latch fault then ran its five error-model corners one after another for 24 minutes, against 12 minutes with eight, two at a time. `make test` therefore runs one simulation a core, and `make test JOBS=6` runs six. In the run of f60205e the ngspice processes used about 375 CPU-minutes, as a script outside the project read them from /proc every 4 seconds. The convert bench took 87 of them, the race bench 48, the errors bench 43 and 22 more under the latch fault, the time-out bench 43, the budget bench 33 and the loop bench 20. The whole-converter benches take up to twice as long at ff_cold as at the other corners, as the failure note on slow ff_cold runs describes. A whole-converter run alone took 0.64 of the CPU time that it took with eight at once, so a 2-core machine would need about 135 minutes for the same work, past CI's 120. That is an estimate that no run has checked.
+The two runs of 8acf9b0 gave all 365 figures within 0.1% of each other. The aims are 40 minutes on 8 cores, 100 minutes on 2 and 180 CPU-minutes. The run of f60205e was slower because the machine was loaded by other work, and the runs of 8acf9b0 add two race runs a corner, ss_hot in the short-tap race and an errors bench whose race decks integrate with Gear. In the 2-core run the simulations of each bench took these wall times, added over its runs, as the times of the files in its run folders give them: convert 37 minutes, race 16, time-out 16, budget 12, errors 11 and loop 8. The fault stage took 11 minutes, in which the latch fault's errors runs took 12.5 minutes and each timer fault's 60 timer runs about 7. The whole-converter benches take up to twice as long at ff_cold as at the other corners, as the failure note on slow ff_cold runs describes. `make test` runs one simulation a core, and `make test JOBS=N` runs N.
 
 You can run one bench at one corner with `make bench BENCH=regen CORNER=ss_hot`, and draw the core with `make layout`. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges that no CI corner covers (`sweeps/crossings.toml`), and `doc/crossings.md` records what it gave. `make taps` runs the time-out bench at tt with reltol 1e-4, where its EOC differences read the production test's taps, and the datasheet gives what it printed. `make supply` runs the supply bench at tt, which feeds each block through its own source and prints its charge per conversion, and the datasheet tables what it printed. `make yield` runs the linearity bench over 30 mismatch samples under each of the kit's two MIM mismatch figures and estimates the fraction of dies with a missing code, and `make wiring` runs the timer bench with the extracted wiring of its ramps 15% higher at ss_cold and 15% lower at ff_hot. The datasheet and `doc/crossings.md` record what they gave.

@@ -25,13 +25,17 @@ While CLK is high the input is tracked, every bottom plate is held at VCM and th
 
 The code is offset binary, and the transition from 511 to 512 lies at 0 V within the comparator offset.
 
+![One conversion](conversion.png)
+
+The plot shows the first conversion of the convert bench at tt, an input of +0.79 V, as the difference of the two top plates and as the residue in LSB (CI run of commit 8acf9b0, extracted core, other blocks schematic). `make plots` draws it again from the last sign-off run.
+
 You must keep IBIAS within 5 uA ±10% in normal operation. Both the time-out and the settle delay scale as 1/IBIAS, and the conversion-time and settle budgets are held at 4.5 and 5.5 uA (rows bias_conversion_time and bias_settle_margin). Without IBIAS no time-out fires, so a metastable comparison holds the loop until the next sampling phase clears it.
 
 ## Time-outs and the code
 
 A comparison that has not decided when the time-out expires is reset, its capacitor pair stays at VCM, and its bit reads 0. The conversion goes on and ends in time, but the skipped comparison still costs its weight. For comparison i (i = 1 for D9) the code is then low by 2^(9-i) ± 1 LSB, which is 255 to 257 LSB for D9. The next comparison sees the same threshold again with the input within microvolts of it, so it decides at random, and the comparisons after it add or take the last LSB. Such a comparison happens only when the input lies within microvolts of that comparison's threshold.
 
-A set TOk flag means that comparison k reached the time-out. It does not mean that the bit was skipped. The time-out holds the ready signal low, and the register cell refuses a capture once its own flag has set, so a decision that arrives just before the time-out is still captured, with TOk set as well. At TM = 11 and 8 uA the last capture comes 27 to 62 ps before the time-out, depending on the corner, and in every case the driver and the capture nodes are at full level when the next comparison starts (race bench, CI run of commit f60205e, extracted core, other blocks schematic). Firmware that sees TOk set can treat the code as uncertain by 2^(k-1) + 1 LSB.
+A set TOk flag means that comparison k reached the time-out. It does not mean that the bit was skipped. The time-out holds the ready signal low, and the register cell refuses a capture once its own flag has set, so a decision that arrives just before the time-out is still captured, with TOk set as well. At TM = 11 and 8 uA the last capture comes 27 to 62 ps before the time-out, depending on the corner, and in every case the driver and the capture nodes are at full level when the next comparison starts (race bench, CI run of commit 8acf9b0, extracted core, other blocks schematic). Firmware that sees TOk set can treat the code as uncertain by 2^(k-1) + 1 LSB.
 
 ## Error probability
 
@@ -43,17 +47,17 @@ The error model (`model/sar_errors.py`) gives the probability per conversion tha
 | Weakly on | within t_weak_window of the capture edge, a runt | as fully off |
 | Strongly on | a full capture whose step still exceeds 1/2 LSB | 2^(9-i) exp(-T_DAC/tau_dac_strong) LSB, and 1 LSB more from the comparisons after it |
 
-A runt can still resolve to a refusal, and a late capture starts its step at full size, so the model counts a runt at the skip's own errors. T_DAC runs from the moment P has set, t_capture_delay after RDY, to the next comparison. RDY itself starts the settle window for a capture before the time-out. Comparison i has 2^(i-1) thresholds, so a band of u on each side of them has a probability of 2^i u / 1.6 V. The bands are disjoint, so the model sums every band above 4 LSB, where the paper takes the largest term. The errors bench measures every parameter at the same corner on the extracted core: the regeneration, gain and decision delay from latch runs 3 uV on either side of a bisected balance point, of which it takes the side that decides later, the time-out, taps and settle window with TFORCE, the 256-unit driver's turn-on levels from its DC transfer, its DAC time constants fully and weakly on, the capture edge and the delay from RDY to P from a short race, and the comparator noise from .noise. The probabilities in the table come from the model, with its parameters and the decision times it is compared with from the errors bench (CI run of commit f60205e, extracted core, other blocks schematic).
+A runt can still resolve to a refusal, and a late capture starts its step at full size, so the model counts a runt at the skip's own errors. T_DAC runs from the moment P has set, t_capture_delay after RDY, to the next comparison. RDY itself starts the settle window for a capture before the time-out. Comparison i has 2^(i-1) thresholds, so a band of u on each side of them has a probability of 2^i u / 1.6 V. The bands are disjoint, so the model sums every band above 4 LSB, where the paper takes the largest term. The errors bench measures every parameter at the same corner on the extracted core: the regeneration, gain and decision delay from latch runs 3 uV on either side of a bisected balance point, of which it takes the side that decides later, the time-out, taps and settle window with TFORCE, the 256-unit driver's turn-on levels from its DC transfer, its DAC time constants fully and weakly on, the capture edge and the delay from RDY to P from a short race, and the comparator noise from .noise. The probabilities in the table come from the model, with its parameters and the decision times it is compared with from the errors bench (CI run of commit 8acf9b0, extracted core, other blocks schematic).
 
-| Corner | 4.5 uA | 5 uA | 5.5 uA | Model decision time against the transistors |
-| --- | --- | --- | --- | --- |
-| tt | not run | 2.1e-31 | not run | 1.32 % |
-| ss_hot | 7.1e-20 | 1.7e-17 | 1.5e-15 | 1.13 % |
-| ss_cold | 2.9e-24 | 1.2e-21 | 1.7e-19 | 1.54 % |
-| ff_hot | not run | 4.8e-38 | not run | 0.78 % |
-| ff_cold | not run | 4.0e-50 | not run | 1.36 % |
+| Corner | 4.5 uA | 5 uA | 5.5 uA | Model decision time against the transistors | Model regeneration time shorter than the transistors' |
+| --- | --- | --- | --- | --- | --- |
+| tt | not run | 1.4e-26 | not run | 2.26 % | 0.31 % |
+| ss_hot | 1.3e-16 | 1.5e-14 | 8.1e-13 | 1.97 % | 0.72 % |
+| ss_cold | 1.6e-20 | 3.3e-18 | 2.7e-16 | 4.08 % | 0 % |
+| ff_hot | not run | 5.4e-33 | not run | 3.05 % | 0.62 % |
+| ff_cold | not run | 6.2e-43 | not run | 2.78 % | 0.29 % |
 
-The worst case is 1.5e-15 at ss_hot and 5.5 uA, against the specification's 1e-9. At every corner a run at the balance point, at TM = 11 and 8 uA, reached the time-out before RDY (row balance_timeout), so the decision times are taken from a true balance point.
+The worst case is 8.1e-13 at ss_hot and 5.5 uA, against the specification's 1e-9. It rose from 1.5e-15 in the CI run of commit f60205e for three reasons. The model now fits the latch on the side of the balance point that decides later, the time-out ramp's capacitor was cut to keep the timer's cycle within its row under 15% more wiring, and the comparator's smaller latch tail saves 14 uW at tt and makes tau_reg 9% longer. The last column is the largest amount by which the model's regeneration time falls short of the transistors' over the five points and 10 nV on either side of the balance point (row regeneration_agreement, at most 5%). At every corner the runs 10 nV on either side of the balance point set the right side, the run at the balance point decided no sooner than the model at 10 nV, and a run there at TM = 11 and 8 uA reached the time-out before RDY (row balance_timeout), so the decision times are taken from a true balance point.
 
 ## Reference interface
 
@@ -72,7 +76,7 @@ The charges are from the pin currents of the dacstep bench at ss_cold and 1.98 V
 
 ## Performance
 
-The performance table is in the README, from the CI run of commit f60205e (extracted core, other blocks schematic). Rows still open stand in `signoff/pending` with their reasons.
+The performance table is in the README, from the CI run of commit 8acf9b0 (extracted core, other blocks schematic). Rows still open stand in `signoff/pending` with their reasons.
 
 ## Supply charge
 
@@ -160,7 +164,7 @@ The production test measures the regeneration time constant of each die from the
 
 You must measure the taps with the same IBIAS as the counts, because the taps scale as 1/IBIAS. Taps measured at another current give a wrong tau_reg in proportion.
 
-The first table shows how well step 2 reads the taps. It comes from `make taps`, which runs the time-out bench at tt with reltol 1e-4 (a run of `make taps` on commit 1302245, extracted core, other blocks schematic). With TFORCE set and IBIAS at 5 uA it gives EOC after CLK falls, and the time that CLKC stays high in each forced cycle, which is the core's time-out inside the converter.
+The first table shows how well step 2 reads the taps. It comes from `make taps`, which runs the time-out bench at tt with reltol 1e-4 (a run of `make taps` on commit 1302245, extracted core, other blocks schematic). With TFORCE set and IBIAS at 5 uA it gives EOC after CLK falls, and the time that CLKC stays high in each forced cycle, which is the core's time-out inside the converter. That run predates the timer's smaller ramp capacitors and the comparator's smaller latch tail. The short taps have their own ramp and moved by at most 3 ps in the errors bench, but the normal time-out at TM = 00 is now about 0.12 ns shorter, and `make taps` has not been run again since.
 
 | TM | EOC | CLKC high, mean of ten cycles |
 | --- | --- | --- |
@@ -171,18 +175,18 @@ The first table shows how well step 2 reads the taps. It comes from `make taps`,
 
 A tenth of the EOC difference from TM = 01 to TM = 11 is 142.7 ps, against 136.8 ps between the CLKC-high times. Taps read from EOC therefore make the span of the short taps about 4% long, and the fitted tau_reg about 4% high. From TM = 00 to TM = 01 a tenth of the EOC difference is 1.630 ns against 1.660 ns, which the fit does not use. Both differences come from the parts of each cycle that do not scale with the tap, as the failure note "Taps read from EOC did not match the core's time-outs" explains in its section on what remains in EOC. In CI the time-out bench runs at reltol 1e-3, where each forced cycle moves by about 30 ps at random, so its EOC figures show that the forced conversions end, but they are no tap measurement.
 
-The second table gives the time-outs of the core itself from CLKC rising to TOUT at 5 uA, and the IBIAS window of step 1 from the model, both from the errors bench in the CI run of commit f60205e (extracted core, other blocks schematic).
+The second table gives the time-outs of the core itself from CLKC rising to TOUT at 5 uA, and the IBIAS window of step 1 from the model, both from the errors bench in the CI run of commit 8acf9b0 (extracted core, other blocks schematic).
 
 | Corner | TM = 00 | TM = 01 | TM = 10 | TM = 11 | IBIAS window of step 1 |
 | --- | --- | --- | --- | --- | --- |
-| tt | 3.626 ns | 1.965 ns | 1.893 ns | 1.829 ns | 5.87 to 6.29 uA |
-| ss_hot | 3.768 ns | 2.363 ns | 2.290 ns | 2.207 ns | 4.83 to 5.21 uA |
-| ss_cold | 4.123 ns | 2.709 ns | 2.619 ns | 2.511 ns | 5.73 to 6.15 uA |
-| ff_hot | 3.868 ns | 1.650 ns | 1.592 ns | 1.549 ns | 5.49 to 5.99 uA |
-| ff_cold | 3.679 ns | 1.726 ns | 1.659 ns | 1.614 ns | 6.97 to 7.47 uA |
+| tt | 3.505 ns | 1.963 ns | 1.892 ns | 1.828 ns | 5.57 to 5.99 uA |
+| ss_hot | 3.648 ns | 2.362 ns | 2.289 ns | 2.206 ns | 4.61 to 5.00 uA |
+| ss_cold | 3.995 ns | 2.708 ns | 2.619 ns | 2.510 ns | 5.41 to 5.82 uA |
+| ff_hot | 3.751 ns | 1.649 ns | 1.591 ns | 1.547 ns | 5.19 to 5.67 uA |
+| ff_cold | 3.556 ns | 1.724 ns | 1.657 ns | 1.611 ns | 6.56 to 7.04 uA |
 
 Every corner has a window within the test range of 3 to 8 uA (row tap_count_window).
 
 The test logic above counts the time-outs of step 3 and shifts them out. The tester counts TO9, which also sets when a decision was captured just before the time-out. That scales the counts of every tap by about the same factor, so the slope of the fit is unchanged, but the count window of step 1 moves slightly. The error model counts the skipped comparisons alone.
 
-The window of step 1 is narrow. The counts change by a factor of e for every tau_reg of time-out, so a window of 10 to 6,554 counts holds the three taps only over 0.38 to 0.49 uA of IBIAS, depending on the corner, and you must step IBIAS by 0.05 uA or less. TM = 10 and TM = 11 lie less than one tau_reg apart on the drawn timer, so the fit takes most of its slope from TM = 01. The error model runs the whole procedure with counts drawn at a fixed seed. On its test case near_design it recovers tau_reg within 0.25%, against a counting error of 2.2% with one block of 65,536 conversions a tap, and taps measured at 5 uA instead of the 4.35 uA of the counts make it 13% low.
+The window of step 1 is narrow. The counts change by a factor of e for every tau_reg of time-out, so a window of 10 to 6,554 counts holds the three taps only over 0.39 to 0.49 uA of IBIAS, depending on the corner, and you must step IBIAS by 0.05 uA or less. TM = 10 and TM = 11 lie less than one tau_reg apart on the drawn timer, so the fit takes most of its slope from TM = 01. The error model runs the whole procedure with counts drawn at a fixed seed. On its test case near_design it recovers tau_reg within 0.25%, against a counting error of 2.2% with one block of 65,536 conversions a tap, and taps measured at 5 uA instead of the 4.35 uA of the counts make it 13% low.
