@@ -94,10 +94,11 @@ The tests, which are the unit tests of the measurement scripts followed by the w
 
 | Commit | Cores | Wall time | CPU time | Last line |
 | --- | --- | --- | --- | --- |
+| 32abbc9 | 8 | 24 minutes | 157 CPU-minutes | SIGNOFF PASS |
 | 8acf9b0 | 8 | 27 minutes | 175 CPU-minutes | SIGNOFF PASS |
 | 8acf9b0 | 2, `taskset -c 0,1` | 78 minutes | 148 CPU-minutes | SIGNOFF PASS |
 | f60205e | 8 | 63 minutes | 407 CPU-minutes | SIGNOFF PASS |
 
-The two runs of 8acf9b0 gave all 365 figures within 0.1% of each other. The aims are 40 minutes on 8 cores, 100 minutes on 2 and 180 CPU-minutes. The run of f60205e was slower because the machine was loaded by other work, and the runs of 8acf9b0 add two race runs a corner, ss_hot in the short-tap race and an errors bench whose race decks integrate with Gear. In the 2-core run the simulations of each bench took these wall times, added over its runs, as the times of the files in its run folders give them: convert 37 minutes, race 16, time-out 16, budget 12, errors 11 and loop 8. The fault stage took 11 minutes, in which the latch fault's errors runs took 12.5 minutes and each timer fault's 60 timer runs about 7. The whole-converter benches take up to twice as long at ff_cold as at the other corners, as the failure note on slow ff_cold runs describes. `make test` runs one simulation a core, and `make test JOBS=N` runs N.
+The two runs of 8acf9b0 gave all 365 figures within 0.1% of each other. Commit 32abbc9 changes only documents and the pending list. The aims are 40 minutes on 8 cores, 100 minutes on 2 and 180 CPU-minutes. The run of f60205e was slower because the machine was loaded by other work, and the runs of 8acf9b0 add two race runs a corner, ss_hot in the short-tap race and an errors bench whose race decks integrate with Gear. In the 2-core run the simulations of each bench took these wall times, added over its runs, as the times of the files in its run folders give them: convert 37 minutes, race 16, time-out 16, budget 12, errors 11 and loop 8. The fault stage took 11 minutes, in which the latch fault's errors runs took 12.5 minutes and each timer fault's 60 timer runs about 7. The whole-converter benches take up to twice as long at ff_cold as at the other corners, as the failure note on slow ff_cold runs describes. `make test` runs one simulation a core, and `make test JOBS=N` runs N.
 
 You can run one bench at one corner with `make bench BENCH=regen CORNER=ss_hot`, and draw the core with `make layout`. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges that no CI corner covers (`sweeps/crossings.toml`), and `doc/crossings.md` records what it gave. `make taps` runs the time-out bench at tt with reltol 1e-4, where its EOC differences read the production test's taps, and the datasheet gives what it printed. `make supply` runs the supply bench at tt, which feeds each block through its own source and prints its charge per conversion, and the datasheet tables what it printed. `make yield` runs the linearity bench over 30 mismatch samples under each of the kit's two MIM mismatch figures and estimates the fraction of dies with a missing code, and `make wiring` runs the timer bench with the extracted wiring of its ramps 15% higher at ss_cold and 15% lower at ff_hot. The datasheet and `doc/crossings.md` record what they gave.
