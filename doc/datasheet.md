@@ -95,7 +95,7 @@ The supply bench (`benches/supply.sp`, run by `make supply`) converts one input,
 | Sampler | 0.12 pC | 1.1 uW | 0.4% |
 | Total | 30.50 pC | 274.5 uW | |
 
-The convert bench, which averages seven conversions of other codes, gives 273.4 uW at tt for the same cells (design-time `signoff sim` run, extracted core, other blocks schematic). The timer's two steered legs carry 20 uA whether the loop runs or not, which is 4.0 pC of the timer's charge in each period of 200 ns, and IBIAS adds its own 1 pC. The loop gate and the ready detector drive CLKC, CYC, RDY, BP and BN, which switch once every bit cycle and load all ten register cells. The capacitor arrays draw their charge from VREFP, VREFN and VCM, which the reference interface above gives and this table leaves out.
+The convert bench, which averages seven conversions of other codes, gave 273.4 uW at tt for the same cells (design-time `signoff sim` run, extracted core, other blocks schematic), and 273.3 uW in the CI run of commit 8acf9b0, after the timer's ramp capacitors were cut. The supply table predates that cut and was not run again, so its timer row may be slightly high. The timer's two steered legs carry 20 uA whether the loop runs or not, which is 4.0 pC of the timer's charge in each period of 200 ns, and IBIAS adds its own 1 pC. The loop gate and the ready detector drive CLKC, CYC, RDY, BP and BN, which switch once every bit cycle and load all ten register cells. The capacitor arrays draw their charge from VREFP, VREFN and VCM, which the reference interface above gives and this table leaves out.
 
 ## Linearity
 
