@@ -2,6 +2,7 @@
 
 CONFIG := signoff/sar.toml
 CORE := signoff/core.toml
+ARRAY := signoff/cdac.toml
 CORNER ?= tt
 
 # The Python with the klayout module, looked up as each recipe runs, since deps may install it
@@ -41,10 +42,11 @@ test: unit signoff
 unit: deps
 	python3 -m pytest -q tests
 
-# Both configurations run even when the first fails, and either failure fails the target.
+# All three configurations run even when one fails, and any failure fails the target.
 signoff: layout
 	@status=0; \
 	signoff run $(CORE) $(if $(JOBS),-j $(JOBS)) || status=1; \
+	signoff run $(ARRAY) $(if $(JOBS),-j $(JOBS)) || status=1; \
 	signoff run $(CONFIG) $(if $(JOBS),-j $(JOBS)) || status=1; \
 	exit $$status
 
@@ -104,6 +106,7 @@ supply: deps layout
 plots:
 	cd scripts && python3 plot_conversion.py ../build/signoff/sar/spec/convert/tt/convert.txt 1.8 ../doc/conversion.png
 	$(PYTHON_EXE) layout/plot.py doc/core_layout.png build/gds/sar_comparator.gds build/gds/sar_ready.gds build/gds/sar_loopgate.gds build/gds/sar_timer.gds
+	$(PYTHON_EXE) layout/plot.py doc/cdac_layout.png build/gds/sar_cdac.gds
 
 clean:
 	rm -rf build spec

@@ -20,21 +20,8 @@ xc0 TOP BOT0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=1 mult=1 mf=1
 xdummy TOP VCM sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=1 mult=1 mf=1
 
 * Attenuation to VCM
-* 36 units with the fixed top-plate load of the wider sampler and the drawn comparator keep the
-* full scale at 1.6 Vpp or more at cap low, where 40 units gave 1.596 V at ff_hot and ff_cold.
-xatt TOP VCM sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=36 mult=36 mf=36
-
-* Top-plate wire, estimate
-ctopwire TOP VSS 30f
-
-* Bottom-plate wires and plate parasitic, estimates
-cbot8 BOT8 VSS 40f
-cbot7 BOT7 VSS 22f
-cbot6 BOT6 VSS 13f
-cbot5 BOT5 VSS 8f
-cbot4 BOT4 VSS 5f
-cbot3 BOT3 VSS 4f
-cbot2 BOT2 VSS 3f
-cbot1 BOT1 VSS 3f
-cbot0 BOT0 VSS 3f
+* 23 units with the drawn top plate's 97 fF to VSS and 0.41 fF a unit to its own bottom plate put the
+* full scale midway in 1.6 to 1.66 Vpp, where 24 units gave 1.605 V at ff_hot and 1.650 V at ss_cold.
+* The drawn grid holds 9 blank places.
+xatt TOP VCM sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=23 mult=23 mf=23
 .ends sar_cdac

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the converter was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan and reported faults that each came with a failing case. A second reading of the plan and the specification added cases R1 to R5, a review of the first whole converter added R6 to R15, R16 came from a CI run, and a review of the error model, the drawn core and the benches added R17 to R26. The table keeps every case, how the design answers it, and the bench or row that covers it now. A case marked *open* has no covering run yet, and the reason is given. The comparator, the ready detector, the loop gate and the timer are drawn, and every run that includes them simulates their extracted netlists. The other blocks are schematics with estimated wire loads.
+The plan of the converter was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan and reported faults that each came with a failing case. A second reading of the plan and the specification added cases R1 to R5, a review of the first whole converter added R6 to R15, R16 came from a CI run, a review of the error model, the drawn core and the benches added R17 to R26, and R27 came with the drawn capacitor array. The table keeps every case, how the design answers it, and the bench or row that covers it now. A case marked *open* has no covering run yet, and the reason is given. The comparator, the ready detector, the loop gate, the timer and the capacitor array are drawn, and every run that includes them simulates their extracted netlists. The other blocks are schematics with estimated wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -180,7 +180,7 @@ The plan of the converter was reviewed before design work by reviewers who had n
    * - R24
      - moderate
      - The linearity rows hold only under the combined MIM models (0.47 %·um). The libs.ref models (2.8 %·um) gave a worst DNL of -0.77 LSB in a run that left no record.
-     - ``make yield`` runs the linearity bench over the same 30 samples under both figures and estimates the fraction of dies with a missing code. The datasheet quotes it: 0.15% under the libs.ref figure and below 1e-70 under the combined one. The drawn arrays take their unit from it.
+     - ``make yield`` runs the linearity bench over the same 30 samples under both figures and estimates the fraction of dies with a missing code. The datasheet quotes it: 0.20% under the libs.ref figure and below 1e-70 under the combined one, with the drawn array and its 1.5 um unit.
      - ``make yield``, outside CI, and the unit tests of ``scripts/missing_codes.py`` (a known Gaussian tail, a wider spread, a missing, single or garbled sample).
    * - R25
      - serious
@@ -192,3 +192,8 @@ The plan of the converter was reviewed before design work by reviewers who had n
      - The power row had 4% margin, 287.1 uW at tt against 300 uW (convert bench, CI run of commit c005765). The converter drew 25.2 uA from VDD while idle or sampling, 5 uA of it IBIAS and about 20 uA in the timer's two steered legs, and no bench split the supply by block.
      - The supply bench feeds each block through its own 0 V source and prints its charge per conversion, and the datasheet tables it. It showed that the comparator's 16 um latch tail let the latch PMOS drive against the output devices until the integrating nodes fell, 0.41 of 0.66 pC a comparison. The tail is now 8 um and the integrating capacitors 2 by 2 um, which takes the comparator from 7.29 to 5.70 pC a conversion and the power to 273.3 uW at tt (CI run of commit 8acf9b0). A 4 um tail gave no capture before the shortest test tap at ff_hot and 8 uA. Idle timer legs and a minimum register-cell clock buffer reached 252.1 uW in runs outside the design.
      - Row ``power`` (convert bench), and ``make supply`` outside CI. *Open:* the 250 uW target, listed as ``power_target`` in ``signoff/pending`` with its three attempts (failure note "Power above 250 uW").
+   * - R27
+     - serious
+     - The capacitor arrays, whose layout sets the weights, the full scale and the largest DAC steps, were schematics with an estimated 30 fF on the top plate and 3 to 40 fF on the bottom plates. The full scale stood 0.5% above its minimum (CI run of commit 8acf9b0).
+     - The array is drawn as one cell that both sides use, with common-centroid rows for the 256, 128 and 64 weights, a dummy ring and a guard ring, and its extracted netlist replaces the estimates in every bench. The drawn top plate has 97 fF to VSS, so the attenuation fell from 36 to 23 units (failure note "Full scale fell with the drawn top plate"). The design failures met while drawing it are in the failure notes on track heights, the top-plate join, spare units and vias under the capacitors.
+     - Row ``weight_error`` on the extracted array alone (``signoff/cdac.toml``), caught planted fault ``bottom_line_under_bus``, and rows ``full_scale``, ``missing_codes``, ``integral_linearity``, ``settle_margin`` and ``bias_settle_margin`` with the drawn array.

@@ -11,10 +11,10 @@ LAYERS = {
     "licon": (66, 44), "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20),
     "lvtn": (125, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
     "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
-    "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "boundary": (235, 4),
+    "via3": (70, 44), "met4": (71, 20), "via4": (71, 44), "met5": (72, 20), "capm": (89, 44), "boundary": (235, 4),
 }
-TEXT = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
-PIN = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
+TEXT = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
+PIN = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16), "met5": (72, 16)}
 
 # Rules used below, in um
 CONTACT = 0.17        # licon and mcon
@@ -260,6 +260,13 @@ def via3(cell, x, y):
     box(cell, "via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
     box(cell, "met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
     box(cell, "met4", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+
+
+def via4(cell, x, y):
+    """Draw a via4 at (x, y) with met4 and met5 landings."""
+    box(cell, "via4", x - 0.4, y - 0.4, x + 0.4, y + 0.4)
+    box(cell, "met4", x - 0.6, y - 0.6, x + 0.6, y + 0.6)
+    box(cell, "met5", x - 0.8, y - 0.8, x + 0.8, y + 0.8)
 
 
 def strap(cell, layer, x1, y1, x2, y2, width):

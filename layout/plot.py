@@ -14,7 +14,7 @@ import klayout.lay as lay
 WIDTH = 1200
 SPACE = 4.0        # um between cells
 LAYER_PROPERTIES = "sky130A/libs.tech/klayout/tech/sky130A.lyp"
-SHOWN = {"64/20", "65/20", "65/44", "66/20", "67/20", "68/20", "69/20", "70/20", "71/20", "89/44"}
+SHOWN = {"64/20", "65/20", "65/44", "66/20", "67/20", "68/20", "69/20", "70/20", "71/20", "72/20", "89/44"}
 
 
 def merge(paths):

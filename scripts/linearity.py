@@ -11,7 +11,8 @@ from waveform import BenchError, run_post
 BITS = 10
 WEIGHTS = BITS - 1
 ARRAYS = ("p", "n")
-UNITS = 576
+# top-plate capacitance in units of the drawn array, with its wiring, sampler and comparator
+UNITS = 556
 # a weight this far from its ideal ratio means a plate that never moved
 SIZE_TOLERANCE = 0.25
 LINE = re.compile(r"^array (\S+) bit (\S+): weight ratio (\S+)\s*$")

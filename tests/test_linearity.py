@@ -6,7 +6,7 @@ import pytest
 import linearity
 from waveform import BenchError
 
-UNITS = 576
+UNITS = 556
 
 
 def write_log(tmp_path, errors=None, drop=None, garble=None, extra=""):

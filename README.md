@@ -32,7 +32,7 @@ pinpoint-sar is a 10-bit, 5 MS/s differential SAR ADC hard macro for SKY130 at 1
 | Production-test logic | `rtl/sar_test.sv` |
 | Error model | `model/sar_errors.py` |
 
-The four blocks of the core are drawn by the scripts in `layout/`, one a cell, which write `build/gds/CELL.gds` with the KLayout Python module. `signoff/core.toml` holds them to zero DRC errors and an LVS match, and every bench that includes them simulates their capacitance-only extracted netlists. The other blocks are simulated from their schematics with estimated wire loads.
+The four blocks of the core and the capacitor array are drawn by the scripts in `layout/`, one a cell, which write `build/gds/CELL.gds` with the KLayout Python module. Both sides of the DAC are the one drawn array. `signoff/core.toml` holds the core and `signoff/cdac.toml` the array to zero DRC errors and an LVS match, and every bench that includes them simulates their capacitance-only extracted netlists. The sampler, the drivers, the register cells, the start control and the reference decoupling are simulated from their schematics with estimated wire loads.
 
 The ports, the operation and the production test are in the [datasheet](doc/datasheet.md). The faults found in the plan and how the design answers them are in [the design review](doc/design_review.rst), and the design failures met on the way are in `doc/failures/`.
 
@@ -86,7 +86,7 @@ One conversion run at the typical corner, which prints each input, its code and 
 
     make convert
 
-The tests, which are the unit tests of the measurement scripts followed by the whole sign-off of the drawn core (`signoff/core.toml`) and of the converter (`signoff/sar.toml`):
+The tests, which are the unit tests of the measurement scripts followed by the whole sign-off of the drawn core (`signoff/core.toml`), of the drawn capacitor array (`signoff/cdac.toml`) and of the converter (`signoff/sar.toml`):
 
     make test
 
@@ -101,4 +101,4 @@ The tests, which are the unit tests of the measurement scripts followed by the w
 
 The two runs of 8acf9b0 gave all 365 figures within 0.1% of each other. Commit 32abbc9 changes only documents and the pending list. The aims are 40 minutes on 8 cores, 100 minutes on 2 and 180 CPU-minutes. The run of f60205e was slower because the machine was loaded by other work, and the runs of 8acf9b0 add two race runs a corner, ss_hot in the short-tap race and an errors bench whose race decks integrate with Gear. In the 2-core run the simulations of each bench took these wall times, added over its runs, as the times of the files in its run folders give them: convert 37 minutes, race 16, time-out 16, budget 12, errors 11 and loop 8. The fault stage took 11 minutes, in which the latch fault's errors runs took 12.5 minutes and each timer fault's 60 timer runs about 7. The whole-converter benches take up to twice as long at ff_cold as at the other corners, as the failure note on slow ff_cold runs describes. `make test` runs one simulation a core, and `make test JOBS=N` runs N.
 
-You can run one bench at one corner with `make bench BENCH=regen CORNER=ss_hot`, and draw the core with `make layout`. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges that no CI corner covers (`sweeps/crossings.toml`), and `doc/crossings.md` records what it gave. `make taps` runs the time-out bench at tt with reltol 1e-4, where its EOC differences read the production test's taps, and the datasheet gives what it printed. `make supply` runs the supply bench at tt, which feeds each block through its own source and prints its charge per conversion, and the datasheet tables what it printed. `make yield` runs the linearity bench over 30 mismatch samples under each of the kit's two MIM mismatch figures and estimates the fraction of dies with a missing code, and `make wiring` runs the timer bench with the extracted wiring of its ramps 15% higher at ss_cold and 15% lower at ff_hot. The datasheet and `doc/crossings.md` record what they gave.
+You can run one bench at one corner with `make bench BENCH=regen CORNER=ss_hot`, and draw the core and the capacitor array with `make layout`. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges that no CI corner covers (`sweeps/crossings.toml`), and `doc/crossings.md` records what it gave. `make taps` runs the time-out bench at tt with reltol 1e-4, where its EOC differences read the production test's taps, and the datasheet gives what it printed. `make supply` runs the supply bench at tt, which feeds each block through its own source and prints its charge per conversion, and the datasheet tables what it printed. `make yield` runs the linearity bench over 30 mismatch samples under each of the kit's two MIM mismatch figures and estimates the fraction of dies with a missing code, and `make wiring` runs the timer bench with the extracted wiring of its ramps 15% higher at ss_cold and 15% lower at ff_hot. The datasheet and `doc/crossings.md` record what they gave.

@@ -2,7 +2,7 @@
 
 pinpoint-sar is a 10-bit, 5 MS/s fully differential successive-approximation ADC for SKY130 at 1.8 V. The input is sampled on the top plates of two binary-weighted MIM capacitor arrays, and VCM-based switching moves their bottom plates. The bit cycles are self-timed. Each comparison ends as soon as the double-tail comparator has decided, and a current-starved one-shot timer ends it after a fixed time-out when it has not. The time-out resets the comparator only. It never writes a bit, so a comparison that times out leaves its capacitor pair at VCM, sets that bit's time-out flag, and the remaining cycles go on.
 
-The core (comparator, ready detector, loop gate and timer) is drawn, and every figure that involves it comes from its extracted layout with capacitance-only extraction. The sampler, the capacitor arrays, the drivers, the register cells, the start control and the reference decoupling are schematics with estimated wire loads. Each figure below names the run that made it.
+The core (comparator, ready detector, loop gate and timer) and the capacitor array are drawn, and every figure that involves them comes from their extracted layouts with capacitance-only extraction. Both sides of the DAC are the one drawn array. The sampler, the drivers, the register cells, the start control and the reference decoupling are schematics with estimated wire loads. Each figure below names the run that made it and says whether the arrays in it were drawn.
 
 ## Ports
 
@@ -69,10 +69,10 @@ The DAC draws the charge of each bit cycle from VREFP and returns it to VREFN, a
 | Source resistance behind the board capacitor | at most 1 Ω | at most 1 Ω |
 | Package and bond wire, board capacitor to pad | at most 3 nH and 0.3 Ω | at most 3 nH and 0.3 Ω |
 | Decoupling inside the macro | 100 pF behind 4.8 Ω | 50 pF behind 4.8 Ω |
-| Largest charge of one bit cycle | 0.57 pC | |
-| Charge per conversion | at most 1.4 pC, 7 uA at 5 MS/s | |
+| Largest charge of one bit cycle | 0.61 pC | |
+| Charge per conversion | at most 1.55 pC, 7.8 uA at 5 MS/s | |
 
-The charges are from the pin currents of the dacstep bench at ss_cold and 1.98 V, where the capacitors are largest (design-time `signoff sim` run, schematic). VREFP gives about 0.1 pC more than VREFN takes, because the gate of the reference PMOS couples into VREFP while it turns on, and gives it back at turn-off. The benches damp each 3 nH with 50 Ω in parallel, which acts only above 2.7 GHz and keeps the simulator from crawling on the undamped resonance.
+The charges are from the pin currents of the dacstep bench at ss_cold and 1.98 V, where the capacitors are largest (design-time `signoff sim sweeps/crossings.toml dacstep --corner ss_cold_1v98` run, extracted arrays, drivers schematic). VREFP gives about 0.1 pC more than VREFN takes, because the gate of the reference PMOS couples into VREFP while it turns on, and gives it back at turn-off. The benches damp each 3 nH with 50 Ω in parallel, which acts only above 2.7 GHz and keeps the simulator from crawling on the undamped resonance.
 
 ## Performance
 
@@ -101,14 +101,14 @@ The convert bench, which averages seven conversions of other codes, gave 273.4 u
 
 The linearity bench measures the nine weights of both arrays on transistors for 30 fixed-seed mismatch samples, and a model of the code transitions gives DNL and INL from them. With the kit's combined models, which sign-off loads, the most negative DNL and the largest INL are in the performance table (rows missing_codes and integral_linearity).
 
-The kit's two model sets disagree on the MIM capacitor's mismatch. The combined models give it 0.47 %·um and the models under libs.ref give it 2.8 %·um, six times more. `make yield` runs the linearity bench at tt over the same 30 samples under each figure, and then estimates the fraction of dies with a missing code. It takes each code's DNL as normal, with the mean and spread of the 30 samples, and adds the chances of each code falling below -1 LSB. The second run keeps the combined models and sets their mismatch coefficient to the libs.ref figure (`sweeps/mim_reference.toml`), since ngspice keeps the first definition of the capacitor that it reads. The table is from a run of `make yield` on commit 4e8c848 (schematic arrays, extracted comparator as their load).
+The kit's two model sets disagree on the MIM capacitor's mismatch. The combined models give it 0.47 %·um and the models under libs.ref give it 2.8 %·um, six times more. `make yield` runs the linearity bench at tt over the same 30 samples under each figure, and then estimates the fraction of dies with a missing code. It takes each code's DNL as normal, with the mean and spread of the 30 samples, and adds the chances of each code falling below -1 LSB. The second run keeps the combined models and sets their mismatch coefficient to the libs.ref figure (`sweeps/mim_reference.toml`), since ngspice keeps the first definition of the capacitor that it reads. The table is from a run of `make yield` on the working tree that became the commit with the drawn array (extracted arrays and comparator, sampler schematic). Each unit of the drawn array is its own instance with its own mismatch, where the schematic array had one instance a weight.
 
 | MIM mismatch | Worst DNL | Worst INL | DNL sigma at code 511 | Samples with a missing code | Dies with a missing code, estimate |
 | --- | --- | --- | --- | --- | --- |
-| 0.47 %·um, combined models | -0.12 LSB | 0.16 LSB | 0.055 LSB | 0 of 30 | below 1e-70 |
-| 2.8 %·um, libs.ref models | -0.72 LSB | 0.93 LSB | 0.33 LSB | 0 of 30 | 0.15% |
+| 0.47 %·um, combined models | -0.24 LSB | 0.27 LSB | 0.048 LSB | 0 of 30 | below 1e-70 |
+| 2.8 %·um, libs.ref models | -0.78 LSB | 0.85 LSB | 0.29 LSB | 0 of 30 | 0.20% |
 
-If the libs.ref figure holds on silicon, about 1.5 dies in a thousand miss a code, nearly all at 511, and the worst INL comes close to 1 LSB. A 2 um unit would scale each code's spread by 0.75. The same estimate, with each sample's DNL scaled about its mean, then gives about 2e-5 at 1.78 times the array capacitance, and a 2.5 um unit about 1e-7 at 2.8 times. The drawn arrays take their unit from this table.
+If the libs.ref figure holds on silicon, about 2 dies in a thousand miss a code, nearly all at 511. The drawn array keeps the 1.5 um unit. Under the combined models the worst DNL and INL grew from -0.12 and 0.16 LSB with the schematic array (`make yield` on commit 4e8c848), since the drawn weights carry errors of up to 0.063 LSB of their own. A 2 um unit would scale each code's spread by 0.75 and, by the same estimate on the schematic array, bring the libs.ref case to about 2e-5 at 1.78 times the array capacitance, and a 2.5 um unit to about 1e-7 at 2.8 times. Neither was drawn.
 
 ## Production-test logic
 
@@ -151,7 +151,23 @@ The routed block has 15.4 ns of setup slack and 0.22 ns of hold slack, the worse
 
 ![Drawn core](core_layout.png)
 
-The core is drawn by the scripts in `layout/` with the kit's layers directly, and signoff finds no DRC error and an LVS match for each cell. The input pair is an ABBA common-centroid group with dummies at both ends, every P and N path is mirrored about the centre line, the two integrating capacitors sit side by side, and a substrate guard ring surrounds the comparator. The timer's mirror legs are placed symmetrically about their reference, and its ramp capacitors sit together. `make plots` draws the picture again from `build/gds`.
+The core is drawn by the scripts in `layout/` with the kit's layers directly, and signoff finds no DRC error and an LVS match for each cell. The input pair is an ABBA common-centroid group with dummies at both ends, every P and N path is mirrored about the centre line, the two integrating capacitors sit side by side, and a substrate guard ring surrounds the comparator. The timer's mirror legs are placed symmetrically about their reference, and its ramp capacitors sit together. `make plots` draws the pictures again from `build/gds`.
+
+![Drawn capacitor array](cdac_layout.png)
+
+The capacitor array (`layout/sar_cdac.py`) is one grid of 17 rows of 32 unit MIM capacitors of 1.5 by 1.5 um, 3.4 um apart in a row and 3.0 um apart between rows, inside a ring of 102 dummy units whose plates are tied to VSS. A substrate guard ring surrounds it. The 256, 128 and 64 weights fill whole rows paired about the middle row, so their centroids lie at the array's centre, and the 32 weight fills the middle row. The 16 and 8 weights share the first row and the 4, 2 and 1 weights the last, each placed about the row's middle except the 1 weight at its west end, with the attenuation and the dummy at the ends. Nine places at the east end of the last row are blank, a plate on VCM without capm, since the drawn top plate needed nine attenuation units fewer than the grid holds.
+
+Each unit's bottom plate drops through its own via tab to a met2 track under its row, and each track runs west to a met1 collector, one for each weight and one for VCM, where the drivers sit. The tracks of weights keep to the two heights nearest the plate's middle (failure note "Array weights high where a track ran near the plate's edge"). The top plate is a met4 column over each column of units, under a met5 strip, and the strips join north of the dummy ring, away from the bottom-plate tracks and collectors. The weights bench measures each weight of the extracted array alone (`signoff/cdac.toml`, row weight_error).
+
+| Figure of the extracted array | Value |
+| --- | --- |
+| Size | 123.5 by 61.2 um |
+| Top plate to VSS | 97 fF |
+| Top plate to its own bottom plate, beside the unit's MIM | 0.41 fF a unit |
+| 256-weight bottom plate to VSS | 66 fF |
+| Largest weight error, tt | 0.063 LSB, the 256 weight |
+
+The figures are from `signoff extract` and the weights bench at tt on the working tree that became the commit with the drawn array (extracted array).
 
 ## Production test
 
