@@ -180,7 +180,7 @@ The plan of the converter was reviewed before design work by reviewers who had n
    * - R24
      - moderate
      - The linearity rows hold only under the combined MIM models (0.47 %·um). The libs.ref models (2.8 %·um) gave a worst DNL of -0.77 LSB in a run that left no record.
-     - ``make yield`` runs the linearity bench over the same 30 samples under both figures and estimates the fraction of dies with a missing code. The datasheet quotes it: 0.20% under the libs.ref figure and below 1e-70 under the combined one, with the drawn array and its 1.5 um unit.
+     - ``make yield`` runs the linearity bench over the same 30 samples under both figures and estimates the fraction of dies with a missing code. The datasheet quotes it: 0.09% under the libs.ref figure and below 1e-70 under the combined one, with the drawn array and its 1.5 um unit.
      - ``make yield``, outside CI, and the unit tests of ``scripts/missing_codes.py`` (a known Gaussian tail, a wider spread, a missing, single or garbled sample).
    * - R25
      - serious

@@ -47,10 +47,12 @@ def row_nets(row):
         for column in list(range(4, 12)) + list(range(20, 28)):
             nets[column] = "BOT4"
     else:
-        # 4 in the middle, 2 beside it, 1 at the west end, attenuation and the dummy round them
-        for column in range(14, 18):
+        # 1, 2 and 4 at the west end, attenuation and the dummy after them
+        # Centred in the row their tracks passed 17 columns, and the 4 and 2 weights stood 0.05 and
+        # 0.04 LSB high. At the west end both stand within 0.01 LSB.
+        for column in range(2, 6):
             nets[column] = "BOT2"
-        nets[13] = nets[18] = "BOT1"
+        nets[1] = nets[6] = "BOT1"
         nets[0] = "BOT0"
         # The east end holds nine blank places, a VCM plate without capm, since the drawn top plate's
         # 97 fF to VSS needed 9 attenuation units fewer. Spare units with both plates on the top plate

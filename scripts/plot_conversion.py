@@ -41,7 +41,7 @@ def main(argv):
     logarithmic.axhline(0.5, color="grey", linewidth=0.8, linestyle="--")
     logarithmic.set_ylabel("|residue| (LSB)")
     logarithmic.set_xlabel("time after CLK falls (ns)")
-    linear.set_title("One conversion at tt, extracted core, other blocks schematic")
+    linear.set_title("One conversion at tt, extracted core and arrays, other blocks schematic")
     figure.tight_layout()
     figure.savefig(output, dpi=100, metadata={"Software": "scripts/plot_conversion.py, generated from a convert bench record"})
     print(f"plot_conversion: wrote {output}", flush=True)

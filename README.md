@@ -38,34 +38,39 @@ The ports, the operation and the production test are in the [datasheet](doc/data
 
 ## Results
 
-The last whole CI run was `.ci/run` on commit 8acf9b0 in a clean clone with an empty HOME, on 8 cores. It ended in SIGNOFF PASS for the drawn core and for the converter, with every row met except the stretch row of comparator noise, and with the four planted faults caught. The figures below are from that run (extracted core, other blocks schematic, the model where the row says so). The same commit also ran under `taskset -c 0,1`, as the CI times below give.
+The last whole CI run was `.ci/run` on commit 39f10ba in a clean clone with an empty HOME, on 8 cores. It ended in SIGNOFF PASS for the drawn core, for the drawn capacitor array and for the converter, with every row met except the stretch row of comparator noise, and with the five planted faults caught. The figures below are from that run. The last column says what each figure was simulated on. "Core and arrays" means the extracted core and the extracted capacitor array on both sides, with the sampler, drivers, register cells, start control and decoupling as schematics. The same commit also ran under `taskset -c 0,1`, as the CI times below give.
 
-| Row | Limit | Worst | Where | Status |
-| --- | --- | --- | --- | --- |
-| Regeneration time constant, extracted comparator | at most 150 ps | 56.8 ps | ss_hot | met |
-| Comparator noise, .noise estimate | at most 400 uV | 288.2 uV | ff_hot, 125 C | met (stretch 250 uV missed) |
-| Comparator offset sigma, 30 samples | at most 6 mV | 2.72 mV | tt | met |
-| Code error after the gain and offset fit, typical | at most 1 LSB | 0.05 LSB | tt | met |
-| Code error after the gain and offset fit, every corner | at most 1 LSB | 0.86 LSB | ff_cold | met |
-| Full scale | 1.6 to 1.66 V | 1.608 to 1.642 V | ff_hot, ss_cold | met |
-| Power at 5 MS/s | at most 300 uW | 273.3 uW | tt | met |
-| Conversion-time margin, ss_hot | at least 20 ns | 47.2 ns | ss_hot | met |
-| Conversion-time margin at 4.5 and 5.5 uA, ss_hot and ss_cold | at least 20 ns | 35.1 ns | ss_cold, 4.5 uA | met |
-| Settle margin, every corner and at 4.5 and 5.5 uA | at least 0 ns | 1.46 ns | ss_hot, 5.5 uA | met |
-| P(code error above 4 LSB), model | at most 1e-9 | 1.5e-14 | ss_hot | met (stretch 1e-12 met) |
-| P(code error above 4 LSB) at 4.5 and 5.5 uA, model | at most 1e-9 | 8.1e-13 | ss_hot, 5.5 uA | met |
-| Model decision time against the transistors | at most 10 % | 4.08 % | ss_cold | met |
-| Model regeneration time shorter than the transistors' | at most 5 % | 0.72 % | ss_hot | met |
-| Balance point checks and the balance run at TM = 11 and 8 uA | 0 errors | 0 | every corner | met |
-| Taps in the count window for some IBIAS of 3 to 8 uA, model | 0 errors | 0 | every corner | met |
-| Forced time-outs at every TM code, whole converter | 0 errors | 0 | every corner | met |
-| Time-out change after an easy comparison | at most 5 % | 0.77 % | ff_hot | met |
-| Race at TM = 01 and at TM = 11 with 8 uA, each side of the input | 0 errors | 0 | every corner | met |
-| Timer time-out, 30 mismatch samples | at least 3.3 ns | 3.57 ns | ss_hot | met |
-| Timer cycle, 30 mismatch samples | at most 9.9 ns | 9.52 ns | ss_cold | met |
-| Timer ramp reset | at most 0.2 ns | 0.161 ns | ss_cold | met |
-| Test logic bench and reset test | 0 | 0 | RTL | met |
-| Test logic setup and hold slack, 5% derate | at least 0 ns | 15.4 and 0.22 ns | slow and fast Liberty | met |
+| Row | Limit | Worst | Where | Status | From |
+| --- | --- | --- | --- | --- | --- |
+| Regeneration time constant | at most 150 ps | 56.8 ps | ss_hot | met | extracted comparator and ready detector |
+| Comparator noise, .noise estimate | at most 400 uV | 288.2 uV | ff_hot, 125 C | met (stretch 250 uV missed) | extracted comparator |
+| Comparator offset sigma, 30 samples | at most 6 mV | 2.72 mV | tt | met | extracted comparator |
+| Code error after the gain and offset fit, typical | at most 1 LSB | 0.40 LSB | tt | met | core and arrays |
+| Code error after the gain and offset fit, every corner | at most 1 LSB | 0.41 LSB | ff_hot | met | core and arrays |
+| Full scale | 1.6 to 1.66 V | 1.608 to 1.652 V | ff_hot, ss_cold | met | core and arrays |
+| Largest weight error of one array | at most 0.1 LSB | 0.078 LSB | ff_cold | met | extracted array alone |
+| Most negative DNL, 30 samples | at least -1 LSB | -0.24 LSB | tt | met | extracted arrays, sampler schematic |
+| Largest INL, 30 samples | at most 1 LSB | 0.27 LSB | tt | met | extracted arrays, sampler schematic |
+| Power at 5 MS/s | at most 300 uW | 273.6 uW | tt | met | core and arrays |
+| Conversion-time margin, ss_hot | at least 20 ns | 47.2 ns | ss_hot | met | core and arrays |
+| Conversion-time margin at 4.5 and 5.5 uA, ss_hot and ss_cold | at least 20 ns | 35.1 ns | ss_cold, 4.5 uA | met | core and arrays |
+| Settle margin, every corner | at least 0 ns | 1.47 ns | ss_hot | met | core and arrays |
+| Settle margin at 4.5 and 5.5 uA, ss_hot and ss_cold | at least 0 ns | 1.27 ns | ss_hot, 5.5 uA | met | core and arrays |
+| Sampler settling into both arrays | at most 0.25 LSB | 0.029 LSB | ss_cold | met | extracted arrays, sampler schematic |
+| P(code error above 4 LSB) | at most 1e-9 | 1.5e-14 | ss_hot | met (stretch 1e-12 met) | model, core and arrays |
+| P(code error above 4 LSB) at 4.5 and 5.5 uA | at most 1e-9 | 8.1e-13 | ss_hot, 5.5 uA | met | model, core and arrays |
+| Model decision time against the transistors | at most 10 % | 4.08 % | ss_cold | met | model, extracted core |
+| Model regeneration time shorter than the transistors' | at most 5 % | 0.72 % | ss_hot | met | model, extracted core |
+| Balance point checks and the balance run at TM = 11 and 8 uA | 0 errors | 0 | every corner | met | extracted core |
+| Taps in the count window for some IBIAS of 3 to 8 uA | 0 errors | 0 | every corner | met | model, extracted core |
+| Forced time-outs at every TM code, whole converter | 0 errors | 0 | every corner | met | core and arrays |
+| Time-out change after an easy comparison | at most 5 % | 0.77 % | ff_hot | met | extracted core |
+| Race at TM = 01 and at TM = 11 with 8 uA, each side of the input | 0 errors | 0 | every corner | met | core and arrays |
+| Timer time-out, 30 mismatch samples | at least 3.3 ns | 3.57 ns | ss_hot | met | extracted timer |
+| Timer cycle, 30 mismatch samples | at most 9.9 ns | 9.52 ns | ss_cold | met | extracted timer |
+| Timer ramp reset | at most 0.2 ns | 0.161 ns | ss_cold | met | extracted timer |
+| Test logic bench and reset test | 0 | 0 | RTL | met | RTL |
+| Test logic setup and hold slack, 5% derate | at least 0 ns | 15.4 and 0.22 ns | slow and fast Liberty | met | routed test logic |
 
 Every other row of `signoff/sar.toml` was met at every corner in that run. The planted faults were caught for these reasons.
 
@@ -74,9 +79,10 @@ Every other row of `signoff/sar.toml` was met at every corner in that run. The p
 | settle_capacitor | settle ramp capacitor drawn 5 um square | timer_cycle_mismatch | 14.61 ns at ss_cold |
 | long_ramp_track | time-out ramp's met2 track run on over the mirror row, 12 fF that LVS cannot see | timer_cycle_mismatch | 10.49 ns at ss_cold |
 | latch_threshold | latch PMOS pair drawn without its low-threshold implant | error_probability | 0.039 at ss_cold |
+| bottom_line_under_bus | 256 weight's line run 60 um under the top plate's met5 bus, 4.4 fF that LVS cannot see | weight_error (`signoff/cdac.toml`) | 0.39 LSB at ff_cold |
 | wrapping_counter | time-out counters wrap in place of holding at full count | logic_bench | 328 failures |
 
-The error figures moved from the run of commit f60205e. The model now fits the latch on the slower side of the balance point, the timer's ramp capacitors were cut so that its cycle keeps room for 15% more wiring at ss_cold, and the comparator's latch tail was halved to take 14 uW from the power. The largest code error after the fit grew from 0.72 to 0.86 LSB at ff_cold, which is the thinnest margin of any row.
+The drawn array moved the figures that include it from the CI run of commit 8acf9b0, which had schematic arrays with estimated wiring. Its top plate has 97 fF to VSS against the estimated 30 fF, so the attenuation fell from 36 to 23 units, and the full scale now lies 0.5% above its minimum and 0.5% below its maximum. The code error after the fit holds the quantization of the bench's eight inputs, which sit at code centres only for a full scale of exactly 1.6 V. An ideal converter with the tt full scale of 1.631 V gives the same eight codes and the same 0.40 LSB (a calculation from the bench's inputs). The largest code error at any corner fell from 0.86 LSB at ff_cold to 0.41 LSB at ff_hot. The worst DNL and INL over 30 samples grew from -0.12 and 0.16 LSB with the schematic arrays (`make yield` on commit 4e8c848), since each drawn weight carries a systematic error of up to 0.078 LSB. The settle margin at ss_hot and 5.5 uA fell from 1.46 to 1.27 ns, because the drawn bottom plates carry more wiring than the estimates. The error probabilities and the conversion-time margins read as before to the digits given here, since they rest on the comparator and the timer.
 
 ## Running it
 

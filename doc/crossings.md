@@ -11,7 +11,7 @@ The CI corners pair slow devices with 1.62 V and fast devices with 1.98 V. The s
 
 ## Results
 
-The comparator, ready detector, loop gate and timer were simulated from their extracted layouts, and the other blocks from their schematics. The timer, regen and register rows come from `signoff sim sweeps/crossings.toml BENCH --corner CROSSING --samples 0` on the commit that drew the whole core. The capture rows come from the same command on the working tree of the commit that places the capture rigs about their balance point. The budget, sampler and dacstep rows come from design-time runs of `signoff sim` with `--corner ss_cold --at vdd=1.98` and `--corner ff_hot --at vdd=1.62`, which are the same two crossings, on the circuits of that change before it was committed.
+The comparator, ready detector, loop gate and timer were simulated from their extracted layouts, and the other blocks from their schematics. The timer, regen and register rows come from `signoff sim sweeps/crossings.toml BENCH --corner CROSSING --samples 0` on the commit that drew the whole core. The capture rows come from the same command on the working tree of the commit that places the capture rigs about their balance point. The budget, sampler and dacstep rows come from `signoff sim sweeps/crossings.toml BENCH --corner CROSSING` on the working tree of the commit that moved the small weights of the drawn capacitor array to the west end of their row, so they include the extracted array. The budget bench ran with `--at ibias=5u,5.5u` at ff_hot_1v62 and with the file's own IBIAS points at ss_cold_1v98. The first sampler runs, on schematic arrays, gave settle errors of 6.5e-8 and 1.7e-9 LSB at the two supply crossings. Why the drawn array's runs read about 3e-4 LSB was not traced, and both lie far below the row's 0.25 LSB.
 
 | Block and bench | Figure | ss_cold_1v98 | ff_hot_1v62 | ss_hot_passives_low | ff_cold_passives_high |
 | --- | --- | --- | --- | --- | --- |
@@ -23,20 +23,21 @@ The comparator, ready detector, loop gate and timer were simulated from their ex
 | Timer, timer | timeout_ns | 4.31 | 3.17 | 3.42 | 4.18 |
 | Timer, timer | settle_ns | 4.76 | 3.44 | 4.21 | 4.20 |
 | Timer, timer | reset_ns | 0.124 | 0.117 | 0.162 | 0.098 |
-| Loop and DAC, budget at 5 uA | margin_ns | 41.8 | 66.4 | not run | not run |
-| Loop and DAC, budget at 5 uA | settle_margin_ns | 1.45 | 0.43 | not run | not run |
-| Sampler, sampler | settle_error_lsb | 6.5e-8 | 1.7e-9 | not run | not run |
-| Sampler, sampler | pedestal_lsb | 3.55 | 9.08 | not run | not run |
-| DAC and drivers, dacstep | dac_step_ns | 2.41 | 2.26 | not run | not run |
-| DAC and drivers, dacstep | bbm_overlap_ps | 0 | 0 | not run | not run |
+| Loop and DAC, budget at 5 uA | margin_ns | 46.2 | 62.9 | not run | not run |
+| Loop and DAC, budget at 5 uA | settle_margin_ns | 1.63 | 1.17 | not run | not run |
+| Loop and DAC, budget at 5.5 uA | settle_margin_ns | 1.34 | 0.97 | not run | not run |
+| Sampler, sampler | settle_error_lsb | 0.00038 | 0.00026 | 0.00026 | 0.00038 |
+| Sampler, sampler | pedestal_lsb | 3.30 | 8.30 | 7.08 | 4.88 |
+| DAC and drivers, dacstep | dac_step_ns | 2.62 | 2.35 | 2.27 | 2.31 |
+| DAC and drivers, dacstep | bbm_overlap_ps | 0 | 0 | 0 | 0 |
 
 ## What the crossings found
 
 The capture bench first missed at ss_hot with low passives. Its rigs then sat at a fixed +78 uV and -78 uV, and the core's balance point there lies at +78 uV, so the rig at +78 uV reached the time-out. The balance point is 43 to 78 uV at every corner and crossing, the sum of several P and N wiring differences of the drawn comparator ([the failure note](failures/capture-balance-offset.md)). The bench now finds each rig's balance point and places the rigs 0.05 LSB above and below it, and every crossing then sets the right side without a time-out.
 
-At ff_hot and 1.62 V the sampler's charge injection is 0.2 LSB away from proportional to the input, which the gain fit of the convert bench cannot remove and no row holds. The settle margin at ff_hot and 1.62 V is 0.43 ns at 5 uA and 0.25 ns at 5.5 uA, the thinnest of any run, because the settle delay follows the low supply while the fast devices keep the DAC step long.
+At ff_hot and 1.62 V the sampler's charge injection is 0.2 LSB away from proportional to the input, which the gain fit of the convert bench cannot remove and no row holds. The settle margin at ff_hot and 1.62 V was 0.43 ns at 5 uA and 0.25 ns at 5.5 uA in the first runs, on schematic arrays and the timer before its ramp capacitors were cut, because the settle delay follows the low supply while the fast devices keep the DAC step long. With the drawn array and the present timer it is 1.17 and 0.97 ns.
 
-The sampler and dacstep benches were not run at the two crossings of passives against transistors, and the budget bench only at the two supply crossings.
+The budget bench was run only at the two supply crossings.
 
 ## Ramp wiring
 

@@ -27,7 +27,7 @@ The code is offset binary, and the transition from 511 to 512 lies at 0 V within
 
 ![One conversion](conversion.png)
 
-The plot shows the first conversion of the convert bench at tt, an input of +0.79 V, as the difference of the two top plates and as the residue in LSB (CI run of commit 8acf9b0, extracted core, other blocks schematic). `make plots` draws it again from the last sign-off run.
+The plot shows the first conversion of the convert bench at tt, an input of +0.79 V, as the difference of the two top plates and as the residue in LSB (CI run of commit 39f10ba, extracted core and arrays, other blocks schematic). `make plots` draws it again from the last sign-off run.
 
 You must keep IBIAS within 5 uA ±10% in normal operation. Both the time-out and the settle delay scale as 1/IBIAS, and the conversion-time and settle budgets are held at 4.5 and 5.5 uA (rows bias_conversion_time and bias_settle_margin). Without IBIAS no time-out fires, so a metastable comparison holds the loop until the next sampling phase clears it.
 
@@ -35,7 +35,7 @@ You must keep IBIAS within 5 uA ±10% in normal operation. Both the time-out and
 
 A comparison that has not decided when the time-out expires is reset, its capacitor pair stays at VCM, and its bit reads 0. The conversion goes on and ends in time, but the skipped comparison still costs its weight. For comparison i (i = 1 for D9) the code is then low by 2^(9-i) ± 1 LSB, which is 255 to 257 LSB for D9. The next comparison sees the same threshold again with the input within microvolts of it, so it decides at random, and the comparisons after it add or take the last LSB. Such a comparison happens only when the input lies within microvolts of that comparison's threshold.
 
-A set TOk flag means that comparison k reached the time-out. It does not mean that the bit was skipped. The time-out holds the ready signal low, and the register cell refuses a capture once its own flag has set, so a decision that arrives just before the time-out is still captured, with TOk set as well. At TM = 11 and 8 uA the last capture comes 27 to 62 ps before the time-out, depending on the corner, and in every case the driver and the capture nodes are at full level when the next comparison starts (race bench, CI run of commit 8acf9b0, extracted core, other blocks schematic). Firmware that sees TOk set can treat the code as uncertain by 2^(k-1) + 1 LSB.
+A set TOk flag means that comparison k reached the time-out. It does not mean that the bit was skipped. The time-out holds the ready signal low, and the register cell refuses a capture once its own flag has set, so a decision that arrives just before the time-out is still captured, with TOk set as well. At TM = 11 and 8 uA the last capture comes 27 to 62 ps before the time-out, depending on the corner, and in every case the driver and the capture nodes are at full level when the next comparison starts (race bench, CI run of commit 39f10ba, extracted core and arrays, other blocks schematic). Firmware that sees TOk set can treat the code as uncertain by 2^(k-1) + 1 LSB.
 
 ## Error probability
 
@@ -47,15 +47,15 @@ The error model (`model/sar_errors.py`) gives the probability per conversion tha
 | Weakly on | within t_weak_window of the capture edge, a runt | as fully off |
 | Strongly on | a full capture whose step still exceeds 1/2 LSB | 2^(9-i) exp(-T_DAC/tau_dac_strong) LSB, and 1 LSB more from the comparisons after it |
 
-A runt can still resolve to a refusal, and a late capture starts its step at full size, so the model counts a runt at the skip's own errors. T_DAC runs from the moment P has set, t_capture_delay after RDY, to the next comparison. RDY itself starts the settle window for a capture before the time-out. Comparison i has 2^(i-1) thresholds, so a band of u on each side of them has a probability of 2^i u / 1.6 V. The bands are disjoint, so the model sums every band above 4 LSB, where the paper takes the largest term. The errors bench measures every parameter at the same corner on the extracted core: the regeneration, gain and decision delay from latch runs 3 uV on either side of a bisected balance point, of which it takes the side that decides later, the time-out, taps and settle window with TFORCE, the 256-unit driver's turn-on levels from its DC transfer, its DAC time constants fully and weakly on, the capture edge and the delay from RDY to P from a short race, and the comparator noise from .noise. The probabilities in the table come from the model, with its parameters and the decision times it is compared with from the errors bench (CI run of commit 8acf9b0, extracted core, other blocks schematic).
+A runt can still resolve to a refusal, and a late capture starts its step at full size, so the model counts a runt at the skip's own errors. T_DAC runs from the moment P has set, t_capture_delay after RDY, to the next comparison. RDY itself starts the settle window for a capture before the time-out. Comparison i has 2^(i-1) thresholds, so a band of u on each side of them has a probability of 2^i u / 1.6 V. The bands are disjoint, so the model sums every band above 4 LSB, where the paper takes the largest term. The errors bench measures every parameter at the same corner on the extracted core: the regeneration, gain and decision delay from latch runs 3 uV on either side of a bisected balance point, of which it takes the side that decides later, the time-out, taps and settle window with TFORCE, the 256-unit driver's turn-on levels from its DC transfer, its DAC time constants fully and weakly on, the capture edge and the delay from RDY to P from a short race, and the comparator noise from .noise. The probabilities in the table come from the model, with its parameters and the decision times it is compared with from the errors bench (CI run of commit 39f10ba, extracted core and arrays, other blocks schematic).
 
 | Corner | 4.5 uA | 5 uA | 5.5 uA | Model decision time against the transistors | Model regeneration time shorter than the transistors' |
 | --- | --- | --- | --- | --- | --- |
 | tt | not run | 1.4e-26 | not run | 2.26 % | 0.31 % |
 | ss_hot | 1.3e-16 | 1.5e-14 | 8.1e-13 | 1.97 % | 0.72 % |
-| ss_cold | 1.6e-20 | 3.3e-18 | 2.7e-16 | 4.08 % | 0 % |
+| ss_cold | 1.6e-20 | 3.2e-18 | 2.6e-16 | 4.08 % | 0 % |
 | ff_hot | not run | 5.4e-33 | not run | 3.05 % | 0.62 % |
-| ff_cold | not run | 6.2e-43 | not run | 2.78 % | 0.29 % |
+| ff_cold | not run | 6.1e-43 | not run | 2.78 % | 0.29 % |
 
 The worst case is 8.1e-13 at ss_hot and 5.5 uA, against the specification's 1e-9. It rose from 1.5e-15 in the CI run of commit f60205e for three reasons. The model now fits the latch on the side of the balance point that decides later, the time-out ramp's capacitor was cut to keep the timer's cycle within its row under 15% more wiring, and the comparator's smaller latch tail saves 14 uW at tt and makes tau_reg 9% longer. The last column is the largest amount by which the model's regeneration time falls short of the transistors' over the five points and 10 nV on either side of the balance point (row regeneration_agreement, at most 5%). At every corner the runs 10 nV on either side of the balance point set the right side, the run at the balance point decided no sooner than the model at 10 nV, and a run there at TM = 11 and 8 uA reached the time-out before RDY (row balance_timeout), so the decision times are taken from a true balance point.
 
@@ -70,13 +70,13 @@ The DAC draws the charge of each bit cycle from VREFP and returns it to VREFN, a
 | Package and bond wire, board capacitor to pad | at most 3 nH and 0.3 Ω | at most 3 nH and 0.3 Ω |
 | Decoupling inside the macro | 100 pF behind 4.8 Ω | 50 pF behind 4.8 Ω |
 | Largest charge of one bit cycle | 0.61 pC | |
-| Charge per conversion | at most 1.55 pC, 7.8 uA at 5 MS/s | |
+| Charge per conversion | at most 1.54 pC, 7.7 uA at 5 MS/s | |
 
 The charges are from the pin currents of the dacstep bench at ss_cold and 1.98 V, where the capacitors are largest (design-time `signoff sim sweeps/crossings.toml dacstep --corner ss_cold_1v98` run, extracted arrays, drivers schematic). VREFP gives about 0.1 pC more than VREFN takes, because the gate of the reference PMOS couples into VREFP while it turns on, and gives it back at turn-off. The benches damp each 3 nH with 50 Ω in parallel, which acts only above 2.7 GHz and keeps the simulator from crawling on the undamped resonance.
 
 ## Performance
 
-The performance table is in the README, from the CI run of commit 8acf9b0 (extracted core, other blocks schematic). Rows still open stand in `signoff/pending` with their reasons.
+The performance table is in the README, from the CI run of commit 39f10ba, and its last column says what each figure was simulated on. Rows still open stand in `signoff/pending` with their reasons.
 
 ## Supply charge
 
@@ -95,7 +95,7 @@ The supply bench (`benches/supply.sp`, run by `make supply`) converts one input,
 | Sampler | 0.12 pC | 1.1 uW | 0.4% |
 | Total | 30.50 pC | 274.5 uW | |
 
-The convert bench, which averages seven conversions of other codes, gave 273.4 uW at tt for the same cells (design-time `signoff sim` run, extracted core, other blocks schematic), and 273.3 uW in the CI run of commit 8acf9b0, after the timer's ramp capacitors were cut. The supply table predates that cut and was not run again, so its timer row may be slightly high. The timer's two steered legs carry 20 uA whether the loop runs or not, which is 4.0 pC of the timer's charge in each period of 200 ns, and IBIAS adds its own 1 pC. The loop gate and the ready detector drive CLKC, CYC, RDY, BP and BN, which switch once every bit cycle and load all ten register cells. The capacitor arrays draw their charge from VREFP, VREFN and VCM, which the reference interface above gives and this table leaves out.
+The convert bench, which averages seven conversions of other codes, gave 273.4 uW at tt for the same cells (design-time `signoff sim` run, extracted core, other blocks schematic), 273.3 uW in the CI run of commit 8acf9b0, after the timer's ramp capacitors were cut, and 273.6 uW in the CI run of commit 39f10ba with the drawn arrays. The supply table predates both changes and was not run again, so its timer row may be slightly high. The timer's two steered legs carry 20 uA whether the loop runs or not, which is 4.0 pC of the timer's charge in each period of 200 ns, and IBIAS adds its own 1 pC. The loop gate and the ready detector drive CLKC, CYC, RDY, BP and BN, which switch once every bit cycle and load all ten register cells. The capacitor arrays draw their charge from VREFP, VREFN and VCM, which the reference interface above gives and this table leaves out.
 
 ## Linearity
 
@@ -105,10 +105,10 @@ The kit's two model sets disagree on the MIM capacitor's mismatch. The combined 
 
 | MIM mismatch | Worst DNL | Worst INL | DNL sigma at code 511 | Samples with a missing code | Dies with a missing code, estimate |
 | --- | --- | --- | --- | --- | --- |
-| 0.47 %·um, combined models | -0.24 LSB | 0.27 LSB | 0.048 LSB | 0 of 30 | below 1e-70 |
-| 2.8 %·um, libs.ref models | -0.78 LSB | 0.85 LSB | 0.29 LSB | 0 of 30 | 0.20% |
+| 0.47 %·um, combined models | -0.16 LSB | 0.16 LSB | 0.049 LSB | 0 of 30 | below 1e-70 |
+| 2.8 %·um, libs.ref models | -0.76 LSB | 0.77 LSB | 0.29 LSB | 0 of 30 | 0.09% |
 
-If the libs.ref figure holds on silicon, about 2 dies in a thousand miss a code, nearly all at 511. The drawn array keeps the 1.5 um unit. Under the combined models the worst DNL and INL grew from -0.12 and 0.16 LSB with the schematic array (`make yield` on commit 4e8c848), since the drawn weights carry errors of up to 0.063 LSB of their own. A 2 um unit would scale each code's spread by 0.75 and, by the same estimate on the schematic array, bring the libs.ref case to about 2e-5 at 1.78 times the array capacitance, and a 2.5 um unit to about 1e-7 at 2.8 times. Neither was drawn.
+If the libs.ref figure holds on silicon, about 1 die in a thousand misses a code, nearly all at 511. The drawn array keeps the 1.5 um unit. With the schematic array the same run gave -0.12 and 0.16 LSB under the combined models and -0.72 LSB, 0.93 LSB and 0.15% under the libs.ref figure (`make yield` on commit 4e8c848). A 2 um unit would scale each code's spread by 0.75 and, by the same estimate on the schematic array, bring the libs.ref case to about 2e-5 at 1.78 times the array capacitance, and a 2.5 um unit to about 1e-7 at 2.8 times. Neither was drawn.
 
 ## Production-test logic
 
@@ -155,7 +155,7 @@ The core is drawn by the scripts in `layout/` with the kit's layers directly, an
 
 ![Drawn capacitor array](cdac_layout.png)
 
-The capacitor array (`layout/sar_cdac.py`) is one grid of 17 rows of 32 unit MIM capacitors of 1.5 by 1.5 um, 3.4 um apart in a row and 3.0 um apart between rows, inside a ring of 102 dummy units whose plates are tied to VSS. A substrate guard ring surrounds it. The 256, 128 and 64 weights fill whole rows paired about the middle row, so their centroids lie at the array's centre, and the 32 weight fills the middle row. The 16 and 8 weights share the first row and the 4, 2 and 1 weights the last, each placed about the row's middle except the 1 weight at its west end, with the attenuation and the dummy at the ends. Nine places at the east end of the last row are blank, a plate on VCM without capm, since the drawn top plate needed nine attenuation units fewer than the grid holds.
+The capacitor array (`layout/sar_cdac.py`) is one grid of 17 rows of 32 unit MIM capacitors of 1.5 by 1.5 um, 3.4 um apart in a row and 3.0 um apart between rows, inside a ring of 102 dummy units whose plates are tied to VSS. A substrate guard ring surrounds it. The 256, 128 and 64 weights fill whole rows paired about the middle row, so their centroids lie at the array's centre, and the 32 weight fills the middle row. The 16 and 8 weights share the first row, placed about its middle with attenuation at its ends. The 1, 2 and 4 weights sit at the west end of the last row, next to their collectors, with the attenuation and the dummy after them (failure note "Long tracks of the small weights"). Nine places at the east end of the last row are blank, a plate on VCM without capm, since the drawn top plate needed nine attenuation units fewer than the grid holds.
 
 Each unit's bottom plate drops through its own via tab to a met2 track under its row, and each track runs west to a met1 collector, one for each weight and one for VCM, where the drivers sit. The tracks of weights keep to the two heights nearest the plate's middle (failure note "Array weights high where a track ran near the plate's edge"). The top plate is a met4 column over each column of units, under a met5 strip, and the strips join north of the dummy ring, away from the bottom-plate tracks and collectors. The weights bench measures each weight of the extracted array alone (`signoff/cdac.toml`, row weight_error).
 
@@ -165,7 +165,7 @@ Each unit's bottom plate drops through its own via tab to a met2 track under its
 | Top plate to VSS | 97 fF |
 | Top plate to its own bottom plate, beside the unit's MIM | 0.41 fF a unit |
 | 256-weight bottom plate to VSS | 66 fF |
-| Largest weight error, tt | 0.063 LSB, the 256 weight |
+| Largest weight error, tt | 0.020 LSB, the 256 weight |
 
 The figures are from `signoff extract` and the weights bench at tt on the working tree that became the commit with the drawn array (extracted array).
 

@@ -4,4 +4,4 @@ The array's top-plate columns on met4 were first joined by a met4 bus north of t
 
 A met5 sheet over the whole array in place of the bus gave every unit the same metal above it. It coupled to the bottom-plate tracks through the gaps between the met4 columns, though, and took the top plate's capacitance to VSS from 44 to 117 fF, about 2.5% of the full scale.
 
-The fix puts a met5 strip over each met4 column, 1.6 um wide, and joins the strips north of the dummy ring. The columns end 1.2 um beyond the first and the last row, so both outer rows see the same top-plate metal. The columns stand 3.4 um apart, so that the strips keep met5's 1.6 um spacing and each plate has room for its via tab. The top plate's capacitance to VSS is now 97 fF, with the via tabs of the failure note "Vias under the capacitors". The largest weight error is 0.063 LSB on the 256 weight, with 0.053 LSB on the 4 weight and 0.043 LSB on the 2 weight (weights bench at tt, extracted array). Why the 2 and the 4 weight still stand higher than the rest was not traced.
+The fix puts a met5 strip over each met4 column, 1.6 um wide, and joins the strips north of the dummy ring. The columns end 1.2 um beyond the first and the last row, so both outer rows see the same top-plate metal. The columns stand 3.4 um apart, so that the strips keep met5's 1.6 um spacing and each plate has room for its via tab. The top plate's capacitance to VSS is now 97 fF, with the via tabs of the failure note "Vias under the capacitors". The largest weight error is 0.063 LSB on the 256 weight, with 0.053 LSB on the 4 weight and 0.043 LSB on the 2 weight (weights bench at tt, extracted array). The 2 and the 4 weight stood high because of their long tracks (failure note "Long tracks of the small weights").
