@@ -38,7 +38,7 @@ The ports, the operation and the production test are in the [datasheet](doc/data
 
 ## Results
 
-The last whole CI run was `.ci/run` on commit 39f10ba in a clean clone with an empty HOME, on 8 cores. It ended in SIGNOFF PASS for the drawn core, for the drawn capacitor array and for the converter, with every row met except the stretch row of comparator noise, and with the five planted faults caught. The figures below are from that run. The last column says what each figure was simulated on. "Core and arrays" means the extracted core and the extracted capacitor array on both sides, with the sampler, drivers, register cells, start control and decoupling as schematics. The same commit also ran under `taskset -c 0,1`, as the CI times below give.
+The last whole CI run was `.ci/run` on commit 92af2e4 in a clean clone with an empty HOME, on 8 cores. It ended in SIGNOFF PASS for the drawn core, for the drawn capacitor array and for the converter, with every row met except the stretch row of comparator noise, and with the five planted faults caught. The figures below are from that run. The last column says what each figure was simulated on. "Core and arrays" means the extracted core and the extracted capacitor array on both sides, with the sampler, drivers, register cells, start control and decoupling as schematics. The same commit also ran under `taskset -c 0,1`, as the CI times below give.
 
 | Row | Limit | Worst | Where | Status | From |
 | --- | --- | --- | --- | --- | --- |
@@ -48,9 +48,9 @@ The last whole CI run was `.ci/run` on commit 39f10ba in a clean clone with an e
 | Code error after the gain and offset fit, typical | at most 1 LSB | 0.40 LSB | tt | met | core and arrays |
 | Code error after the gain and offset fit, every corner | at most 1 LSB | 0.41 LSB | ff_hot | met | core and arrays |
 | Full scale | 1.6 to 1.66 V | 1.608 to 1.652 V | ff_hot, ss_cold | met | core and arrays |
-| Largest weight error of one array | at most 0.1 LSB | 0.078 LSB | ff_cold | met | extracted array alone |
-| Most negative DNL, 30 samples | at least -1 LSB | -0.24 LSB | tt | met | extracted arrays, sampler schematic |
-| Largest INL, 30 samples | at most 1 LSB | 0.27 LSB | tt | met | extracted arrays, sampler schematic |
+| Largest weight error of one array | at most 0.1 LSB | 0.025 LSB | ff_cold | met | extracted array alone |
+| Most negative DNL, 30 samples | at least -1 LSB | -0.16 LSB | tt | met | extracted arrays, sampler schematic |
+| Largest INL, 30 samples | at most 1 LSB | 0.16 LSB | tt | met | extracted arrays, sampler schematic |
 | Power at 5 MS/s | at most 300 uW | 273.6 uW | tt | met | core and arrays |
 | Conversion-time margin, ss_hot | at least 20 ns | 47.2 ns | ss_hot | met | core and arrays |
 | Conversion-time margin at 4.5 and 5.5 uA, ss_hot and ss_cold | at least 20 ns | 35.1 ns | ss_cold, 4.5 uA | met | core and arrays |
@@ -79,10 +79,10 @@ Every other row of `signoff/sar.toml` was met at every corner in that run. The p
 | settle_capacitor | settle ramp capacitor drawn 5 um square | timer_cycle_mismatch | 14.61 ns at ss_cold |
 | long_ramp_track | time-out ramp's met2 track run on over the mirror row, 12 fF that LVS cannot see | timer_cycle_mismatch | 10.49 ns at ss_cold |
 | latch_threshold | latch PMOS pair drawn without its low-threshold implant | error_probability | 0.039 at ss_cold |
-| bottom_line_under_bus | 256 weight's line run 60 um under the top plate's met5 bus, 4.4 fF that LVS cannot see | weight_error (`signoff/cdac.toml`) | 0.39 LSB at ff_cold |
+| bottom_line_under_bus | 256 weight's line run 60 um under the top plate's met5 bus, 4.4 fF that LVS cannot see | weight_error (`signoff/cdac.toml`) | 0.45 LSB at ff_cold |
 | wrapping_counter | time-out counters wrap in place of holding at full count | logic_bench | 328 failures |
 
-The drawn array moved the figures that include it from the CI run of commit 8acf9b0, which had schematic arrays with estimated wiring. Its top plate has 97 fF to VSS against the estimated 30 fF, so the attenuation fell from 36 to 23 units, and the full scale now lies 0.5% above its minimum and 0.5% below its maximum. The code error after the fit holds the quantization of the bench's eight inputs, which sit at code centres only for a full scale of exactly 1.6 V. An ideal converter with the tt full scale of 1.631 V gives the same eight codes and the same 0.40 LSB (a calculation from the bench's inputs). The largest code error at any corner fell from 0.86 LSB at ff_cold to 0.41 LSB at ff_hot. The worst DNL and INL over 30 samples grew from -0.12 and 0.16 LSB with the schematic arrays (`make yield` on commit 4e8c848), since each drawn weight carries a systematic error of up to 0.078 LSB. The settle margin at ss_hot and 5.5 uA fell from 1.46 to 1.27 ns, because the drawn bottom plates carry more wiring than the estimates. The error probabilities and the conversion-time margins read as before to the digits given here, since they rest on the comparator and the timer.
+The drawn array moved the figures that include it from the CI run of commit 8acf9b0, which had schematic arrays with estimated wiring. Its top plate has 97 fF to VSS against the estimated 30 fF, so the attenuation fell from 36 to 23 units, and the full scale now lies 0.5% above its minimum and 0.5% below its maximum. The code error after the fit holds the quantization of the bench's eight inputs, which sit at code centres only for a full scale of exactly 1.6 V. An ideal converter with the tt full scale of 1.631 V gives the same eight codes and the same 0.40 LSB (a calculation from the bench's inputs). The largest code error at any corner fell from 0.86 LSB at ff_cold to 0.41 LSB at ff_hot. The worst DNL and INL over 30 samples are -0.16 and 0.16 LSB, against -0.12 and 0.16 LSB with the schematic arrays (`make yield` on commit 4e8c848), and each drawn weight carries a systematic error of at most 0.025 LSB. Each drawn unit is its own instance with its own mismatch, where the schematic array had one instance a weight. The settle margin at ss_hot and 5.5 uA fell from 1.46 to 1.27 ns, because the drawn bottom plates carry more wiring than the estimates. The error probabilities and the conversion-time margins read as before to the digits given here, since they rest on the comparator and the timer.
 
 ## Running it
 
@@ -100,11 +100,14 @@ The tests, which are the unit tests of the measurement scripts followed by the w
 
 | Commit | Cores | Wall time | CPU time | Last line |
 | --- | --- | --- | --- | --- |
+| 92af2e4 | 8 | 25 minutes | 163 CPU-minutes | SIGNOFF PASS |
+| 92af2e4 | 2, `taskset -c 0,1` | 78 minutes | 148 CPU-minutes | SIGNOFF PASS |
+| 39f10ba | 8 | 23 minutes | 149 CPU-minutes | SIGNOFF PASS |
 | 32abbc9 | 8 | 24 minutes | 157 CPU-minutes | SIGNOFF PASS |
 | 8acf9b0 | 8 | 27 minutes | 175 CPU-minutes | SIGNOFF PASS |
 | 8acf9b0 | 2, `taskset -c 0,1` | 78 minutes | 148 CPU-minutes | SIGNOFF PASS |
 | f60205e | 8 | 63 minutes | 407 CPU-minutes | SIGNOFF PASS |
 
-The two runs of 8acf9b0 gave all 365 figures within 0.1% of each other. Commit 32abbc9 changes only documents and the pending list. The aims are 40 minutes on 8 cores, 100 minutes on 2 and 180 CPU-minutes. The run of f60205e was slower because the machine was loaded by other work, and the runs of 8acf9b0 add two race runs a corner, ss_hot in the short-tap race and an errors bench whose race decks integrate with Gear. In the 2-core run the simulations of each bench took these wall times, added over its runs, as the times of the files in its run folders give them: convert 37 minutes, race 16, time-out 16, budget 12, errors 11 and loop 8. The fault stage took 11 minutes, in which the latch fault's errors runs took 12.5 minutes and each timer fault's 60 timer runs about 7. The whole-converter benches take up to twice as long at ff_cold as at the other corners, as the failure note on slow ff_cold runs describes. `make test` runs one simulation a core, and `make test JOBS=N` runs N.
+The two runs of 92af2e4 gave all 365 figures of the converter's table alike, and so did the two runs of 8acf9b0 within 0.1%. Commit 39f10ba drew the capacitor array with the small weights in the middle of their row, and 92af2e4 moved them to its west end. Commit 32abbc9 changes only documents and the pending list. The aims are 40 minutes on 8 cores, 100 minutes on 2 and 180 CPU-minutes. The run of f60205e was slower because the machine was loaded by other work. Drawing and extracting the array takes a few seconds, and the checks of its own configuration, with its fault, took about 12 seconds on 2 cores. In the 2-core run of 92af2e4 the simulations of each bench took these wall times, added over its runs, as the times of the files in its run folders give them: convert 38 minutes, race 17, time-out 14, budget 13, errors 12 and loop 8. The fault stage took 11 minutes. The whole-converter benches take up to twice as long at ff_cold as at the other corners, as the failure note on slow ff_cold runs describes. `make test` runs one simulation a core, and `make test JOBS=N` runs N.
 
 You can run one bench at one corner with `make bench BENCH=regen CORNER=ss_hot`, and draw the core and the capacitor array with `make layout`. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges that no CI corner covers (`sweeps/crossings.toml`), and `doc/crossings.md` records what it gave. `make taps` runs the time-out bench at tt with reltol 1e-4, where its EOC differences read the production test's taps, and the datasheet gives what it printed. `make supply` runs the supply bench at tt, which feeds each block through its own source and prints its charge per conversion, and the datasheet tables what it printed. `make yield` runs the linearity bench over 30 mismatch samples under each of the kit's two MIM mismatch figures and estimates the fraction of dies with a missing code, and `make wiring` runs the timer bench with the extracted wiring of its ramps 15% higher at ss_cold and 15% lower at ff_hot. The datasheet and `doc/crossings.md` record what they gave.

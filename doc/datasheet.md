@@ -27,7 +27,7 @@ The code is offset binary, and the transition from 511 to 512 lies at 0 V within
 
 ![One conversion](conversion.png)
 
-The plot shows the first conversion of the convert bench at tt, an input of +0.79 V, as the difference of the two top plates and as the residue in LSB (CI run of commit 39f10ba, extracted core and arrays, other blocks schematic). `make plots` draws it again from the last sign-off run.
+The plot shows the first conversion of the convert bench at tt, an input of +0.79 V, as the difference of the two top plates and as the residue in LSB (CI run of commit 92af2e4, extracted core and arrays, other blocks schematic). `make plots` draws it again from the last sign-off run.
 
 You must keep IBIAS within 5 uA ±10% in normal operation. Both the time-out and the settle delay scale as 1/IBIAS, and the conversion-time and settle budgets are held at 4.5 and 5.5 uA (rows bias_conversion_time and bias_settle_margin). Without IBIAS no time-out fires, so a metastable comparison holds the loop until the next sampling phase clears it.
 
@@ -35,7 +35,7 @@ You must keep IBIAS within 5 uA ±10% in normal operation. Both the time-out and
 
 A comparison that has not decided when the time-out expires is reset, its capacitor pair stays at VCM, and its bit reads 0. The conversion goes on and ends in time, but the skipped comparison still costs its weight. For comparison i (i = 1 for D9) the code is then low by 2^(9-i) ± 1 LSB, which is 255 to 257 LSB for D9. The next comparison sees the same threshold again with the input within microvolts of it, so it decides at random, and the comparisons after it add or take the last LSB. Such a comparison happens only when the input lies within microvolts of that comparison's threshold.
 
-A set TOk flag means that comparison k reached the time-out. It does not mean that the bit was skipped. The time-out holds the ready signal low, and the register cell refuses a capture once its own flag has set, so a decision that arrives just before the time-out is still captured, with TOk set as well. At TM = 11 and 8 uA the last capture comes 27 to 62 ps before the time-out, depending on the corner, and in every case the driver and the capture nodes are at full level when the next comparison starts (race bench, CI run of commit 39f10ba, extracted core and arrays, other blocks schematic). Firmware that sees TOk set can treat the code as uncertain by 2^(k-1) + 1 LSB.
+A set TOk flag means that comparison k reached the time-out. It does not mean that the bit was skipped. The time-out holds the ready signal low, and the register cell refuses a capture once its own flag has set, so a decision that arrives just before the time-out is still captured, with TOk set as well. At TM = 11 and 8 uA the last capture comes 27 to 62 ps before the time-out, depending on the corner, and in every case the driver and the capture nodes are at full level when the next comparison starts (race bench, CI run of commit 92af2e4, extracted core and arrays, other blocks schematic). Firmware that sees TOk set can treat the code as uncertain by 2^(k-1) + 1 LSB.
 
 ## Error probability
 
@@ -47,13 +47,13 @@ The error model (`model/sar_errors.py`) gives the probability per conversion tha
 | Weakly on | within t_weak_window of the capture edge, a runt | as fully off |
 | Strongly on | a full capture whose step still exceeds 1/2 LSB | 2^(9-i) exp(-T_DAC/tau_dac_strong) LSB, and 1 LSB more from the comparisons after it |
 
-A runt can still resolve to a refusal, and a late capture starts its step at full size, so the model counts a runt at the skip's own errors. T_DAC runs from the moment P has set, t_capture_delay after RDY, to the next comparison. RDY itself starts the settle window for a capture before the time-out. Comparison i has 2^(i-1) thresholds, so a band of u on each side of them has a probability of 2^i u / 1.6 V. The bands are disjoint, so the model sums every band above 4 LSB, where the paper takes the largest term. The errors bench measures every parameter at the same corner on the extracted core: the regeneration, gain and decision delay from latch runs 3 uV on either side of a bisected balance point, of which it takes the side that decides later, the time-out, taps and settle window with TFORCE, the 256-unit driver's turn-on levels from its DC transfer, its DAC time constants fully and weakly on, the capture edge and the delay from RDY to P from a short race, and the comparator noise from .noise. The probabilities in the table come from the model, with its parameters and the decision times it is compared with from the errors bench (CI run of commit 39f10ba, extracted core and arrays, other blocks schematic).
+A runt can still resolve to a refusal, and a late capture starts its step at full size, so the model counts a runt at the skip's own errors. T_DAC runs from the moment P has set, t_capture_delay after RDY, to the next comparison. RDY itself starts the settle window for a capture before the time-out. Comparison i has 2^(i-1) thresholds, so a band of u on each side of them has a probability of 2^i u / 1.6 V. The bands are disjoint, so the model sums every band above 4 LSB, where the paper takes the largest term. The errors bench measures every parameter at the same corner on the extracted core: the regeneration, gain and decision delay from latch runs 3 uV on either side of a bisected balance point, of which it takes the side that decides later, the time-out, taps and settle window with TFORCE, the 256-unit driver's turn-on levels from its DC transfer, its DAC time constants fully and weakly on, the capture edge and the delay from RDY to P from a short race, and the comparator noise from .noise. The probabilities in the table come from the model, with its parameters and the decision times it is compared with from the errors bench (CI run of commit 92af2e4, extracted core and arrays, other blocks schematic).
 
 | Corner | 4.5 uA | 5 uA | 5.5 uA | Model decision time against the transistors | Model regeneration time shorter than the transistors' |
 | --- | --- | --- | --- | --- | --- |
 | tt | not run | 1.4e-26 | not run | 2.26 % | 0.31 % |
 | ss_hot | 1.3e-16 | 1.5e-14 | 8.1e-13 | 1.97 % | 0.72 % |
-| ss_cold | 1.6e-20 | 3.2e-18 | 2.6e-16 | 4.08 % | 0 % |
+| ss_cold | 1.6e-20 | 3.2e-18 | 2.7e-16 | 4.08 % | 0 % |
 | ff_hot | not run | 5.4e-33 | not run | 3.05 % | 0.62 % |
 | ff_cold | not run | 6.1e-43 | not run | 2.78 % | 0.29 % |
 
@@ -76,7 +76,7 @@ The charges are from the pin currents of the dacstep bench at ss_cold and 1.98 V
 
 ## Performance
 
-The performance table is in the README, from the CI run of commit 39f10ba, and its last column says what each figure was simulated on. Rows still open stand in `signoff/pending` with their reasons.
+The performance table is in the README, from the CI run of commit 92af2e4, and its last column says what each figure was simulated on. Rows still open stand in `signoff/pending` with their reasons.
 
 ## Supply charge
 
@@ -95,13 +95,13 @@ The supply bench (`benches/supply.sp`, run by `make supply`) converts one input,
 | Sampler | 0.12 pC | 1.1 uW | 0.4% |
 | Total | 30.50 pC | 274.5 uW | |
 
-The convert bench, which averages seven conversions of other codes, gave 273.4 uW at tt for the same cells (design-time `signoff sim` run, extracted core, other blocks schematic), 273.3 uW in the CI run of commit 8acf9b0, after the timer's ramp capacitors were cut, and 273.6 uW in the CI run of commit 39f10ba with the drawn arrays. The supply table predates both changes and was not run again, so its timer row may be slightly high. The timer's two steered legs carry 20 uA whether the loop runs or not, which is 4.0 pC of the timer's charge in each period of 200 ns, and IBIAS adds its own 1 pC. The loop gate and the ready detector drive CLKC, CYC, RDY, BP and BN, which switch once every bit cycle and load all ten register cells. The capacitor arrays draw their charge from VREFP, VREFN and VCM, which the reference interface above gives and this table leaves out.
+The convert bench, which averages seven conversions of other codes, gave 273.4 uW at tt for the same cells (design-time `signoff sim` run, extracted core, other blocks schematic), 273.3 uW in the CI run of commit 8acf9b0, after the timer's ramp capacitors were cut, and 273.6 uW in the CI run of commit 92af2e4 with the drawn arrays. The supply table predates both changes and was not run again, so its timer row may be slightly high. The timer's two steered legs carry 20 uA whether the loop runs or not, which is 4.0 pC of the timer's charge in each period of 200 ns, and IBIAS adds its own 1 pC. The loop gate and the ready detector drive CLKC, CYC, RDY, BP and BN, which switch once every bit cycle and load all ten register cells. The capacitor arrays draw their charge from VREFP, VREFN and VCM, which the reference interface above gives and this table leaves out.
 
 ## Linearity
 
 The linearity bench measures the nine weights of both arrays on transistors for 30 fixed-seed mismatch samples, and a model of the code transitions gives DNL and INL from them. With the kit's combined models, which sign-off loads, the most negative DNL and the largest INL are in the performance table (rows missing_codes and integral_linearity).
 
-The kit's two model sets disagree on the MIM capacitor's mismatch. The combined models give it 0.47 %·um and the models under libs.ref give it 2.8 %·um, six times more. `make yield` runs the linearity bench at tt over the same 30 samples under each figure, and then estimates the fraction of dies with a missing code. It takes each code's DNL as normal, with the mean and spread of the 30 samples, and adds the chances of each code falling below -1 LSB. The second run keeps the combined models and sets their mismatch coefficient to the libs.ref figure (`sweeps/mim_reference.toml`), since ngspice keeps the first definition of the capacitor that it reads. The table is from a run of `make yield` on the working tree that became the commit with the drawn array (extracted arrays and comparator, sampler schematic). Each unit of the drawn array is its own instance with its own mismatch, where the schematic array had one instance a weight.
+The kit's two model sets disagree on the MIM capacitor's mismatch. The combined models give it 0.47 %·um and the models under libs.ref give it 2.8 %·um, six times more. `make yield` runs the linearity bench at tt over the same 30 samples under each figure, and then estimates the fraction of dies with a missing code. It takes each code's DNL as normal, with the mean and spread of the 30 samples, and adds the chances of each code falling below -1 LSB. The second run keeps the combined models and sets their mismatch coefficient to the libs.ref figure (`sweeps/mim_reference.toml`), since ngspice keeps the first definition of the capacitor that it reads. The table is from a run of `make yield` on the working tree of commit 92af2e4 (extracted arrays and comparator, sampler schematic). Each unit of the drawn array is its own instance with its own mismatch, where the schematic array had one instance a weight.
 
 | MIM mismatch | Worst DNL | Worst INL | DNL sigma at code 511 | Samples with a missing code | Dies with a missing code, estimate |
 | --- | --- | --- | --- | --- | --- |
@@ -167,7 +167,7 @@ Each unit's bottom plate drops through its own via tab to a met2 track under its
 | 256-weight bottom plate to VSS | 66 fF |
 | Largest weight error, tt | 0.020 LSB, the 256 weight |
 
-The figures are from `signoff extract` and the weights bench at tt on the working tree that became the commit with the drawn array (extracted array).
+The figures are from `signoff extract` and the weights bench at tt on the working tree of commit 92af2e4 (extracted array).
 
 ## Production test
 
