@@ -28,7 +28,7 @@ foreach bit 0 1 2 3 4 5 6 7 8
   alter vb$bit acmag = 1
   ac lin 1 1meg 1meg
   let ratio = real(v(top))
-  echo "bit $bit: weight ratio $&ratio"
+  echo "array a bit $bit: weight ratio $&ratio"
   alter vb$bit acmag = 0
 end
 quit

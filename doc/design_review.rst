@@ -195,5 +195,5 @@ The plan of the converter was reviewed before design work by reviewers who had n
    * - R27
      - serious
      - The capacitor arrays, whose layout sets the weights, the full scale and the largest DAC steps, were schematics with an estimated 30 fF on the top plate and 3 to 40 fF on the bottom plates. The full scale stood 0.5% above its minimum (CI run of commit 8acf9b0).
-     - The array is drawn as one cell that both sides use, with common-centroid rows for the 256, 128 and 64 weights, a dummy ring and a guard ring, and its extracted netlist replaces the estimates in every bench. The drawn top plate has 97 fF to VSS, so the attenuation fell from 36 to 23 units (failure note "Full scale fell with the drawn top plate"). The design failures met while drawing it are in the failure notes on track heights, the top-plate join, spare units, vias under the capacitors and the small weights' long tracks.
+     - The array is drawn as one cell that both sides use, with common-centroid rows for the 256, 128 and 64 weights, a dummy ring and a guard ring, and its extracted netlist replaces the estimates in every bench. The drawn top plate has 97 fF to VSS, so the attenuation fell from 36 to 23 units (failure note "Full scale fell with the drawn top plate"). The design failures met while drawing it are in the failure notes on track heights, the top-plate join, spare units, vias under the capacitors, a via4 over a capacitor and the small weights' long tracks.
      - Row ``weight_error`` on the extracted array alone (``signoff/cdac.toml``), caught planted fault ``bottom_line_under_bus``, and rows ``full_scale``, ``missing_codes``, ``integral_linearity``, ``settle_margin`` and ``bias_settle_margin`` with the drawn array.

@@ -18,8 +18,8 @@ SIZE_TOLERANCE = 0.25
 LINE = re.compile(r"^array (\S+) bit (\S+): weight ratio (\S+)\s*$")
 
 
-def read_weights(path):
-    """Weight ratios of both arrays from the bench's log, one per array and bit."""
+def read_weights(path, arrays=ARRAYS):
+    """Weight ratios of the named arrays from a bench's log, one per array and bit."""
     if not os.path.exists(path):
         raise BenchError(f"no log {path}")
     ratios = {}
@@ -29,7 +29,7 @@ def read_weights(path):
             if not match:
                 continue
             array, bit, value = match.groups()
-            if array not in ARRAYS or not bit.isdigit() or int(bit) >= WEIGHTS:
+            if array not in arrays or not bit.isdigit() or int(bit) >= WEIGHTS:
                 raise BenchError(f"unexpected weight line: {line.strip()}")
             try:
                 ratio = float(value)
@@ -39,14 +39,14 @@ def read_weights(path):
             if key in ratios:
                 raise BenchError(f"weight of array {array} bit {bit} printed twice")
             ratios[key] = ratio
-    missing = [f"{array}{bit}" for array in ARRAYS for bit in range(WEIGHTS) if (array, bit) not in ratios]
+    missing = [f"{array}{bit}" for array in arrays for bit in range(WEIGHTS) if (array, bit) not in ratios]
     if missing:
         raise BenchError(f"no weight for {', '.join(missing)}")
     for (array, bit), ratio in sorted(ratios.items()):
         ideal = 2 ** bit / UNITS
         if not np.isfinite(ratio) or abs(ratio - ideal) > SIZE_TOLERANCE * ideal:
             raise BenchError(f"array {array} bit {bit} has ratio {ratio:g}, expected about {ideal:g}")
-    return {array: np.array([ratios[(array, bit)] for bit in range(WEIGHTS)]) for array in ARRAYS}
+    return {array: np.array([ratios[(array, bit)] for bit in range(WEIGHTS)]) for array in arrays}
 
 
 def transitions(weights):

@@ -1,43 +1,19 @@
 """Weight errors of one capacitor array"""
 
-import os
-import re
 import sys
 
 import numpy as np
 
-from waveform import BenchError, run_post
+from linearity import WEIGHTS, read_weights
+from waveform import run_post
 
-WEIGHTS = 9
-LINE = re.compile(r"^bit (\S+): weight ratio (\S+)\s*$")
+# the bench's log names its one array "a"
+ARRAY = "a"
 
 
 def read_ratios(path):
     """Top-plate ratio of each weight from the bench's log, bit 0 first."""
-    if not os.path.exists(path):
-        raise BenchError(f"no log {path}")
-    ratios = {}
-    with open(path) as log:
-        for line in log:
-            match = LINE.match(line)
-            if not match:
-                continue
-            bit, value = match.groups()
-            if not bit.isdigit() or int(bit) >= WEIGHTS:
-                raise BenchError(f"unexpected weight line: {line.strip()}")
-            try:
-                ratio = float(value)
-            except ValueError as error:
-                raise BenchError(f"unreadable weight in: {line.strip()}") from error
-            if int(bit) in ratios:
-                raise BenchError(f"weight of bit {bit} printed twice")
-            if not np.isfinite(ratio) or ratio <= 0:
-                raise BenchError(f"bit {bit} has ratio {ratio:g}, a plate that never moved")
-            ratios[int(bit)] = ratio
-    missing = [str(bit) for bit in range(WEIGHTS) if bit not in ratios]
-    if missing:
-        raise BenchError(f"no weight for bit {', '.join(missing)}")
-    return np.array([ratios[bit] for bit in range(WEIGHTS)])
+    return read_weights(path, arrays=(ARRAY,))[ARRAY]
 
 
 def weight_errors(ratios):

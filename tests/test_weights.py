@@ -3,7 +3,7 @@ import pytest
 import weights
 from waveform import BenchError
 
-UNITS = 560
+UNITS = 556
 
 
 def write_log(tmp_path, errors=None, drop=None, garble=None, extra=""):
@@ -15,7 +15,7 @@ def write_log(tmp_path, errors=None, drop=None, garble=None, extra=""):
             continue
         ratio = (2 ** bit + errors.get(bit, 0.0)) / UNITS
         value = "1.2.3" if bit == garble else f"{ratio:.9g}"
-        lines.append(f"bit {bit}: weight ratio {value}")
+        lines.append(f"array a bit {bit}: weight ratio {value}")
     path = tmp_path / "run.log"
     path.write_text("\n".join(lines) + "\n" + extra)
     return path
@@ -34,14 +34,14 @@ def test_high_major_weight(tmp_path):
 
 
 def test_low_lsb_weight(tmp_path):
-    errors = weights.weight_errors(weights.read_ratios(write_log(tmp_path, {0: -0.5})))
-    lsb = 510.5 / 511
-    assert errors[0] == pytest.approx(0.5 / lsb - 1, abs=1e-6)
+    errors = weights.weight_errors(weights.read_ratios(write_log(tmp_path, {0: -0.2})))
+    lsb = 510.8 / 511
+    assert errors[0] == pytest.approx(0.8 / lsb - 1, abs=1e-6)
     assert errors[8] == pytest.approx(256 / lsb - 256, abs=1e-6)
 
 
 def test_missing_weight_fails(tmp_path):
-    with pytest.raises(BenchError, match="no weight for bit 3"):
+    with pytest.raises(BenchError, match="no weight for a3"):
         weights.read_ratios(write_log(tmp_path, drop=3))
 
 
@@ -52,11 +52,16 @@ def test_garbled_weight_fails(tmp_path):
 
 def test_repeated_weight_fails(tmp_path):
     with pytest.raises(BenchError, match="printed twice"):
-        weights.read_ratios(write_log(tmp_path, extra="bit 2: weight ratio 0.007\n"))
+        weights.read_ratios(write_log(tmp_path, extra="array a bit 2: weight ratio 0.007\n"))
+
+
+def test_weight_far_from_its_size_fails(tmp_path):
+    with pytest.raises(BenchError, match="bit 0 has ratio"):
+        weights.read_ratios(write_log(tmp_path, {0: -0.5}))
 
 
 def test_plate_that_never_moved_fails(tmp_path):
-    with pytest.raises(BenchError, match="never moved"):
+    with pytest.raises(BenchError, match="bit 4 has ratio 0"):
         weights.read_ratios(write_log(tmp_path, errors={4: -16.0}))
 
 
