@@ -21,6 +21,7 @@ COUNT_LOW = 10
 COUNT_HIGH_FRACTION = 0.1
 TEST_IBIAS = (3e-6, 8e-6)
 IBIAS_STEP = 0.05e-6
+WINDOW_STEP = 0.01e-6
 
 # key: lowest, highest, whether the lowest itself is allowed
 RANGES = {
@@ -74,6 +75,27 @@ def _number(data, key, low, high, low_allowed, name=None):
     return value
 
 
+def _sweep(sweep):
+    """Checked short taps against IBIAS: rising currents and one positive time a tap and current."""
+    if not isinstance(sweep, dict):
+        raise ParameterError(f"key tap_sweep is not an object: {sweep!r}")
+    extra = sorted(set(sweep) - set(TAPS) - {"ibias"})
+    if extra:
+        raise ParameterError(f"key tap_sweep holds an unknown key {extra[0]!r}")
+    lists = {}
+    for key in ("ibias",) + TAPS:
+        values = sweep.get(key)
+        if not isinstance(values, list) or not values:
+            raise ParameterError(f"key tap_sweep.{key} is not a list of numbers: {values!r}")
+        high = RANGES["ibias"][1] if key == "ibias" else 1e-6
+        lists[key] = [_number({key: value}, key, 0.0, high, False, f"tap_sweep.{key}") for value in values]
+    if any(len(lists[tap]) != len(lists["ibias"]) for tap in TAPS):
+        raise ParameterError("key tap_sweep holds lists of unequal length")
+    if any(later <= earlier for earlier, later in zip(lists["ibias"], lists["ibias"][1:])):
+        raise ParameterError("key tap_sweep.ibias does not rise")
+    return lists
+
+
 def check_parameters(data):
     """Checked copy of one corner's parameters, or ParameterError naming the key."""
     if not isinstance(data, dict):
@@ -115,6 +137,13 @@ def check_parameters(data):
     for tap in TAPS:
         parameters["taps"][tap] = _number(taps, tap, 0.0, parameters["t_timeout"], False, f"taps.{tap}")
 
+    # short taps against IBIAS and the flag's edge, measured together or not at all
+    if ("tap_sweep" in data) != ("t_flag_edge" in data):
+        raise ParameterError("keys tap_sweep and t_flag_edge go together")
+    if "tap_sweep" in data:
+        parameters["tap_sweep"] = _sweep(data["tap_sweep"])
+        parameters["t_flag_edge"] = _number(data, "t_flag_edge", -1e-8, 1e-8, True)
+
     # relations between keys
     p = parameters
     if p["v_off"] >= p["v_on"]:
@@ -154,16 +183,16 @@ def read_parameters(path):
 
 
 def scaled(parameters, ibias):
-    """The same corner at another IBIAS, with the time-out, the taps and the settle delay as 1/IBIAS.
+    """The same corner at another IBIAS, with the time-out and the settle delay as 1/IBIAS.
 
-    The capture edge and the runt window are logic delays and stay as they are.
+    The capture edge and the runt window are logic delays and stay as they are. The short taps
+    hold a large fixed delay as well, so they are not scaled here but read from the tap sweep.
     """
     ratio = parameters["ibias"] / ibias
     result = dict(parameters)
     result["ibias"] = ibias
     result["t_timeout"] = parameters["t_timeout"] * ratio
     result["t_settle"] = parameters["t_settle"] * ratio
-    result["taps"] = {tap: value * ratio for tap, value in parameters["taps"].items()}
     return result
 
 
@@ -424,16 +453,37 @@ def paper_probability(parameters, above_lsb=4):
 
 # Production test
 
+def tap_at(parameters, tap, ibias):
+    """Short tap at IBIAS from the sweep, interpolated in 1/IBIAS.
+
+    A tap is a fixed delay plus the ramp's charge over its current, which is a straight line in 1/IBIAS.
+    """
+    sweep = parameters.get("tap_sweep")
+    if sweep is None:
+        raise ProcedureError("no tap sweep was measured")
+    currents = sweep["ibias"]
+    if not currents[0] * (1 - 1e-9) <= ibias <= currents[-1] * (1 + 1e-9):
+        raise ProcedureError(f"IBIAS {ibias * 1e6:.4g} uA lies outside the tap sweep,"
+                             f" {currents[0] * 1e6:.4g} to {currents[-1] * 1e6:.4g} uA")
+    inverse = [1 / current for current in reversed(currents)]
+    return float(np.interp(1 / ibias, inverse, list(reversed(sweep[tap]))))
+
+
 def tap_counts(parameters, conversions=CONVERSIONS, ibias=None):
-    """Expected D9 time-outs at the three taps with the input held on the 511 to 512 transition."""
-    p = parameters if ibias is None else scaled(parameters, ibias)
+    """Expected D9 time-outs at the three taps with the input held on the 511 to 512 transition.
+
+    A comparison counts when its RDY comes after the flag's edge, t_flag_edge from the tap's TOUT,
+    which is where the register cell's flag itself stops setting.
+    """
+    p = parameters
+    ibias = p["ibias"] if ibias is None else ibias
+    if "t_flag_edge" not in p:
+        raise ProcedureError("no flag edge was measured")
     sigma = p["noise_rms"]
     counts = {}
     for tap in TAPS:
-        # fully-off window at this tap's time-out, the same edge as in case 1
-        t_skip = p["taps"][tap] + p["t_capture_edge"] + p["t_weak_window"] / 2
-        window = input_at(p, t_skip)
-        # The comparator's own noise spreads the held input around its threshold, so D9 is skipped
+        window = input_at(p, tap_at(p, tap, ibias) + p["t_flag_edge"])
+        # The comparator's own noise spreads the held input around its threshold, so D9 times out
         # when the noisy difference lies within the window, P(|x| < window) for x ~ N(0, noise_rms).
         counts[tap] = conversions * math.erf(window / (sigma * math.sqrt(2)))
     return counts
@@ -443,30 +493,36 @@ def count_window(conversions=CONVERSIONS):
     return COUNT_LOW, COUNT_HIGH_FRACTION * conversions
 
 
-def tap_window(parameters, conversions=CONVERSIONS, ibias_range=TEST_IBIAS):
-    """IBIAS bounds of each tap for a count within the window, and the range that suits all three."""
-    p = parameters
+def ibias_steps(parameters, step, ibias_range=TEST_IBIAS):
+    """IBIAS steps from the low end of the test range, within the tap sweep as well."""
+    sweep = parameters.get("tap_sweep")
+    if sweep is None:
+        raise ProcedureError("no tap sweep was measured")
+    low = max(ibias_range[0], sweep["ibias"][0])
+    high = min(ibias_range[1], sweep["ibias"][-1])
+    if low > high:
+        raise ProcedureError("the tap sweep does not reach the test range of IBIAS")
+    steps = int(math.floor((high - low) / step + 1e-9))
+    return [low + index * step for index in range(steps + 1)]
+
+
+def tap_window(parameters, conversions=CONVERSIONS, ibias_range=TEST_IBIAS, step=WINDOW_STEP):
+    """IBIAS bounds of each tap for a count within the window, and the range that suits all three.
+
+    The counts rise with IBIAS, since every tap falls, so each tap's bounds are the first and the
+    last step within the window. A tap with no such step has bounds None.
+    """
     low_count, high_count = count_window(conversions)
-    normal = NormalDist()
-
-    # half-widths of the held input's spread that give the window's counts
-    fewest = p["noise_rms"] * normal.inv_cdf((1 + low_count / conversions) / 2)
-    most = p["noise_rms"] * normal.inv_cdf((1 + high_count / conversions) / 2)
-
-    # longest and shortest time-outs whose fully-off window gives those counts
-    offset = p["t_capture_edge"] + p["t_weak_window"] / 2
-    longest = decision_time(p, fewest) - offset
-    shortest = decision_time(p, most) - offset
-
-    # taps scale as 1/IBIAS, so each bound on a tap is a bound on IBIAS
+    currents = ibias_steps(parameters, step, ibias_range)
     bounds = {}
     for tap in TAPS:
-        charge = p["taps"][tap] * p["ibias"]
-        lowest = charge / longest if longest > 0 else math.inf
-        highest = charge / shortest if shortest > 0 else math.inf
-        bounds[tap] = (lowest, highest)
-    low = max([ibias_range[0]] + [bound[0] for bound in bounds.values()])
-    high = min([ibias_range[1]] + [bound[1] for bound in bounds.values()])
+        inside = [current for current in currents
+                  if low_count <= tap_counts(parameters, conversions, current)[tap] <= high_count]
+        bounds[tap] = (inside[0], inside[-1]) if inside else None
+    if any(bound is None for bound in bounds.values()):
+        return {"bounds": bounds, "range": None}
+    low = max(bound[0] for bound in bounds.values())
+    high = min(bound[1] for bound in bounds.values())
     return {"bounds": bounds, "range": (low, high) if low <= high else None}
 
 
@@ -488,21 +544,15 @@ def production_test(parameters, seed=1, conversions=CONVERSIONS, tap_ibias=None,
 
     # step 1, raise IBIAS and keep the last step at which every tap counts within the window
     chosen = None
-    steps = int(round((TEST_IBIAS[1] - TEST_IBIAS[0]) / ibias_step))
-    for index in range(steps + 1):
-        ibias = TEST_IBIAS[0] + index * ibias_step
+    for ibias in ibias_steps(p, ibias_step):
         if all(low_count <= count <= high_count for count in draw(ibias).values()):
             chosen = ibias
     if chosen is None:
         raise ProcedureError("no IBIAS from 3 to 8 uA puts all three taps within the count window")
 
-    # step 2, time-outs from EOC with TFORCE, where every one of the bit cycles times out
-    measured = scaled(p, chosen if tap_ibias is None else tap_ibias)
-    cycles = p["bits"]
-    eoc = {"00": cycles * (measured["t_timeout"] + measured["t_settle"])}
-    for tap in TAPS:
-        eoc[tap] = cycles * (measured["taps"][tap] + measured["t_settle"])
-    timeouts = {tap: (eoc[tap] - eoc["00"]) / cycles for tap in TAPS}
+    # step 2, time-outs with TFORCE at the IBIAS of the counts, where every bit cycle times out
+    measured = chosen if tap_ibias is None else tap_ibias
+    timeouts = {tap: tap_at(p, tap, measured) for tap in TAPS}
 
     # step 3, counts at the IBIAS of step 1
     counts = draw(chosen)
@@ -521,7 +571,7 @@ def production_test(parameters, seed=1, conversions=CONVERSIONS, tap_ibias=None,
     # counting statistics, var(ln count) = 1/count
     weights = (x - x.mean()) / np.sum((x - x.mean()) ** 2)
     slope_error = math.sqrt(float(np.sum(weights ** 2 / np.array([counts[tap] for tap in TAPS]))))
-    return {"ibias": chosen, "tap_ibias": measured["ibias"], "counts": counts, "timeouts": timeouts,
+    return {"ibias": chosen, "tap_ibias": measured, "counts": counts, "timeouts": timeouts,
             "tau_fit": tau_fit, "tau_error": tau_fit / p["tau_reg"] - 1,
             "standard_error": slope_error / abs(slope)}
 
@@ -565,24 +615,28 @@ def main(argv):
         print(f"noise_uv = {p['noise_rms'] * 1e6:.5g}")
 
         # production test taps
-        counts = tap_counts(p)
-        for tap in TAPS:
-            print(f"sar_errors: tap TM = {tap} at {p['taps'][tap] * 1e9:.4g} ns expects {counts[tap]:.4g} D9 time-outs"
-                  f" in {CONVERSIONS} conversions at {p['ibias'] * 1e6:g} uA")
-        window = tap_window(p)
-        for tap in TAPS:
-            lowest, highest = window["bounds"][tap]
-            print(f"sar_errors: tap TM = {tap} counts within the window from {lowest * 1e6:.4g} to {highest * 1e6:.4g} uA")
-        if window["range"] is None:
-            print("sar_errors: no IBIAS from 3 to 8 uA puts all three taps within the count window")
+        if "tap_sweep" not in p:
+            print("sar_errors: no tap sweep, so no production-test window")
         else:
-            low, high = window["range"]
-            print(f"sar_errors: IBIAS from {low * 1e6:.4g} to {high * 1e6:.4g} uA puts all three taps within the count window")
-            result = production_test(p)
-            print(f"sar_errors: production test at {result['ibias'] * 1e6:.4g} uA fits tau_reg"
-                  f" {result['tau_fit'] * 1e12:.4g} ps, {100 * result['tau_error']:+.2f}% from the model's,"
-                  f" counting error {100 * result['standard_error']:.2f}%")
-        print(f"tap_window_errors = {0 if window['range'] else 1}")
+            counts = tap_counts(p)
+            for tap in TAPS:
+                print(f"sar_errors: tap TM = {tap} at {tap_at(p, tap, p['ibias']) * 1e9:.4g} ns expects {counts[tap]:.4g}"
+                      f" D9 time-outs in {CONVERSIONS} conversions at {p['ibias'] * 1e6:g} uA,"
+                      f" counting RDY after {p['t_flag_edge'] * 1e12:+.0f} ps from TOUT")
+            window = tap_window(p)
+            for tap in TAPS:
+                bound = window["bounds"][tap]
+                text = "at no IBIAS of the sweep" if bound is None else f"from {bound[0] * 1e6:.4g} to {bound[1] * 1e6:.4g} uA"
+                print(f"sar_errors: tap TM = {tap} counts within the window {text}")
+            if window["range"] is None:
+                print("sar_errors: no IBIAS from 3 to 8 uA puts all three taps within the count window")
+            else:
+                low, high = window["range"]
+                print(f"sar_errors: IBIAS from {low * 1e6:.4g} to {high * 1e6:.4g} uA puts all three taps within the count window")
+                result = production_test(p)
+                print(f"sar_errors: production test at {result['ibias'] * 1e6:.4g} uA fits tau_reg"
+                      f" {result['tau_fit'] * 1e12:.4g} ps, {100 * result['tau_error']:+.2f}% from the model's,"
+                      f" counting error {100 * result['standard_error']:.2f}%")
     except (ProcedureError, ValueError, OverflowError, ZeroDivisionError) as error:
         print(f"sar_errors: failed, {error}", file=sys.stderr)
         return 1

@@ -70,6 +70,15 @@ RACE_STEPS = 4
 # A capture whose P comes more than twice the clean capture's delay after RDY counts as a runt.
 LATE_FACTOR = 2.0
 
+# Production-test window, short taps over the test range of IBIAS and the flag's edge at TM = 01
+TAP_CURRENTS = [3e-6, 4e-6, 5e-6, 6e-6, 7e-6, 8e-6]
+# The edge is bisected from RDY 0.8 ns before TOUT to 0.15 ns after it, in eight steps to 3.7 ps.
+FLAG_BEFORE = 0.8e-9
+FLAG_AFTER = 0.15e-9
+FLAG_STEPS = 8
+# The IBIAS that the row names is the middle of the window on this grid.
+NAMED_STEP = 0.01e-6
+
 
 CORE_DECK = """Core decision times, latch nodes and timer
 .include "{header}"
@@ -730,7 +739,79 @@ def capture_edge(low, high, ready_low, tout):
     return ready_low + window / 2 - tout, window
 
 
+# Flag edge
+def flag_edge(runs, tout):
+    """RDY at the flag's edge less the forced TOUT, from the runs of a bisection of the release.
+
+    Each run is (release, RDY time or None, flag set). The edge lies halfway between the latest
+    release that left the flag clear and the earliest that set it, and the clear run's RDY carries
+    it to an RDY time. Where every run set the flag, the edge lies before the bisection's range
+    and the result is None.
+    """
+    clear = [run for run in runs if not run[2]]
+    flagged = [run for run in runs if run[2]]
+    if not flagged:
+        raise BenchError("no run of the bisection of the flag's edge set the flag")
+    if not clear:
+        return None
+    latest = max(clear, key=lambda run: run[0])
+    earliest = min(flagged, key=lambda run: run[0])
+    if not latest[0] < earliest[0]:
+        raise BenchError("a release that set the flag came before one that left it clear")
+    if latest[1] is None:
+        raise BenchError("the latest run that left the flag clear had no RDY")
+    return latest[1] + (earliest[0] - latest[0]) / 2 - tout
+
+
 # Parts of the bench
+def measure_taps(folder, header, netlist, currents, edge_current, half):
+    """Short taps with TFORCE at each current, and the flag's edge at TM = 01 and edge_current."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = (ROOT / "benches" / "errors_taps.sp").read_text().format(
+        header=header, netlist=netlist, root=ROOT, currents=" ".join(f"{current:.6g}" for current in currents),
+        edge_current=f"{edge_current:.6g}", edge_tap=1, before=f"{FLAG_BEFORE:g}", after=f"{FLAG_AFTER:g}",
+        steps=FLAG_STEPS)
+    log = run_ngspice(deck, folder, "taps")
+
+    # taps from CLKC rising to TOUT
+    sweep = {"ibias": list(currents)}
+    for number, tap in enumerate(sar_errors.TAPS, start=1):
+        sweep[tap] = []
+        for index, current in enumerate(currents):
+            time, signals = read_wrdata(folder / f"tap_{index}_{number}.txt", ["clkc", "tout"])
+            sweep[tap].append(timer_times(time, signals, half)[0])
+    for index, current in enumerate(currents):
+        taps = ", ".join(f"{1e9 * sweep[tap][index]:.4f}" for tap in sar_errors.TAPS)
+        print(f"errors: IBIAS {1e6 * current:.4g} uA, TM = 01, 10 and 11 time out after {taps} ns", flush=True)
+
+    # flag's edge
+    time, signals = read_wrdata(folder / "flag_reference.txt", ["clkc", "rdy", "tout", "to9"])
+    start = first_after(crossings(time, signals["clkc"], half, rising=True), 0.0)
+    tout = first_after(crossings(time, signals["tout"], half, rising=True), start)
+    runs = []
+    for step in range(FLAG_STEPS):
+        release = read_value(log, f"flag_release_{step}")
+        time, signals = read_wrdata(folder / f"flag_{step}.txt", ["clkc", "rdy", "tout", "to9"])
+        ready = crossings(time, signals["rdy"], half, rising=True)
+        ready = ready[ready > start]
+        flagged = bool(signals["to9"][-1] > half)
+        runs.append((release, float(ready[0]) if len(ready) else None, flagged))
+        rdy_text = "no RDY" if not len(ready) else f"RDY {1e12 * (ready[0] - tout):+.1f} ps from TOUT"
+        print(f"errors: flag run {step}, {rdy_text}, TO9 {'set' if flagged else 'clear'}", flush=True)
+    edge = flag_edge(runs, tout)
+    if edge is None:
+        earliest = min((run[1] for run in runs if run[1] is not None), default=None)
+        if earliest is None:
+            raise BenchError("no run of the bisection of the flag's edge reached RDY")
+        print(f"errors: at {1e6 * edge_current:.4g} uA and TM = 01 the flag set in every run, RDY as early as"
+              f" {1e12 * (earliest - tout):+.1f} ps from TOUT included", flush=True)
+    else:
+        print(f"errors: at {1e6 * edge_current:.4g} uA and TM = 01 the flag sets for RDY later than"
+              f" {1e12 * edge:+.1f} ps from TOUT", flush=True)
+    return sweep, edge
+
+
 def measure_core(folder, header, netlist, ibias, half):
     deck = CORE_DECK.format(header=header, netlist=netlist, root=ROOT, ibias=f"{ibias:.6g}", span=f"{SPAN:g}",
                             steps=BISECTION_STEPS, fit_offset=f"{FIT_OFFSET:g}", check_tap=CHECK_TAP,
@@ -969,6 +1050,34 @@ def judge_balance(checked, core, decisions):
     print(f"regeneration_fast_pct = {regeneration_fast_pct(checked, differences, decisions + [above[1], below[1]]):.4g}")
 
 
+def judge_window(folder, header, netlist, checked, half):
+    """The window that the model finds from the tap sweep, confirmed with taps and edge measured at the IBIAS it names."""
+    window = sar_errors.tap_window(checked)
+    if window["range"] is None:
+        print("errors: no IBIAS from 3 to 8 uA puts all three taps within the count window", flush=True)
+        print("tap_window_errors = 1")
+        return
+    low, high = window["range"]
+    named = round((low + high) / 2 / NAMED_STEP) * NAMED_STEP
+    print(f"errors: the window runs from {1e6 * low:.4g} to {1e6 * high:.4g} uA, checked at {1e6 * named:.4g} uA", flush=True)
+    sweep, edge = measure_taps(Path(folder) / "taps_named", header, netlist, [named], named, half)
+    if edge is None:
+        print("tap_window_errors = 1")
+        return
+    at_named = dict(checked)
+    at_named["tap_sweep"] = sweep
+    at_named["t_flag_edge"] = edge
+    counts = sar_errors.tap_counts(at_named, ibias=named)
+    low_count, high_count = sar_errors.count_window()
+    outside = [tap for tap in sar_errors.TAPS if not low_count <= counts[tap] <= high_count]
+    for tap in sar_errors.TAPS:
+        print(f"errors: at {1e6 * named:.4g} uA TM = {tap} times out after {1e9 * sweep[tap][0]:.4f} ns and expects"
+              f" {counts[tap]:.4g} D9 time-outs in {sar_errors.CONVERSIONS}", flush=True)
+    print(f"tap_window_ibias_ua = {1e6 * named:.4g}")
+    print(f"flag_edge_ps = {1e12 * edge:.4g}")
+    print(f"tap_window_errors = {1 if outside else 0}")
+
+
 def main():
     try:
         header = os.environ["SIGNOFF_HEADER"]
@@ -1002,6 +1111,15 @@ def main():
         # comparator noise
         noise_rms = measure_noise(folder, header, netlist)
 
+        # short taps over the production test's IBIAS range, and the flag's edge
+        # The window is a property of the die, which the run at the normal IBIAS measures over 3 to 8 uA.
+        sweep = flag = None
+        if math.isclose(ibias, DEFAULT_IBIAS, rel_tol=1e-9):
+            sweep, flag = measure_taps(Path(folder) / "taps_sweep", header, netlist, TAP_CURRENTS, ibias, half)
+        else:
+            print(f"errors: the production-test window is measured over 3 to 8 uA in the run at"
+                  f" {1e6 * DEFAULT_IBIAS:g} uA, not at {1e6 * ibias:g} uA", flush=True)
+
         parameters = {"corner": corner, "vdd": vdd, "ibias": ibias, "bits": BITS, "v_full_scale": FULL_SCALE,
                       "tau_reg": core["tau_reg"], "a_total": core["a_total"], "t_pre": core["t_pre"],
                       "v_ready": core["v_ready"], "v_off": v_off, "v_on": v_on,
@@ -1010,14 +1128,23 @@ def main():
                       "t_capture_edge": t_capture_edge, "t_weak_window": t_weak_window,
                       "t_capture_delay": t_capture_delay,
                       "noise_rms": noise_rms, "taps": core["taps"]}
+        if flag is not None:
+            parameters.update({"tap_sweep": sweep, "t_flag_edge": flag})
         checked = call_model(folder, parameters, balance, decisions)
         judge_balance(checked, core, decisions)
-    except (BenchError, sar_errors.ParameterError) as error:
+        if flag is not None:
+            judge_window(folder, header, netlist, checked, half)
+        elif sweep is not None:
+            print("errors: with no edge no decision is counted as TO9 counts it, so the window is not searched", flush=True)
+            print("tap_window_errors = 1")
+    except (BenchError, sar_errors.ParameterError, sar_errors.ProcedureError) as error:
         print(f"errors: failed, {error}", file=sys.stderr)
         return 1
 
     # parameters as figures
     for name, value in parameters.items():
+        if name == "tap_sweep":
+            continue
         if name == "taps":
             for code, tap in value.items():
                 print(f"tap_{code} = {tap:.6g}")

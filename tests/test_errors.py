@@ -423,6 +423,35 @@ def test_capture_edge_known_answer():
         errors.capture_edge(4.31e-9, 4.30e-9, 4.70e-9, 4.72e-9)
 
 
+def test_flag_edge_known_answer():
+    # Releases at 1.00 and 1.02 ns leave the flag clear, 1.04 and 1.10 ns set it. The latest clear
+    # run's RDY is at 1.40 ns, so the edge lies 10 ps later, 1.41 ns, which is -190 ps from TOUT at 1.60 ns.
+    runs = [(1.00e-9, 1.38e-9, False), (1.10e-9, None, True), (1.02e-9, 1.40e-9, False), (1.04e-9, 1.42e-9, True)]
+    forward = errors.flag_edge(runs, 1.60e-9)
+    backward = errors.flag_edge(runs[::-1], 1.60e-9)
+    print(f"edge {forward * 1e12:.1f} ps, runs reversed {backward * 1e12:.1f} ps")
+    assert forward == pytest.approx(-190e-12, abs=1e-15)
+    assert backward == forward
+
+
+def test_flag_edge_before_every_run():
+    runs = [(1.00e-9, 1.38e-9, True), (1.10e-9, None, True)]
+    print(f"every run set the flag: {errors.flag_edge(runs, 1.60e-9)}")
+    assert errors.flag_edge(runs, 1.60e-9) is None
+
+
+@pytest.mark.parametrize("label, runs", [
+    ("no set run", [(1.00e-9, 1.38e-9, False), (1.10e-9, 1.48e-9, False)]),
+    ("set before clear", [(1.00e-9, 1.38e-9, True), (1.10e-9, 1.48e-9, False)]),
+    ("clear run without RDY", [(1.00e-9, None, False), (1.10e-9, None, True)]),
+    ("no runs", []),
+])
+def test_flag_edge_refuses_bad_runs(label, runs):
+    print(f"{label}: {runs}")
+    with pytest.raises(BenchError):
+        errors.flag_edge(runs, 1.60e-9)
+
+
 # Entry
 def test_incomplete_environment_fails(monkeypatch):
     for name in ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"]:

@@ -260,35 +260,88 @@ def test_tap_count_by_hand():
           f" at 10 uA {faster['01']:.4g}")
     assert counts["01"] == pytest.approx(9.609, rel=1e-3, abs=0)
     assert quieter["01"] == pytest.approx(counts["01"] / 2, rel=1e-6, abs=0)
-    # At 10 uA the tap is 150 ps, u = 0.09474 x exp(-30 / 13) = 9.42 mV, far beyond the noise, so every conversion counts.
+    # At 10 uA the sweep gives 150 ps, u = 0.09474 x exp(-30 / 13) = 9.42 mV, far beyond the noise, so every conversion counts.
     assert faster["01"] == pytest.approx(65536, rel=1e-9, abs=0)
+
+
+def test_flag_edge_moves_the_counts():
+    # An edge 13 ps earlier counts decisions one tau_reg earlier, e times as many while the counts are few.
+    p = case("paper_prototype")
+    earlier = sar_errors.tap_counts(case("paper_prototype", t_flag_edge=-13e-12))
+    later = sar_errors.tap_counts(case("paper_prototype", t_flag_edge=13e-12))
+    print(f"TM = 01: {sar_errors.tap_counts(p)['01']:.4f} counts, edge 13 ps earlier {earlier['01']:.4f}, later {later['01']:.4f}")
+    assert earlier["01"] == pytest.approx(sar_errors.tap_counts(p)["01"] * math.e, rel=1e-6, abs=0)
+    assert later["01"] == pytest.approx(sar_errors.tap_counts(p)["01"] / math.e, rel=1e-6, abs=0)
+
+
+def test_tap_interpolation_by_hand():
+    p = case("near_design")
+    # Halfway in 1/IBIAS between 4 and 5 uA is 4.444 uA, where TM = 01 lies halfway between 2.225 and 2.0 ns.
+    middle = 1 / ((1 / 4e-6 + 1 / 5e-6) / 2)
+    at_point = sar_errors.tap_at(p, "11", 6e-6)
+    halfway = sar_errors.tap_at(p, "01", middle)
+    print(f"TM = 11 at 6 uA {at_point * 1e9:.5f} ns, TM = 01 at {middle * 1e6:.4f} uA {halfway * 1e9:.5f} ns, by hand 2.1125 ns")
+    assert at_point == pytest.approx(1.76667e-9, rel=1e-12, abs=0)
+    assert halfway == pytest.approx(2.1125e-9, rel=1e-9, abs=0)
+    for outside in (2.9e-6, 8.1e-6):
+        with pytest.raises(sar_errors.ProcedureError):
+            sar_errors.tap_at(p, "01", outside)
+
+
+def test_counts_need_a_sweep():
+    data = raw("near_design")
+    data.pop("tap_sweep")
+    data.pop("t_flag_edge")
+    p = sar_errors.check_parameters(data)
+    with pytest.raises(sar_errors.ProcedureError):
+        sar_errors.tap_counts(p)
+    with pytest.raises(sar_errors.ProcedureError):
+        sar_errors.production_test(p, seed=1)
+
+
+def swapped_sweep():
+    data = raw("near_design")["tap_sweep"]
+    return dict(data, **{"01": data["11"], "11": data["01"]})
 
 
 def test_tap_window_in_both_orders():
     p = case("near_design")
     window = sar_errors.tap_window(p)
-    swapped = case("near_design", taps={"01": 1.526e-9, "10": 1.546e-9, "11": 1.653e-9})
-    other = sar_errors.tap_window(swapped)
+    other = sar_errors.tap_window(case("near_design", tap_sweep=swapped_sweep()))
     low, high = window["range"]
     print(f"window from {low * 1e6:.4f} to {high * 1e6:.4f} uA, taps swapped {other['range'][0] * 1e6:.4f}"
           f" to {other['range'][1] * 1e6:.4f} uA")
-    assert other["range"][0] == pytest.approx(low, rel=1e-12, abs=0)
-    assert other["range"][1] == pytest.approx(high, rel=1e-12, abs=0)
+    assert other["range"] == pytest.approx(window["range"], rel=1e-12, abs=0)
 
-    # At the ends the longest tap counts 10 and the shortest 10% of 65536
-    at_low = sar_errors.tap_counts(p, ibias=low)
-    at_high = sar_errors.tap_counts(p, ibias=high)
-    print(f"at the low end TM = 01 counts {at_low['01']:.4f}, at the high end TM = 11 counts {at_high['11']:.2f}")
-    assert at_low["01"] == pytest.approx(10, rel=1e-6, abs=0)
-    assert at_high["11"] == pytest.approx(6553.6, rel=1e-6, abs=0)
-    assert all(10 * (1 - 1e-9) <= count <= 6553.6 * (1 + 1e-9) for count in at_low.values())
+    # Within the window every tap counts from 10 to 10% of 65536, and one step beyond either end
+    # the longest tap counts fewer than 10 or the shortest more than 10%.
+    step = sar_errors.WINDOW_STEP
+    for ibias in (low, high):
+        assert all(10 <= count <= 6553.6 for count in sar_errors.tap_counts(p, ibias=ibias).values())
+    below = sar_errors.tap_counts(p, ibias=low - step)
+    above = sar_errors.tap_counts(p, ibias=high + step)
+    print(f"one step below, TM = 01 counts {below['01']:.3f}; one step above, TM = 11 counts {above['11']:.1f}")
+    assert below["01"] < 10
+    assert above["11"] > 6553.6
+
+
+def test_window_by_hand():
+    # The thresholds lie 250 ps before the taps. 10 counts need u = 5.16e-8 V, RDY at
+    # 1.2 + 0.05 ln(1.2 / (4 x 5.16e-8)) = 1.979 ns, a TM = 01 tap of 2.229 ns, 4.5 fC / 1.129 ns = 3.99 uA.
+    # 10% needs u = 3.394e-5 V, RDY at 1.654 ns, a TM = 11 tap of 1.904 ns, 4.0 fC / 0.804 ns = 4.97 uA.
+    window = sar_errors.tap_window(case("near_design"))
+    low, high = window["range"]
+    print(f"window from {low * 1e6:.3f} to {high * 1e6:.3f} uA, by hand 3.99 to 4.97 uA")
+    assert low == pytest.approx(3.99e-6, abs=0.02e-6)
+    assert high == pytest.approx(4.97e-6, abs=0.02e-6)
 
 
 def test_taps_spread_too_wide_have_no_window():
-    # TM = 01 at three times TM = 11 counts nothing wherever TM = 11 stays below 10%
-    p = case("near_design", taps={"01": 3.0e-9, "10": 1.546e-9, "11": 1.0e-9})
-    window = sar_errors.tap_window(p)
-    print(f"taps at 3.0, 1.546 and 1.0 ns: range {window['range']}")
+    # TM = 01 at twice TM = 11 counts nothing wherever TM = 11 stays below 10%
+    sweep = dict(raw("near_design")["tap_sweep"])
+    sweep["01"] = [2 * value for value in sweep["11"]]
+    window = sar_errors.tap_window(case("near_design", tap_sweep=sweep))
+    print(f"TM = 01 at twice TM = 11: bounds {window['bounds']}, range {window['range']}")
     assert window["range"] is None
 
 
@@ -316,18 +369,20 @@ def test_taps_at_another_ibias_scale_the_fit():
     p = case("near_design")
     right = sar_errors.production_test(p, seed=1)
     wrong = sar_errors.production_test(p, seed=1, tap_ibias=5e-6)
-    # Counts at the chosen IBIAS, taps at 5 uA: the fitted tau scales by the chosen IBIAS over 5 uA.
+    # The taps of the case differ only in their charge over IBIAS, so taps measured at 5 uA in place
+    # of the IBIAS of the counts scale every difference, and the fitted tau, by that IBIAS over 5 uA.
     ratio = right["ibias"] / 5e-6
     print(f"counts at {right['ibias'] * 1e6:.3g} uA: taps there fit {right['tau_fit'] * 1e12:.2f} ps,"
           f" taps at 5 uA fit {wrong['tau_fit'] * 1e12:.2f} ps, {100 * (wrong['tau_fit'] / right['tau_fit'] - 1):+.1f}%")
     assert right["ibias"] != 5e-6
-    assert wrong["tau_fit"] / right["tau_fit"] == pytest.approx(ratio, rel=1e-9, abs=0)
+    assert wrong["tau_fit"] / right["tau_fit"] == pytest.approx(ratio, rel=1e-4, abs=0)
 
 
 def test_procedure_without_a_window_fails():
-    p = case("near_design", taps={"01": 3.0e-9, "10": 1.546e-9, "11": 1.0e-9})
+    sweep = dict(raw("near_design")["tap_sweep"])
+    sweep["01"] = [2 * value for value in sweep["11"]]
     with pytest.raises(sar_errors.ProcedureError):
-        sar_errors.production_test(p, seed=1)
+        sar_errors.production_test(case("near_design", tap_sweep=sweep), seed=1)
 
 
 # Parameters that must move the answer
@@ -350,11 +405,12 @@ def test_ibias_scaling():
     p = case("near_design")
     faster = sar_errors.scaled(p, 10e-6)
     print(f"at 10 uA: time-out {faster['t_timeout'] * 1e9:.3g} ns, settle {faster['t_settle'] * 1e9:.3g} ns,"
-          f" TM = 11 {faster['taps']['11'] * 1e9:.4g} ns, capture edge {faster['t_capture_edge'] * 1e12:.3g} ps")
+          f" capture edge {faster['t_capture_edge'] * 1e12:.3g} ps")
     assert faster["t_timeout"] == pytest.approx(1.8e-9, rel=1e-9, abs=0)
     assert faster["t_settle"] == pytest.approx(2.25e-9, rel=1e-9, abs=0)
-    assert faster["taps"]["11"] == pytest.approx(0.763e-9, rel=1e-9, abs=0)
     assert faster["t_capture_edge"] == p["t_capture_edge"]
+    # The short taps come from the sweep at any IBIAS and are not scaled.
+    assert faster["tap_sweep"] == p["tap_sweep"]
 
 
 # Script and its inputs
@@ -367,19 +423,19 @@ def test_script_prints_every_figure():
     assert len(table) == 30
     assert any(line.startswith("p_error = ") for line in lines)
     assert "noise_uv = 270" in lines
-    assert "tap_window_errors = 0" in lines
+    assert any("puts all three taps within the count window" in line for line in lines)
     assert "estimate from .noise" in result.stdout
 
 
 def test_script_reports_a_missing_window(tmp_path):
     data = raw("near_design")
-    data["taps"] = {"01": 3.0e-9, "10": 1.546e-9, "11": 1.0e-9}
+    data["tap_sweep"]["01"] = [2 * value for value in data["tap_sweep"]["11"]]
     path = tmp_path / "wide.json"
     path.write_text(json.dumps(data))
     result = run_model(path)
     print(result.stdout.splitlines()[-2:])
     assert result.returncode == 0
-    assert "tap_window_errors = 1" in result.stdout.splitlines()
+    assert "sar_errors: no IBIAS from 3 to 8 uA puts all three taps within the count window" in result.stdout.splitlines()
 
 
 BAD_FILES = [
@@ -392,6 +448,10 @@ BAD_FILES = [
     ("time constants swapped", lambda d: d.update(tau_dac_weak=0.45e-9, tau_dac_strong=1.5e-9), "tau_dac_weak"),
     ("tap missing", lambda d: d["taps"].pop("10"), "taps.10"),
     ("tap beyond the time-out", lambda d: d["taps"].update({"11": 4e-9}), "taps.11"),
+    ("sweep without its edge", lambda d: d.pop("t_flag_edge"), "t_flag_edge"),
+    ("sweep current falling", lambda d: d["tap_sweep"]["ibias"].reverse(), "tap_sweep.ibias"),
+    ("sweep list short", lambda d: d["tap_sweep"]["10"].pop(), "tap_sweep"),
+    ("sweep tap garbled", lambda d: d["tap_sweep"]["11"].__setitem__(2, "fast"), "tap_sweep.11"),
     ("bits not whole", lambda d: d.update(bits=10.5), "bits"),
     ("flag for a number", lambda d: d.update(vdd=True), "vdd"),
 ]
