@@ -45,10 +45,11 @@ XDACN topn botn8 botn7 botn6 botn5 botn4 botn3 botn2 botn1 botn0 vcm 0 sar_cdac
 * comparator core
 XCMP topp topn clkc outp outn vdd_comparator 0 sar_comparator
 XRDY outp outn bp bn rdy force vdd_ready 0 sar_ready
-XTMR clkc tm1 tm0 ibias tout settled vdd_timer 0 sar_timer
+XTMR clkc rdy tm1 tm0 ibias tout settled vdd_timer 0 sar_timer
 XLOOP en tforce rdy tout settled clkc cyc force vdd_loopgate 0 sar_loopgate
 C_WIRE_CLKC clkc 0 8f
 C_WIRE_RDY_LOOP rdy 0 4f
+C_WIRE_RDY_TIMER rdy 0 4f
 C_WIRE_FORCE force 0 2f
 
 * register cells, MSB first

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the converter was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan and reported faults that each came with a failing case. A second reading of the plan and the specification added cases R1 to R5, a review of the first whole converter added R6 to R15, R16 came from a CI run, a review of the error model, the drawn core and the benches added R17 to R26, and R27 came with the drawn capacitor array. The table keeps every case, how the design answers it, and the bench or row that covers it now. A case marked *open* has no covering run yet, and the reason is given. The comparator, the ready detector, the loop gate, the timer and the capacitor array are drawn, and every run that includes them simulates their extracted netlists. The other blocks are schematics with estimated wire loads.
+The plan of the converter was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan and reported faults that each came with a failing case. A second reading of the plan and the specification added cases R1 to R5, a review of the first whole converter added R6 to R15, R16 came from a CI run, a review of the error model, the drawn core and the benches added R17 to R26, R27 came with the drawn capacitor array, and R28 with a run of the production test's short taps. The table keeps every case, how the design answers it, and the bench or row that covers it now. A case marked *open* has no covering run yet, and the reason is given. The comparator, the ready detector, the loop gate, the timer and the capacitor array are drawn, and every run that includes them simulates their extracted netlists. The other blocks are schematics with estimated wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -197,3 +197,8 @@ The plan of the converter was reviewed before design work by reviewers who had n
      - The capacitor arrays, whose layout sets the weights, the full scale and the largest DAC steps, were schematics with an estimated 30 fF on the top plate and 3 to 40 fF on the bottom plates. The full scale stood 0.5% above its minimum (CI run of commit 8acf9b0).
      - The array is drawn as one cell that both sides use, with common-centroid rows for the 256, 128 and 64 weights, a dummy ring and a guard ring, and its extracted netlist replaces the estimates in every bench. The drawn top plate has 97 fF to VSS, so the attenuation fell from 36 to 23 units (failure note "Full scale fell with the drawn top plate"). The design failures met while drawing it are in the failure notes on track heights, the top-plate join, spare units, vias under the capacitors, a via4 over a capacitor and the small weights' long tracks.
      - Row ``weight_error`` on the extracted array alone (``signoff/cdac.toml``), caught planted fault ``bottom_line_under_bus``, and rows ``full_scale``, ``missing_codes``, ``integral_linearity``, ``settle_margin`` and ``bias_settle_margin`` with the drawn array.
+   * - R28
+     - serious
+     - At a short tap nearly every decision set its flag, since the tap ramp ran on until CLKC fell.
+     - RDY and the time-out meet in a cross-coupled pair, and the first takes it.
+     - Rows ``short_tap_flags`` and ``tap_count_window``.

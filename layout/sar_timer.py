@@ -29,31 +29,34 @@ COLUMNS = [
     ((N, 0.84, 0.15, 1, ["CAPB", "VSS"], "TM1B"), None),                                               # XMSB
     # clock phases and tap leg switches
     ((N, 1.68, 0.15, 1, ["CLKCB", "VSS"], "CLKC"), (P, 3.36, 0.15, 2, ["CLKCB", "VDD", "CLKCB"], "CLKC")),      # XMCI1
-    ((N, 0.84, 0.15, 1, ["QONB", "QA1"], "CLKC"), (P, 0.84, 0.15, 1, ["QONB", "VDD"], "CLKC")),        # XMQA1
-    ((N, 0.84, 0.15, 1, ["QA1", "VSS"], "TMZB"), (P, 0.84, 0.15, 1, ["VDD", "QONB"], "TMZB")),         # XMQA2
-    ((N, 0.84, 0.15, 1, ["QON", "VSS"], "QONB"), (P, 1.68, 0.15, 1, ["QON", "VDD"], "QONB")),          # XMQA3
-    ((N, 0.84, 0.15, 1, ["QOFFB", "QB1"], "CLKCB"), (P, 0.84, 0.15, 1, ["QOFFB", "VDD"], "CLKCB")),    # XMQB1
+    ((N, 1.26, 0.15, 1, ["QONB", "QA1"], "CLKC"), (P, 1.68, 0.15, 1, ["QONB", "VDD"], "CLKC")),        # XMQA1
+    ((N, 1.26, 0.15, 1, ["QA1", "QA2"], "TMZB"), (P, 0.84, 0.15, 1, ["VDD", "QONB"], "TMZB")),         # XMQA2
+    ((N, 1.26, 0.15, 1, ["QA2", "VSS"], "DECB"), (P, 1.68, 0.15, 1, ["QONB", "VDD"], "DECB")),         # XMQA4
+    ((N, 1.68, 0.15, 1, ["QON", "VSS"], "QONB"), (P, 1.68, 0.15, 1, ["QON", "VDD"], "QONB")),          # XMQA3
+    ((N, 0.84, 0.15, 1, ["QOFFB", "QB1"], "QONB"), (P, 0.84, 0.15, 1, ["QOFFB", "VDD"], "QONB")),      # XMQB1
     ((N, 0.84, 0.15, 1, ["QB1", "VSS"], "TMZB"), (P, 0.84, 0.15, 1, ["VDD", "QOFFB"], "TMZB")),        # XMQB2
     ((N, 0.42, 0.15, 1, ["QOFF", "VSS"], "QOFFB"), (P, 0.84, 0.15, 1, ["QOFF", "VDD"], "QOFFB")),      # XMQB3
-    # settle interlock and time-out output buffer
-    ((N, 0.42, 0.15, 1, ["SWAIT", "VSS"], "SDONE"), (P, 0.84, 0.15, 1, ["SWAIT", "VDD"], "SDONE")),    # XMS2
-    ((N, 0.42, 0.15, 1, ["SETTLED", "VSS"], "SWAIT"), (P, 1.68, 0.15, 1, ["VDD", "SETTLEDM"], "SWAIT")),      # XMS3
-    ((N, 0.42, 0.15, 1, ["VSS", "SETTLED"], "EXPIRED"), (P, 1.68, 0.15, 1, ["SETTLEDM", "SETTLED"], "EXPIRED")),  # XMS4
+    # decision in test mode, beside the stack that it drives, so that the settle interlock keeps its short tracks
+    ((N, 1.68, 0.15, 1, ["DECB", "RD1"], "RDY"), (P, 0.84, 0.15, 1, ["DECB", "VDD"], "RDY")),          # XMRD1
+    ((N, 1.68, 0.15, 1, ["RD1", "RD2"], "TMZB"), (P, 0.84, 0.15, 1, ["VDD", "DECB"], "TMZB")),         # XMRD2
+    ((N, 1.26, 0.15, 1, ["RD2", "VSS"], "EXPIREDB"), (P, 0.84, 0.15, 1, ["DECB", "VDD"], "EXPIREDB")),  # XMRD3
+    ((N, 2.52, 0.15, 2, ["XT1", "VSS", "XT1"], "DECB"), (P, 1.68, 0.15, 1, ["VDD", "EXPIREDB"], "DECB")),     # XMT4
+    # time-out output buffer
     ((N, 1.68, 0.15, 2, ["TOUT", "VSS", "TOUT"], "EXPIREDB"), (P, 3.36, 0.15, 2, ["TOUT", "VDD", "TOUT"], "EXPIREDB")),  # XMT3
-    ((N, 0.84, 0.15, 1, ["EXPIREDB", "VSS"], "EXPIRED"), (P, 1.68, 0.15, 1, ["EXPIREDB", "VDD"], "EXPIRED")),  # XMT2
+    ((N, 2.52, 0.15, 2, ["EXPIREDB", "XT1", "EXPIREDB"], "EXPIRED"), (P, 1.68, 0.15, 1, ["EXPIREDB", "VDD"], "EXPIRED")),  # XMT2
     # tap select
-    ((N, 1.26, 0.15, 1, ["SC1", "VSS"], "SELB"), (P, 1.26, 0.15, 1, ["VDD", "EXPIRED"], "SELB")),      # XMC2
-    ((N, 1.26, 0.15, 1, ["EXPIRED", "SC1"], "SELA"), (P, 1.26, 0.15, 1, ["EXPIRED", "VDD"], "SELA")),  # XMC1
+    ((N, 1.26, 0.15, 1, ["SC1", "VSS"], "SELB"), (P, 1.68, 0.15, 1, ["VDD", "EXPIRED"], "SELB")),      # XMC2
+    ((N, 1.26, 0.15, 1, ["EXPIRED", "SC1"], "SELA"), (P, 1.68, 0.15, 1, ["EXPIRED", "VDD"], "SELA")),  # XMC1
     ((N, 0.84, 0.15, 1, ["SA1", "VSS"], "TMZ"), (P, 0.84, 0.15, 1, ["VDD", "SELA"], "TMZ")),           # XMA2
     ((N, 0.84, 0.15, 1, ["SELA", "SA1"], "TEND"), (P, 0.84, 0.15, 1, ["SELA", "VDD"], "TEND")),        # XMA1
-    ((N, 0.84, 0.15, 1, ["SB1", "VSS"], "TMZB"), (P, 0.84, 0.15, 1, ["VDD", "SELB"], "TMZB")),         # XMB2
+    ((N, 0.84, 0.15, 1, ["SB1", "VSS"], "QON"), (P, 0.84, 0.15, 1, ["VDD", "SELB"], "QON")),           # XMB2
     ((N, 0.84, 0.15, 1, ["SELB", "SB1"], "QEND"), (P, 0.84, 0.15, 1, ["SELB", "VDD"], "QEND")),        # XMB1
     # tap ramp stop
     ((N, 0.42, 0.15, 1, ["QSTOP", "VSS"], "SELB"), (P, 0.84, 0.15, 1, ["QSTOP", "VDD"], "SELB")),      # XMQC1
     ((N, 0.42, 0.15, 1, ["QSTOPB", "VSS"], "QSTOP"), (P, 0.84, 0.15, 1, ["QSTOPB", "VDD"], "QSTOP")),  # XMQC2
     # ramp detectors, ramps and leg steering, under the capacitors and next to the mirror
     # The settle ramp's columns come last, so that no tap net crosses the settle ramp's straps.
-    ((N, 0.42, 0.15, 1, ["QEND", "VSS"], "RAMPQ"), (P, 1.68, 0.15, 1, ["QEND", "VDD"], "RAMPQ")),      # XMQ1
+    ((N, 0.84, 0.15, 1, ["QEND", "VSS"], "RAMPQ"), (P, 0.84, 0.15, 1, ["QEND", "VDD"], "RAMPQ")),      # XMQ1
     ((N, 0.84, 0.15, 1, ["VDD", "LEGQ"], "QSTOP"), None),                                              # XMQX
     ((N, 0.84, 0.15, 1, ["LEGQ", "VDD"], "QOFF"), None),                                               # XMQD
     ((N, 0.84, 0.15, 1, ["LEGQ", "MIDQ"], "QSTOPB"), None),                                            # XMQE
@@ -69,6 +72,10 @@ COLUMNS = [
     ((N, 2, 0.15, 1, ["MIDS", "RAMPS"], "CLKCB"), (P, 2, 0.15, 1, ["VDD", "RAMPS"], "CLKCB")),         # XMSS, XMSP
     ((N, 0.42, 0.15, 1, ["SDONE", "VSS"], "RAMPS"), (PL, 1, 0.35, 1, ["SDONE", "VDD"], "RAMPS")),      # XMS1
     ((N, 0.42, 0.5, 1, ["VSS", "RAMPS"], "SDONE"), None),                                              # XMSK
+    # settle interlock beside its detector, so that SDONE and SWAIT stay short and apart
+    ((N, 0.42, 0.15, 1, ["SWAIT", "VSS"], "SDONE"), (P, 0.84, 0.15, 1, ["SWAIT", "VDD"], "SDONE")),    # XMS2
+    ((N, 0.42, 0.15, 1, ["SETTLED", "VSS"], "SWAIT"), (P, 1.68, 0.15, 1, ["VDD", "SETTLEDM"], "SWAIT")),      # XMS3
+    ((N, 0.42, 0.15, 1, ["VSS", "SETTLED"], "EXPIRED"), (P, 1.68, 0.15, 1, ["SETTLEDM", "SETTLED"], "EXPIRED")),  # XMS4
 ]
 
 # Mirror row, each leg's pair placed symmetrically about the reference XMBIAS
@@ -81,11 +88,11 @@ MIRROR = [
 CAPACITORS = [
     ("XCQA", 1.7, 1.7, "RAMPQ", "CAPA"),
     ("XCQB", 2.0, 2.0, "RAMPQ", "CAPB"),
-    ("XCT", 1.75, 1.75, "RAMPT", "VSS"),
-    ("XCS", 1.65, 1.65, "RAMPS", "VSS"),
+    ("XCT", 2.2, 2.2, "RAMPT", "VSS"),
+    ("XCS", 2.15, 2.15, "RAMPS", "VSS"),
 ]
-RAMP_COLUMNS = 16
-PORTS = ["CLKC", "TM1", "TM0", "IBIAS", "TOUT", "SETTLED"]
+RAMP_COLUMNS = 19
+PORTS = ["CLKC", "RDY", "TM1", "TM0", "IBIAS", "TOUT", "SETTLED"]
 PROBES = ["RAMPT", "RAMPQ", "RAMPS", "LEGT", "TEND", "EXPIRED"]
 RAILS = {"n": {"VSS": 0.205}, "p": {}}
 

@@ -7,7 +7,7 @@ NETLIST = """* The cells of bench timer
 .subckt sar_comparator INP INN CLKC OUTP OUTN VDD VSS
 Cw0 rampt VSS 1e-15
 .ends sar_comparator
-.subckt sar_timer CLKC TM1 TM0 IBIAS TOUT SETTLED VDD VSS
+.subckt sar_timer CLKC RDY TM1 TM0 IBIAS TOUT SETTLED VDD VSS
 X71 rampt VSS sky130_fd_pr__cap_mim_m3_1 l=1.9 w=1.9
 Cw0 CLKC rampt 2e-15
 Cw1 rampt VSS 4e-15
