@@ -64,7 +64,9 @@ VHALF dhalf 0 {vdd/2}
 * At 1e-3 each forced cycle moves by about 30 ps rms at random, so the EOC differences printed here are
 * no tap measurement. make taps runs this deck with tolerance=1e-4 for that.
 .param tolerance=1e-3
-.options klu
+* At reltol 1e-4 trapezoidal steps fell below a femtosecond on one falling edge of CLKC, and
+* make taps did not end within 45 minutes. Gear integration runs each tap in about 3 minutes.
+.options klu method=gear
 
 * An .options line that holds a parameter loses to the project's reltol, so the control block sets
 * reltol from a source that carries the parameter.
