@@ -2,10 +2,10 @@ Time-out flags of early decisions at a short tap
 .include ../cells/sar_core.spice
 
 * Two rigs of the core and ten register cells convert an input held 1 mV above and 1 mV
-* below zero at a short test tap. Every comparison decides within a nanosecond or so of CLKC
+* below zero at a short test tap. Every comparison decides within about 2 ns of CLKC
 * rising, well before the tap, so every bit must be captured on its side and every flag stay
-* clear. The drawn comparator balances less than 0.1 mV off zero, so both inputs lie at least
-* 0.9 mV from the balance point.
+* clear. The drawn comparator balances within about 0.11 mV of zero (capture bench), so both
+* inputs lie at least 0.89 mV from the balance point.
 .param level=1m
 .param tap=1
 .param ibias=3u

@@ -61,8 +61,8 @@ CEOC eoc 0 20f
 VHALF dhalf 0 {vdd/2}
 
 * The row judges flags, bits and EOC alone, so reltol is relaxed from the project's 1e-4 to halve the run.
-* At 1e-3 each forced cycle moves by about 30 ps rms at random, so the EOC differences printed here are
-* no tap measurement. make taps runs this deck with tolerance=1e-4 for that.
+* At 1e-3 the rest of each forced cycle scatters by up to about 20 ps rms, so the EOC differences
+* printed here are no tap measurement. make taps runs this deck with tolerance=1e-4 for that.
 .param tolerance=1e-3
 * At reltol 1e-4 trapezoidal steps fell below a femtosecond on one falling edge of CLKC, and
 * make taps did not end within 45 minutes. Gear integration runs each tap in about 3 minutes.

@@ -48,11 +48,12 @@ XMTP RAMPT CLKC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.
 * The ramp stops just past the detector's trip, so the precharge has less to restore.
 XMTS RAMPT CLKC MIDT VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMTE MIDT EXPIREDB LEGT VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 2.2 by 2.2 um here and the wiring of the drawn timer set the time-out, 3.81 ns at ss, 125 C and 5 uA
-* in the timer bench. With the comparator's t_pre of 1.70 ns there, T_g at 5.5 uA is about 30 tau_reg
-* of 54.6 ps, the extracted tau_reg at ss_hot. At TM = 00 a flag still sets for a decision up to
-* 1.3 ns before the time-out at the slow corners, so a shorter time-out flags the capture bench's
-* decisions at 0.05 LSB at ss, 125 C with low passives.
+* 2.2 by 2.2 um here and the wiring of the drawn timer set the time-out, 3.81 ns at ss, 125 C
+* and 5 uA in the timer bench. The errors bench gives 3.55 ns at 5.5 uA there, and with the
+* comparator's t_pre of 1.70 ns T_g = 1.85 ns = 34 x 54.5 ps, the extracted tau_reg at ss_hot.
+* At TM = 00 a flag still sets for a decision up to 1.3 ns before the time-out at the slow
+* corners, so a shorter time-out flags the capture bench's decisions at 0.05 LSB at ss, 125 C
+* with low passives.
 * The wiring is about half of the ramp and does not follow the corners, so the capacitor leaves the
 * cycle room for 15% more wiring at ss_cold.
 XCT RAMPT VSS sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2

@@ -75,13 +75,13 @@ The plan of the converter was reviewed before design work by reviewers who had n
    * - R3
      - serious
      - Taps spaced 3 tau_reg below the normal time-out give no counts in the production test.
-     - The taps come from a separate small ramp. On the drawn timer they are 2.30, 2.19 and 2.17 ns after CLKC at tt and 5 uA, so TM = 10 and TM = 11 lie less than one tau_reg apart, and the fit takes most of its slope from TM = 01.
-     - Row ``tap_count_window`` (errors bench and error model) looks for an IBIAS from 3 to 8 uA that puts all three taps between 10 counts and 10% of 65,536 conversions. Met at every corner in the CI run of commit f60205e, where the windows lie from 4.83 to 7.47 uA.
+     - The taps come from a separate small ramp. On the drawn timer they are 1.93, 1.87 and 1.81 ns after CLKC at tt and 5 uA, one to two tau_reg apart.
+     - Row ``tap_count_window`` (errors bench and error model) looks for an IBIAS from 3 to 8 uA that puts all three taps between 10 counts and 10% of 65,536 conversions, counting each decision as TO9 counts it, and checks the window with the taps measured at the IBIAS it names. Met at every corner in the CI run of commit 95c6066, where the windows lie from 3.00 to 6.89 uA.
    * - R4
      - serious
      - Taps measured before IBIAS is changed give a wrong tau_reg.
      - The production test measures the taps with TFORCE again after IBIAS is set, and fits with those values.
-     - The datasheet's production test gives the procedure, the test logic counts the time-outs (logic bench), and the error model runs the procedure. On the model's test case near_design it recovers tau_reg within 0.25%, against a counting error of 2.2%, and taps measured at 5 uA instead of the 4.35 uA of the counts make it 13% low (the model's script on that case). The unit tests hold the fit within three counting errors and the wrong taps to the ratio of the two currents. On the transistors, ``make taps`` runs the time-out bench at reltol 1e-4 at tt. A tenth of the EOC difference from TM = 01 to 11 there is 142.7 ps against 136.8 ps between the core's CLKC-high times, so taps read from EOC make tau_reg about 4% high.
+     - The datasheet's production test gives the procedure, the test logic counts the time-outs (logic bench), and the error model runs the procedure. On the model's test case near_design it recovers tau_reg within 1.6%, against a counting error of 1.9%, and taps measured at 5 uA instead of the 4.95 uA of the counts make it 1.0% low (the model's unit tests on that case). The unit tests hold the fit within three counting errors and the wrong taps to the ratio of the two currents. On the transistors, ``make taps`` runs the time-out bench at reltol 1e-4 at tt. A tenth of the EOC difference from TM = 01 to 11 there is 122.1 ps against 121.8 ps between the core's CLKC-high times, so taps read from EOC make tau_reg 0.3% high (``make taps`` on commit 7e7448f).
    * - R5
      - serious
      - The conversion-time row passes at 50 ns sampling while the port table allows 70 ns.
@@ -185,7 +185,7 @@ The plan of the converter was reviewed before design work by reviewers who had n
    * - R25
      - serious
      - The extracted netlists have the same wiring at every corner, and wiring is about half of each timer ramp's capacitance. With Magic's capacitors on the ramp nodes 15% higher at ss_cold, the timer cycle reached 10.04 ns over 30 samples, against 9.9.
-     - ``make wiring`` reruns the timer bench with the ramp wiring scaled by 1.15 at ss_cold and 0.85 at ff_hot. The time-out ramp's capacitor was cut from 1.9 to 1.75 um and the settle ramp's from 1.77 to 1.65 um, so the worst cycle is now 9.52 ns as extracted and 9.81 ns with the wiring high, and the shortest time-out at ff_hot with the wiring low is 3.32 ns (failure note "Timer cycle misses with the ramp wiring high").
+     - ``make wiring`` reruns the timer bench with the ramp wiring scaled by 1.15 at ss_cold and 0.85 at ff_hot. The ramp capacitors were cut then (failure note "Timer cycle misses with the ramp wiring high"), and with the test-mode pair they are 2.2 um for the time-out and 2.15 um for the settle delay. The worst cycle is 9.59 ns as extracted and 9.84 ns with the wiring high, and the shortest time-out at ff_hot with the wiring low is 3.56 ns (``make wiring`` on commit 95c6066).
      - ``make wiring``, outside CI, recorded in the crossings document. Rows ``timer_timeout_mismatch``, ``timer_settle_mismatch`` and ``timer_cycle_mismatch`` as extracted.
    * - R26
      - moderate

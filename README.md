@@ -38,7 +38,7 @@ The ports, the operation and the production test are in the [datasheet](doc/data
 
 ## Results
 
-The last whole CI run was `.ci/run` on commit 92af2e4 in a clean clone with an empty HOME, on 8 cores. It ended in SIGNOFF PASS for the drawn core, for the drawn capacitor array and for the converter, with every row met except the stretch row of comparator noise, and with the five planted faults caught. The figures below are from that run. The last column says what each figure was simulated on. "Core and arrays" means the extracted core and the extracted capacitor array on both sides, with the sampler, drivers, register cells, start control and decoupling as schematics. The same commit also ran under `taskset -c 0,1`, as the CI times below give.
+The figures below are from `.ci/run` on commit 95c6066 in a clean clone with an empty HOME, on 8 cores. It ended in SIGNOFF PASS for the drawn core, for the drawn capacitor array and for the converter, with every row met except the stretch row of comparator noise, and with the five planted faults caught. The last column says what each figure was simulated on. "Core and arrays" means the extracted core and the extracted capacitor array on both sides, with the sampler, drivers, register cells, start control and decoupling as schematics.
 
 | Row | Limit | Worst | Where | Status | From |
 | --- | --- | --- | --- | --- | --- |
@@ -51,24 +51,25 @@ The last whole CI run was `.ci/run` on commit 92af2e4 in a clean clone with an e
 | Largest weight error of one array | at most 0.1 LSB | 0.025 LSB | ff_cold | met | extracted array alone |
 | Most negative DNL, 30 samples | at least -1 LSB | -0.16 LSB | tt | met | extracted arrays, sampler schematic |
 | Largest INL, 30 samples | at most 1 LSB | 0.16 LSB | tt | met | extracted arrays, sampler schematic |
-| Power at 5 MS/s | at most 300 uW | 273.6 uW | tt | met | core and arrays |
-| Conversion-time margin, ss_hot | at least 20 ns | 47.2 ns | ss_hot | met | core and arrays |
-| Conversion-time margin at 4.5 and 5.5 uA, ss_hot and ss_cold | at least 20 ns | 35.1 ns | ss_cold, 4.5 uA | met | core and arrays |
-| Settle margin, every corner | at least 0 ns | 1.47 ns | ss_hot | met | core and arrays |
-| Settle margin at 4.5 and 5.5 uA, ss_hot and ss_cold | at least 0 ns | 1.27 ns | ss_hot, 5.5 uA | met | core and arrays |
+| Power at 5 MS/s | at most 300 uW | 272.0 uW | tt | met | core and arrays |
+| Conversion-time margin, ss_hot | at least 20 ns | 46.3 ns | ss_hot | met | core and arrays |
+| Conversion-time margin at 4.5 and 5.5 uA, ss_hot and ss_cold | at least 20 ns | 33.9 ns | ss_cold, 4.5 uA | met | core and arrays |
+| Settle margin, every corner | at least 0 ns | 1.41 ns | ss_hot | met | core and arrays |
+| Settle margin at 4.5 and 5.5 uA, ss_hot and ss_cold | at least 0 ns | 1.18 ns | ss_hot, 5.5 uA | met | core and arrays |
 | Sampler settling into both arrays | at most 0.25 LSB | 0.029 LSB | ss_cold | met | extracted arrays, sampler schematic |
-| P(code error above 4 LSB) | at most 1e-9 | 1.5e-14 | ss_hot | met (stretch 1e-12 met) | model, core and arrays |
-| P(code error above 4 LSB) at 4.5 and 5.5 uA | at most 1e-9 | 8.1e-13 | ss_hot, 5.5 uA | met | model, core and arrays |
-| Model decision time against the transistors | at most 10 % | 4.08 % | ss_cold | met | model, extracted core |
-| Model regeneration time shorter than the transistors' | at most 5 % | 0.72 % | ss_hot | met | model, extracted core |
+| P(code error above 4 LSB) | at most 1e-9 | 1.6e-15 | ss_hot | met (stretch 1e-12 met) | model, core and arrays |
+| P(code error above 4 LSB) at 4.5 and 5.5 uA | at most 1e-9 | 1.3e-13 | ss_hot, 5.5 uA | met | model, core and arrays |
+| Model decision time against the transistors | at most 10 % | 3.84 % | ss_cold | met | model, extracted core |
+| Model regeneration time shorter than the transistors' | at most 5 % | 1.69 % | ss_hot | met | model, extracted core |
 | Balance point checks and the balance run at TM = 11 and 8 uA | 0 errors | 0 | every corner | met | extracted core |
-| Taps in the count window for some IBIAS of 3 to 8 uA | 0 errors | 0 | every corner | met | model, extracted core |
+| Short taps in the count window for some IBIAS of 3 to 8 uA, each decision counted as TO9 counts it, checked with taps measured at the IBIAS named | 0 errors | 0 | every corner | met | model, extracted core, register cell schematic |
+| Flags of decisions 1 mV from zero at TM = 01 and 3 uA, ten comparisons | 0 errors | 0 | every corner | met | extracted core, register cells schematic |
 | Forced time-outs at every TM code, whole converter | 0 errors | 0 | every corner | met | core and arrays |
-| Time-out change after an easy comparison | at most 5 % | 0.77 % | ff_hot | met | extracted core |
+| Time-out change after an easy comparison | at most 5 % | 1.07 % | ff_hot | met | extracted core |
 | Race at TM = 01 and at TM = 11 with 8 uA, each side of the input | 0 errors | 0 | every corner | met | core and arrays |
-| Timer time-out, 30 mismatch samples | at least 3.3 ns | 3.57 ns | ss_hot | met | extracted timer |
-| Timer cycle, 30 mismatch samples | at most 9.9 ns | 9.52 ns | ss_cold | met | extracted timer |
-| Timer ramp reset | at most 0.2 ns | 0.161 ns | ss_cold | met | extracted timer |
+| Timer time-out, 30 mismatch samples | at least 3.3 ns | 3.65 ns | ss_hot | met | extracted timer |
+| Timer cycle, 30 mismatch samples | at most 9.9 ns | 9.59 ns | ss_cold | met | extracted timer |
+| Timer ramp reset | at most 0.2 ns | 0.168 ns | ss_cold | met | extracted timer |
 | Test logic bench and reset test | 0 | 0 | RTL | met | RTL |
 | Test logic setup and hold slack, 5% derate | at least 0 ns | 15.4 and 0.22 ns | slow and fast Liberty | met | routed test logic |
 
@@ -76,13 +77,13 @@ Every other row of `signoff/sar.toml` was met at every corner in that run. The p
 
 | Fault | Slip | Caught by | Figure with the fault |
 | --- | --- | --- | --- |
-| settle_capacitor | settle ramp capacitor drawn 5 um square | timer_cycle_mismatch | 14.61 ns at ss_cold |
-| long_ramp_track | time-out ramp's met2 track run on over the mirror row, 12 fF that LVS cannot see | timer_cycle_mismatch | 10.49 ns at ss_cold |
-| latch_threshold | latch PMOS pair drawn without its low-threshold implant | error_probability | 0.039 at ss_cold |
+| settle_capacitor | settle ramp capacitor drawn 5 um square | timer_cycle_mismatch | 14.20 ns at ss_cold |
+| long_ramp_track | time-out ramp's met2 track run on over the mirror row, 12 fF that LVS cannot see | timer_cycle_mismatch | 10.22 ns at ss_cold |
+| latch_threshold | latch PMOS pair drawn without its low-threshold implant | error_probability | 0.036 at ss_cold |
 | bottom_line_under_bus | 256 weight's line run 60 um under the top plate's met5 bus, 4.4 fF that LVS cannot see | weight_error (`signoff/cdac.toml`) | 0.45 LSB at ff_cold |
 | wrapping_counter | time-out counters wrap in place of holding at full count | logic_bench | 328 failures |
 
-The drawn array moved the figures that include it from the CI run of commit 8acf9b0, which had schematic arrays with estimated wiring. Its top plate has 97 fF to VSS against the estimated 30 fF, so the attenuation fell from 36 to 23 units, and the full scale now lies 0.5% above its minimum and 0.5% below its maximum. The code error after the fit holds the quantization of the bench's eight inputs, which sit at code centres only for a full scale of exactly 1.6 V. An ideal converter with the tt full scale of 1.631 V gives the same eight codes and the same 0.40 LSB (a calculation from the bench's inputs). The largest code error at any corner fell from 0.86 LSB at ff_cold to 0.41 LSB at ff_hot. The worst DNL and INL over 30 samples are -0.16 and 0.16 LSB, against -0.12 and 0.16 LSB with the schematic arrays (`make yield` on commit 4e8c848), and each drawn weight carries a systematic error of at most 0.025 LSB. Each drawn unit is its own instance with its own mismatch, where the schematic array had one instance a weight. The settle margin at ss_hot and 5.5 uA fell from 1.46 to 1.27 ns, because the drawn bottom plates carry more wiring than the estimates. The error probabilities and the conversion-time margins read as before to the digits given here, since they rest on the comparator and the timer.
+The drawn array moved the figures that include it from the CI run of commit 8acf9b0, which had schematic arrays with estimated wiring. Its top plate has 97 fF to VSS against the estimated 30 fF, so the attenuation fell from 36 to 23 units, and the full scale now lies 0.5% above its minimum and 0.5% below its maximum. The code error after the fit holds the quantization of the bench's eight inputs, which sit at code centres only for a full scale of exactly 1.6 V. An ideal converter with the tt full scale of 1.631 V gives the same eight codes and the same 0.40 LSB (a calculation from the bench's inputs). The largest code error at any corner fell from 0.86 LSB at ff_cold to 0.41 LSB at ff_hot. The worst DNL and INL over 30 samples are -0.16 and 0.16 LSB, against -0.12 and 0.16 LSB with the schematic arrays (`make yield` on commit 4e8c848), and each drawn weight carries a systematic error of at most 0.025 LSB. Each drawn unit is its own instance with its own mismatch, where the schematic array had one instance a weight. The settle margin at ss_hot and 5.5 uA fell from 1.46 to 1.27 ns, because the drawn bottom plates carry more wiring than the estimates. The timer's test-mode pair and its ramp capacitors of 2.2 and 2.15 um make the normal time-out about 0.13 ns longer at the slow corners than in the CI run of commit 92af2e4, so the error probabilities fell and the conversion-time margins lost about 1 ns (failure note "Early decisions set their flags at the short taps").
 
 ## Running it
 

@@ -8,7 +8,7 @@ The core (comparator, ready detector, loop gate and timer) and the capacitor arr
 
 | Port | Direction | Level | Description |
 | --- | --- | --- | --- |
-| VINP, VINN | input | 0.5 to 1.3 V | Differential input around VCM, 1.6 Vpp full scale |
+| VINP, VINN | input | 0.5 to 1.3 V | Differential input around VCM, 1.6 Vpp full scale, driven through at most 100 ohm each |
 | VREFP, VREFN, VCM | input | 1.35, 0.45, 0.9 V | References and common mode, decoupled inside the macro and on the board as the reference interface below states |
 | CLK | input | CMOS | 5 MHz. High is the sampling phase, 45 to 70 ns |
 | IBIAS | input | 5 uA ±10% | Timer bias current, sunk by the macro. 3 to 8 uA is allowed in the production test only |
@@ -29,13 +29,15 @@ The code is offset binary, and the transition from 511 to 512 lies at 0 V within
 
 The plot shows the first conversion of the convert bench at tt, an input of +0.79 V, as the difference of the two top plates and as the residue in LSB (CI run of commit 92af2e4, extracted core and arrays, other blocks schematic). `make plots` draws it again from the last sign-off run.
 
-You must keep IBIAS within 5 uA ±10% in normal operation. Both the time-out and the settle delay scale as 1/IBIAS, and the conversion-time and settle budgets are held at 4.5 and 5.5 uA (rows bias_conversion_time and bias_settle_margin). Without IBIAS no time-out fires, so a metastable comparison holds the loop until the next sampling phase clears it.
+You must keep IBIAS within 5 uA ±10% in normal operation. The time-out and the settle delay fall as IBIAS rises, more slowly than 1/IBIAS. At ss_hot the time-out is 4.07, 3.79 and 3.55 ns and the settle window 5.05, 4.77 and 4.54 ns at 4.5, 5 and 5.5 uA (errors bench, CI run of commit 95c6066, extracted core). The conversion-time and settle budgets are held at 4.5 and 5.5 uA (rows bias_conversion_time and bias_settle_margin). Without IBIAS no time-out fires, so a metastable comparison holds the loop until the next sampling phase clears it.
 
 ## Time-outs and the code
 
 A comparison that has not decided when the time-out expires is reset, its capacitor pair stays at VCM, and its bit reads 0. The conversion goes on and ends in time, but the skipped comparison still costs its weight. For comparison i (i = 1 for D9) the code is then low by 2^(9-i) ± 1 LSB, which is 255 to 257 LSB for D9. The next comparison sees the same threshold again with the input within microvolts of it, so it decides at random, and the comparisons after it add or take the last LSB. Such a comparison happens only when the input lies within microvolts of that comparison's threshold.
 
-A set TOk flag means that comparison k reached the time-out. It does not mean that the bit was skipped. The time-out holds the ready signal low, and the register cell refuses a capture once its own flag has set, so a decision that arrives just before the time-out is still captured, with TOk set as well. At TM = 11 and 8 uA the last capture comes 27 to 62 ps before the time-out, depending on the corner, and in every case the driver and the capture nodes are at full level when the next comparison starts (race bench, CI run of commit 92af2e4, extracted core and arrays, other blocks schematic). Firmware that sees TOk set can treat the code as uncertain by 2^(k-1) + 1 LSB.
+A set TOk flag means that the time-out fired before comparison k ended. It does not mean that the bit was skipped. The time-out holds the ready signal low, and the register cell refuses a capture once its own flag has set, but a decision does not stop the time-out in normal operation (TM = 00). CLKC falls 0.38 to 0.77 ns after RDY (tapflag bench, CI run of commit 95c6066), and the time-out ramp runs until then, so TOk also sets for a decision that came up to 0.64 to 1.36 ns before the time-out, depending on the corner, and that decision is captured as well. The interval is from design-time runs of the errors bench's flag rig (`benches/errors_taps.sp`) at TM = 00 and 5 uA, on the extracted core and register cell of the CI run of commit 95c6066.
+
+At the short test taps (TM = 01, 10 and 11) RDY and the time-out meet in a cross-coupled pair in the timer, and the first takes it. A decision whose RDY comes earlier than the flag's edge, 0.20 to 0.41 ns before TOUT depending on the corner (table under Production test), blocks the time-out and leaves TOk clear. A later decision sets TOk and is still captured while its RDY comes more than 30 to 77 ps before TOUT. At TM = 11 and 8 uA in every such race the driver and the capture nodes are at full level when the next comparison starts (race bench, CI run of commit 95c6066, extracted core and arrays, other blocks schematic). The tapflag bench converts an input 1 mV above and below zero at TM = 01 and 3 uA at every corner, and every flag stays clear (row short_tap_flags). Firmware that sees TOk set can treat the code as uncertain by 2^(k-1) + 1 LSB.
 
 ## Error probability
 
@@ -47,17 +49,17 @@ The error model (`model/sar_errors.py`) gives the probability per conversion tha
 | Weakly on | within t_weak_window of the capture edge, a runt | as fully off |
 | Strongly on | a full capture whose step still exceeds 1/2 LSB | 2^(9-i) exp(-T_DAC/tau_dac_strong) LSB, and 1 LSB more from the comparisons after it |
 
-A runt can still resolve to a refusal, and a late capture starts its step at full size, so the model counts a runt at the skip's own errors. T_DAC runs from the moment P has set, t_capture_delay after RDY, to the next comparison. RDY itself starts the settle window for a capture before the time-out. Comparison i has 2^(i-1) thresholds, so a band of u on each side of them has a probability of 2^i u / 1.6 V. The bands are disjoint, so the model sums every band above 4 LSB, where the paper takes the largest term. The errors bench measures every parameter at the same corner on the extracted core: the regeneration, gain and decision delay from latch runs 3 uV on either side of a bisected balance point, of which it takes the side that decides later, the time-out, taps and settle window with TFORCE, the 256-unit driver's turn-on levels from its DC transfer, its DAC time constants fully and weakly on, the capture edge and the delay from RDY to P from a short race, and the comparator noise from .noise. The probabilities in the table come from the model, with its parameters and the decision times it is compared with from the errors bench (CI run of commit 92af2e4, extracted core and arrays, other blocks schematic).
+A runt can still resolve to a refusal, and a late capture starts its step at full size, so the model counts a runt at the skip's own errors. T_DAC runs from the moment P has set, t_capture_delay after RDY, to the next comparison. RDY itself starts the settle window for a capture before the time-out. Comparison i has 2^(i-1) thresholds, so a band of u on each side of them has a probability of 2^i u / 1.6 V. The bands are disjoint, so the model sums every band above 4 LSB, where the paper takes the largest term. The errors bench measures every parameter at the same corner on the extracted core: the regeneration, gain and decision delay from latch runs 3 uV on either side of a bisected balance point, of which it takes the side that decides later, the time-out, taps and settle window with TFORCE, the 256-unit driver's turn-on levels from its DC transfer, its DAC time constants fully and weakly on, the capture edge and the delay from RDY to P from a short race, and the comparator noise from .noise. The probabilities in the table come from the model, with its parameters and the decision times it is compared with from the errors bench (CI run of commit 95c6066, extracted core and arrays, other blocks schematic).
 
 | Corner | 4.5 uA | 5 uA | 5.5 uA | Model decision time against the transistors | Model regeneration time shorter than the transistors' |
 | --- | --- | --- | --- | --- | --- |
-| tt | not run | 1.4e-26 | not run | 2.26 % | 0.31 % |
-| ss_hot | 1.3e-16 | 1.5e-14 | 8.1e-13 | 1.97 % | 0.72 % |
-| ss_cold | 1.6e-20 | 3.2e-18 | 2.7e-16 | 4.08 % | 0 % |
-| ff_hot | not run | 5.4e-33 | not run | 3.05 % | 0.62 % |
-| ff_cold | not run | 6.1e-43 | not run | 2.78 % | 0.29 % |
+| tt | not run | 2.9e-28 | not run | 2.24 % | 0.18 % |
+| ss_hot | 8.0e-18 | 1.6e-15 | 1.3e-13 | 1.96 % | 1.69 % |
+| ss_cold | 1.2e-21 | 4.0e-19 | 5.0e-17 | 3.84 % | 0 % |
+| ff_hot | not run | 3.7e-35 | not run | 3.03 % | 0.94 % |
+| ff_cold | not run | 2.5e-45 | not run | 2.76 % | 0 % |
 
-The worst case is 8.1e-13 at ss_hot and 5.5 uA, against the specification's 1e-9. It rose from 1.5e-15 in the CI run of commit f60205e for three reasons. The model now fits the latch on the side of the balance point that decides later, the time-out ramp's capacitor was cut to keep the timer's cycle within its row under 15% more wiring, and the comparator's smaller latch tail saves 14 uW at tt and makes tau_reg 9% longer. The last column is the largest amount by which the model's regeneration time falls short of the transistors' over the five points and 10 nV on either side of the balance point (row regeneration_agreement, at most 5%). At every corner the runs 10 nV on either side of the balance point set the right side, the run at the balance point decided no sooner than the model at 10 nV, and a run there at TM = 11 and 8 uA reached the time-out before RDY (row balance_timeout), so the decision times are taken from a true balance point.
+The worst case is 1.3e-13 at ss_hot and 5.5 uA, against the specification's 1e-9. The last column is the largest amount by which the model's regeneration time falls short of the transistors' over the five points and 10 nV on either side of the balance point (row regeneration_agreement, at most 5%). At every corner the runs 10 nV on either side of the balance point set the right side, the run at the balance point decided no sooner than the model at 10 nV, and a run there at TM = 11 and 8 uA reached the time-out before RDY (row balance_timeout), so the decision times are taken from a true balance point.
 
 ## Reference interface
 
@@ -76,7 +78,7 @@ The charges are from the pin currents of the dacstep bench at ss_cold and 1.98 V
 
 ## Performance
 
-The performance table is in the README, from the CI run of commit 92af2e4, and its last column says what each figure was simulated on. Rows still open stand in `signoff/pending` with their reasons.
+The performance table is in the README, from the CI run of commit 95c6066, and its last column says what each figure was simulated on. Rows still open stand in `signoff/pending` with their reasons.
 
 ## Supply charge
 
@@ -95,7 +97,7 @@ The supply bench (`benches/supply.sp`, run by `make supply`) converts one input,
 | Sampler | 0.12 pC | 1.1 uW | 0.4% |
 | Total | 30.50 pC | 274.5 uW | |
 
-The convert bench, which averages seven conversions of other codes, gave 273.4 uW at tt for the same cells (design-time `signoff sim` run, extracted core, other blocks schematic), 273.3 uW in the CI run of commit 8acf9b0, after the timer's ramp capacitors were cut, and 273.6 uW in the CI run of commit 92af2e4 with the drawn arrays. The supply table predates both changes and was not run again, so its timer row may be slightly high. The timer's two steered legs carry 20 uA whether the loop runs or not, which is 4.0 pC of the timer's charge in each period of 200 ns, and IBIAS adds its own 1 pC. The loop gate and the ready detector drive CLKC, CYC, RDY, BP and BN, which switch once every bit cycle and load all ten register cells. The capacitor arrays draw their charge from VREFP, VREFN and VCM, which the reference interface above gives and this table leaves out.
+The convert bench, which averages seven conversions of other codes, gave 273.4 uW at tt for the same cells (design-time `signoff sim` run, extracted core, other blocks schematic), 273.3 uW in the CI run of commit 8acf9b0, after the timer's ramp capacitors were cut, 273.6 uW in the CI run of commit 92af2e4 with the drawn arrays, and 272.0 uW in the CI run of commit 95c6066 with the timer's test-mode pair. The supply table predates these changes and was not run again, so its timer row may be slightly off. The timer's two steered legs carry 20 uA whether the loop runs or not, which is 4.0 pC of the timer's charge in each period of 200 ns, and IBIAS adds its own 1 pC. The loop gate and the ready detector drive CLKC, CYC, RDY, BP and BN, which switch once every bit cycle and load all ten register cells. The capacitor arrays draw their charge from VREFP, VREFN and VCM, which the reference interface above gives and this table leaves out.
 
 ## Linearity
 
@@ -151,7 +153,7 @@ The routed block has 15.4 ns of setup slack and 0.22 ns of hold slack, the worse
 
 ![Drawn core](core_layout.png)
 
-The core is drawn by the scripts in `layout/` with the kit's layers directly, and signoff finds no DRC error and an LVS match for each cell. The input pair is an ABBA common-centroid group with dummies at both ends, every P and N path is mirrored about the centre line, the two integrating capacitors sit side by side, and a substrate guard ring surrounds the comparator. The timer's mirror legs are placed symmetrically about their reference, and its ramp capacitors sit together. `make plots` draws the pictures again from `build/gds`.
+The core is drawn by the scripts in `layout/` with the kit's layers directly, and signoff finds no DRC error and an LVS match for each cell. The input pair is an ABBA common-centroid group with dummies at both ends, every P and N path is mirrored about the centre line, the two integrating capacitors sit side by side, and a substrate guard ring surrounds the comparator. The timer's mirror legs are placed symmetrically about their reference, its ramp capacitors sit together, and its settle interlock sits beside the settle detector. `make plots` draws the pictures again from `build/gds`.
 
 ![Drawn capacitor array](cdac_layout.png)
 
@@ -178,31 +180,31 @@ The production test measures the regeneration time constant of each die from the
 3. Clear TFORCE and count the D9 time-outs at each short tap, in short interleaved blocks.
 4. Fit ln(count) against the time-outs measured in step 2. The slope is -1/tau_reg.
 
-You must measure the taps with the same IBIAS as the counts, because the taps scale as 1/IBIAS. Taps measured at another current give a wrong tau_reg in proportion.
+The taps fall as IBIAS rises, more slowly than 1/IBIAS, so you must measure them at the IBIAS of the counts.
 
-The first table shows how well step 2 reads the taps. It comes from `make taps`, which runs the time-out bench at tt with reltol 1e-4 (a run of `make taps` on commit 1302245, extracted core, other blocks schematic). With TFORCE set and IBIAS at 5 uA it gives EOC after CLK falls, and the time that CLKC stays high in each forced cycle, which is the core's time-out inside the converter. That run predates the timer's smaller ramp capacitors and the comparator's smaller latch tail. The short taps have their own ramp and moved by at most 3 ps in the errors bench, but the normal time-out at TM = 00 is now about 0.12 ns shorter, and `make taps` has not been run again since.
+The first table shows how well step 2 reads the taps. It comes from `make taps`, which runs the time-out bench at tt with reltol 1e-4 (a run of `make taps` on commit 7e7448f, extracted core, other blocks schematic). With TFORCE set and IBIAS at 5 uA it gives EOC after CLK falls, and the time that CLKC stays high in each forced cycle, which is the core's time-out inside the converter.
 
 | TM | EOC | CLKC high, mean of ten cycles |
 | --- | --- | --- |
-| 00 | 77.920 ns | 3.6268 ns |
-| 01 | 61.620 ns | 1.9666 ns |
-| 10 | 60.835 ns | 1.8936 ns |
-| 11 | 60.193 ns | 1.8298 ns |
+| 00 | 77.649 ns | 3.6593 ns |
+| 01 | 60.268 ns | 1.9273 ns |
+| 10 | 59.694 ns | 1.8703 ns |
+| 11 | 59.047 ns | 1.8055 ns |
 
-A tenth of the EOC difference from TM = 01 to TM = 11 is 142.7 ps, against 136.8 ps between the CLKC-high times. Taps read from EOC therefore make the span of the short taps about 4% long, and the fitted tau_reg about 4% high. From TM = 00 to TM = 01 a tenth of the EOC difference is 1.630 ns against 1.660 ns, which the fit does not use. Both differences come from the parts of each cycle that do not scale with the tap, as the failure note "Taps read from EOC did not match the core's time-outs" explains in its section on what remains in EOC. In CI the time-out bench runs at reltol 1e-3, where each forced cycle moves by about 30 ps at random, so its EOC figures show that the forced conversions end, but they are no tap measurement.
+A tenth of the EOC difference from TM = 01 to TM = 11 is 122.1 ps, against 121.8 ps between the CLKC-high times, so taps read from EOC make the span of the short taps 0.3% long, well within the counting error of the fit. From TM = 00 to TM = 01 a tenth of the EOC difference is 1.738 ns against 1.732 ns, which the fit does not use. In CI the time-out bench runs at reltol 1e-3, where the rest of each forced cycle scatters by 14 to 19 ps rms at ss_cold (design-time `signoff sim` run), against 5 ps at reltol 1e-4 in `make taps`, so its EOC figures show that the forced conversions end, but they are no tap measurement.
 
-The second table gives the time-outs of the core itself from CLKC rising to TOUT at 5 uA, and the IBIAS window of step 1 from the model, both from the errors bench in the CI run of commit 8acf9b0 (extracted core, other blocks schematic).
+The second table gives the time-outs of the core itself from CLKC rising to TOUT at 5 uA, the flag's edge at TM = 01, and the IBIAS window of step 1, from the errors bench in the CI run of commit 95c6066 (extracted core, register cell schematic). The bench measures the short taps with TFORCE at 3, 4, 5, 6, 7 and 8 uA, and bisects the release of TFORCE with a register cell on the core until it finds the latest RDY that leaves TO9 clear. The error model counts a D9 time-out for every RDY after that edge, as TO9 counts it, and reads each tap at any IBIAS from the measured ones, in a straight line in 1/IBIAS. The bench then measures the taps and the edge again at the middle of the window, the last column, and the model's counts there lie within 10 and 6,554 at every corner (row tap_count_window).
 
-| Corner | TM = 00 | TM = 01 | TM = 10 | TM = 11 | IBIAS window of step 1 |
-| --- | --- | --- | --- | --- | --- |
-| tt | 3.505 ns | 1.963 ns | 1.892 ns | 1.828 ns | 5.57 to 5.99 uA |
-| ss_hot | 3.648 ns | 2.362 ns | 2.289 ns | 2.206 ns | 4.61 to 5.00 uA |
-| ss_cold | 3.995 ns | 2.708 ns | 2.619 ns | 2.510 ns | 5.41 to 5.82 uA |
-| ff_hot | 3.751 ns | 1.649 ns | 1.591 ns | 1.547 ns | 5.19 to 5.67 uA |
-| ff_cold | 3.556 ns | 1.724 ns | 1.657 ns | 1.611 ns | 6.56 to 7.04 uA |
+| Corner | TM = 00 | TM = 01 | TM = 10 | TM = 11 | Flag's edge from TOUT | IBIAS window of step 1 | Checked at |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 3.658 ns | 1.928 ns | 1.873 ns | 1.808 ns | -267 ps | 4.48 to 5.09 uA | 4.79 uA |
+| ss_hot | 3.785 ns | 2.376 ns | 2.318 ns | 2.232 ns | -378 ps | 3.00 to 3.32 uA | 3.16 uA |
+| ss_cold | 4.126 ns | 2.647 ns | 2.577 ns | 2.473 ns | -406 ps | 4.09 to 4.66 uA | 4.37 uA |
+| ff_hot | 3.931 ns | 1.677 ns | 1.631 ns | 1.582 ns | -216 ps | 4.44 to 5.05 uA | 4.74 uA |
+| ff_cold | 3.712 ns | 1.684 ns | 1.633 ns | 1.585 ns | -201 ps | 6.05 to 6.89 uA | 6.47 uA |
 
-Every corner has a window within the test range of 3 to 8 uA (row tap_count_window).
+At ss_hot the window reaches the low end of the test range, so only 3.00 to 3.32 uA of it lies within 3 to 8 uA, and you must start step 1 at 3 uA.
 
-The test logic above counts the time-outs of step 3 and shifts them out. The tester counts TO9, which also sets when a decision was captured just before the time-out. That scales the counts of every tap by about the same factor, so the slope of the fit is unchanged, but the count window of step 1 moves slightly. The error model counts the skipped comparisons alone.
+The test logic above counts the time-outs of step 3 and shifts them out. The tester counts TO9, which sets for every D9 decision whose RDY comes after the flag's edge, and the error model counts the same decisions.
 
-The window of step 1 is narrow. The counts change by a factor of e for every tau_reg of time-out, so a window of 10 to 6,554 counts holds the three taps only over 0.39 to 0.49 uA of IBIAS, depending on the corner, and you must step IBIAS by 0.05 uA or less. TM = 10 and TM = 11 lie less than one tau_reg apart on the drawn timer, so the fit takes most of its slope from TM = 01. The error model runs the whole procedure with counts drawn at a fixed seed. On its test case near_design it recovers tau_reg within 0.25%, against a counting error of 2.2% with one block of 65,536 conversions a tap, and taps measured at 5 uA instead of the 4.35 uA of the counts make it 13% low.
+The window of step 1 is narrow. The counts change by a factor of e for every tau_reg of time-out, so a window of 10 to 6,554 counts holds the three taps only over 0.57 to 0.84 uA of IBIAS where the whole window lies within the test range, and you must step IBIAS by 0.05 uA or less. TM = 10 and TM = 11 lie one to two tau_reg apart, 48 to 103 ps at 5 uA against tau_reg of 26 to 55 ps, and TM = 01 and TM = 10 lie 46 to 70 ps apart. The error model runs the whole procedure with counts drawn at a fixed seed. On each corner's parameters from the errors bench it recovers tau_reg within 3.0%, against a counting error of 1.8 to 2.2% with one block of 65,536 conversions a tap (the same CI run). On its test case near_design it recovers tau_reg within 1.6%, against a counting error of 1.9%, and taps measured at 5 uA instead of the 4.95 uA of the counts make it 1.0% low (the model's unit tests on that case).
