@@ -64,9 +64,7 @@ VHALF dhalf 0 {vdd/2}
 * At 1e-3 the rest of each forced cycle scatters by up to about 20 ps rms, so the EOC differences
 * printed here are no tap measurement. make taps runs this deck with tolerance=1e-4 for that.
 .param tolerance=1e-3
-* At reltol 1e-4 trapezoidal steps fell below a femtosecond on one falling edge of CLKC, and
-* make taps did not end within 45 minutes. Gear integration runs each tap in about 3 minutes.
-.options klu method=gear
+.options klu
 
 * An .options line that holds a parameter loses to the project's reltol, so the control block sets
 * reltol from a source that carries the parameter.
@@ -74,6 +72,12 @@ VTOLERANCE tolerance 0 {tolerance}
 .control
 let tolerance_value = @vtolerance[dc]
 option reltol=$&tolerance_value
+* At reltol 1e-4 trapezoidal steps fell below a femtosecond on one falling edge of CLKC, and
+* make taps did not end within 45 minutes. Gear integration runs each tap there in about
+* 3 minutes, but at 1e-3 it takes 30% longer than the trapezoidal rule.
+if tolerance_value < 5e-4
+  option method=gear
+end
 save v(vdd) v(clk) v(eoc) v(vcm) v(dhalf) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(to9) v(to8) v(to7) v(to6) v(to5) v(to4) v(to3) v(to2) v(to1) v(to0) v(xadc.botp8) v(xadc.botp7) v(xadc.botp6) v(xadc.botp5) v(xadc.botp4) v(xadc.botp3) v(xadc.botp2) v(xadc.botp1) v(xadc.botp0) v(xadc.botn8) v(xadc.botn7) v(xadc.botn6) v(xadc.botn5) v(xadc.botn4) v(xadc.botn3) v(xadc.botn2) v(xadc.botn1) v(xadc.botn0) v(xadc.xcore.clkc) v(xadc.tout)
 
 * stop at EOC
