@@ -101,6 +101,8 @@ The tests, which are the unit tests of the measurement scripts followed by the w
 
 | Commit | Cores | Wall time | CPU time | Last line |
 | --- | --- | --- | --- | --- |
+| 0ad8450 | 8, `make taps` running beside it for its first 15 minutes | 55 minutes | 338 CPU-minutes | SIGNOFF PASS |
+| 9e50781 | 8 | 50 minutes | 306 CPU-minutes | SIGNOFF PASS |
 | 94dfdff | 8 | 23 minutes | 151 CPU-minutes | SIGNOFF PASS |
 | 92af2e4 | 8 | 25 minutes | 163 CPU-minutes | SIGNOFF PASS |
 | 92af2e4 | 2, `taskset -c 0,1` | 78 minutes | 148 CPU-minutes | SIGNOFF PASS |
@@ -110,6 +112,6 @@ The tests, which are the unit tests of the measurement scripts followed by the w
 | 8acf9b0 | 2, `taskset -c 0,1` | 78 minutes | 148 CPU-minutes | SIGNOFF PASS |
 | f60205e | 8 | 63 minutes | 407 CPU-minutes | SIGNOFF PASS |
 
-The two runs of 92af2e4 gave all 365 figures of the converter's table alike, and so did the two runs of 8acf9b0 within 0.1%. Commit 39f10ba drew the capacitor array with the small weights in the middle of their row, and 92af2e4 moved them to its west end. Commit 94dfdff changes only documents, the conversion plot and the pending list's text against 92af2e4. Commit 32abbc9 changes only documents and the pending list. The aims are 40 minutes on 8 cores, 100 minutes on 2 and 180 CPU-minutes. The run of f60205e was slower because the machine was loaded by other work. Drawing and extracting the array takes a few seconds, and the checks of its own configuration, with its fault, took about 12 seconds on 2 cores. In the 2-core run of 92af2e4 the simulations of each bench took these wall times, added over its runs, as the times of the files in its run folders give them: convert 38 minutes, race 17, time-out 14, budget 13, errors 12 and loop 8. The fault stage took 11 minutes. The whole-converter benches take up to twice as long at ff_cold as at the other corners, as the failure note on slow ff_cold runs describes. `make test` runs one simulation a core, and `make test JOBS=N` runs N.
+The two runs of 92af2e4 gave all 365 figures of the converter's table alike, and so did the two runs of 8acf9b0 within 0.1%. Commit 39f10ba drew the capacitor array with the small weights in the middle of their row, and 92af2e4 moved them to its west end. Commit 94dfdff changes only documents, the conversion plot and the pending list's text against 92af2e4. Commit 32abbc9 changes only documents and the pending list. The aims are 40 minutes on 8 cores, 100 minutes on 2 and 180 CPU-minutes. The runs of 9e50781 and 0ad8450 miss the first and the last, and no 2-core run of them was made. Its time-out bench integrated with Gear, which commit 0ad8450 keeps for `make taps` alone, and which cost 30% more there at ss_cold. Its machine appears to have been slower than that of the runs of 92af2e4. On it the convert bench at ff_cold took 20 minutes in that run, and 21 minutes for commit e8579e1, whose circuits and benches are those of 92af2e4 (design-time `signoff sim` runs, three at once), where the 2-core run of 92af2e4 gave the convert bench 38 minutes over all five corners. Of the benches that came with the timer's test-mode pair, the tapflag bench took 16 minutes of simulation in that run over its five corners, and the errors bench's tap stage took 7 minutes, and as much again in the fault stage, where the errors bench runs once more with the latch_threshold fault. The run of f60205e was slower because the machine was loaded by other work. Drawing and extracting the array takes a few seconds, and the checks of its own configuration, with its fault, took about 12 seconds on 2 cores. In the 2-core run of 92af2e4 the simulations of each bench took these wall times, added over its runs, as the times of the files in its run folders give them: convert 38 minutes, race 17, time-out 14, budget 13, errors 12 and loop 8. The fault stage took 11 minutes. The whole-converter benches take up to twice as long at ff_cold as at the other corners, as the failure note on slow ff_cold runs describes. `make test` runs one simulation a core, and `make test JOBS=N` runs N.
 
 You can run one bench at one corner with `make bench BENCH=regen CORNER=ss_hot`, and draw the core and the capacitor array with `make layout`. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges that no CI corner covers (`sweeps/crossings.toml`), and `doc/crossings.md` records what it gave. `make taps` runs the time-out bench at tt with reltol 1e-4, where its EOC differences read the production test's taps, and the datasheet gives what it printed. `make supply` runs the supply bench at tt, which feeds each block through its own source and prints its charge per conversion, and the datasheet tables what it printed. `make yield` runs the linearity bench over 30 mismatch samples under each of the kit's two MIM mismatch figures and estimates the fraction of dies with a missing code, and `make wiring` runs the timer bench with the extracted wiring of its ramps 15% higher at ss_cold and 15% lower at ff_hot. The datasheet and `doc/crossings.md` record what they gave.

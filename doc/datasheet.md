@@ -182,7 +182,7 @@ The production test measures the regeneration time constant of each die from the
 
 The taps fall as IBIAS rises, more slowly than 1/IBIAS, so you must measure them at the IBIAS of the counts.
 
-The first table shows how well step 2 reads the taps. It comes from `make taps`, which runs the time-out bench at tt with reltol 1e-4 (a run of `make taps` on commit 7e7448f, extracted core, other blocks schematic). With TFORCE set and IBIAS at 5 uA it gives EOC after CLK falls, and the time that CLKC stays high in each forced cycle, which is the core's time-out inside the converter.
+The first table shows how well step 2 reads the taps. It comes from `make taps`, which runs the time-out bench at tt with reltol 1e-4 (runs of `make taps` on commits 7e7448f and 0ad8450, which gave the same figures, extracted core, other blocks schematic). With TFORCE set and IBIAS at 5 uA it gives EOC after CLK falls, and the time that CLKC stays high in each forced cycle, which is the core's time-out inside the converter.
 
 | TM | EOC | CLKC high, mean of ten cycles |
 | --- | --- | --- |
