@@ -61,8 +61,8 @@ CEOC eoc 0 20f
 VHALF dhalf 0 {vdd/2}
 
 * The row judges flags, bits and EOC alone, so reltol is relaxed from the project's 1e-4 to halve the run.
-* At 1e-3 the rest of each forced cycle scatters by up to about 20 ps rms, so the EOC differences
-* printed here are no tap measurement. make taps runs this deck with tolerance=1e-4 for that.
+* At 1e-3 each forced cycle moves by about 30 ps rms at random, so the EOC differences printed here are
+* no tap measurement. make taps runs this deck with tolerance=1e-4 for that.
 .param tolerance=1e-3
 .options klu
 

@@ -191,7 +191,7 @@ The first table shows how well step 2 reads the taps. It comes from `make taps`,
 | 10 | 59.694 ns | 1.8703 ns |
 | 11 | 59.047 ns | 1.8055 ns |
 
-A tenth of the EOC difference from TM = 01 to TM = 11 is 122.1 ps, against 121.8 ps between the CLKC-high times, so taps read from EOC make the span of the short taps 0.3% long, well within the counting error of the fit. From TM = 00 to TM = 01 a tenth of the EOC difference is 1.738 ns against 1.732 ns, which the fit does not use. In CI the time-out bench runs at reltol 1e-3, where the rest of each forced cycle scatters by 14 to 19 ps rms at ss_cold (design-time `signoff sim` run), against 5 ps at reltol 1e-4 in `make taps`, so its EOC figures show that the forced conversions end, but they are no tap measurement.
+A tenth of the EOC difference from TM = 01 to TM = 11 is 122.1 ps, against 121.8 ps between the CLKC-high times, so taps read from EOC make the span of the short taps 0.3% long, well within the counting error of the fit. From TM = 00 to TM = 01 a tenth of the EOC difference is 1.738 ns against 1.732 ns, which the fit does not use. In CI the time-out bench runs at reltol 1e-3, where the rest of each forced cycle scatters by 15 to 34 ps rms at ss_cold (design-time `signoff sim` run of the deck as CI runs it, trapezoidal rule), against 5 ps at reltol 1e-4 in `make taps`, so its EOC figures show that the forced conversions end, but they are no tap measurement.
 
 The second table gives the time-outs of the core itself from CLKC rising to TOUT at 5 uA, the flag's edge at TM = 01, and the IBIAS window of step 1, from the errors bench in the CI run of commit 95c6066 (extracted core, register cell schematic). The bench measures the short taps with TFORCE at 3, 4, 5, 6, 7 and 8 uA, and bisects the release of TFORCE with a register cell on the core until it finds the latest RDY that leaves TO9 clear. The error model counts a D9 time-out for every RDY after that edge, as TO9 counts it, and reads each tap at any IBIAS from the measured ones, in a straight line in 1/IBIAS. The bench then measures the taps and the edge again at the middle of the window, the last column, and the model's counts there lie within 10 and 6,554 at every corner (row tap_count_window).
 
